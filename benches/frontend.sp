@@ -1,8 +1,7 @@
 wurx front end: BAW, divider and mixer
-.include /work/hdr/tt.spice
-.include /work/main/benches/models.spice
-.include /work/main/spice/wurx_bias.spice
-.include /work/main/spice/wurx_mixer.spice
+.include models.spice
+.include ../spice/wurx_bias.spice
+.include ../spice/wurx_mixer.spice
 
 .option sparse
 .param pin_dbm=-50

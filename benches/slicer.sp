@@ -1,6 +1,5 @@
 wurx_slicer threshold and decision time
-.include /work/hdr/tt.spice
-.include /work/main/spice/wurx_slicer.spice
+.include ../spice/wurx_slicer.spice
 
 * SUPPLY AND CLOCK
 vdd vdd 0 {vdd}

@@ -1,5 +1,4 @@
 wurx_ring start-up from en at the tt design code
-.include /work/hdr/tt.spice
 .include ../spice/wurx_bias.spice
 .include ../spice/wurx_ring.spice
 .include ../spice/wurx_mixer.spice

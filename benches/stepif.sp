@@ -1,10 +1,9 @@
 wurx IF-fed baseband chain, detector step and pedestal
-.include /work/hdr/tt.spice
-.include /work/main/spice/wurx_bias.spice
-.include /work/main/spice/wurx_ifamp.spice
-.include /work/main/spice/wurx_envdet.spice
-.include /work/main/spice/wurx_sh.spice
-.include /work/main/spice/wurx_slicer.spice
+.include ../spice/wurx_bias.spice
+.include ../spice/wurx_ifamp.spice
+.include ../spice/wurx_envdet.spice
+.include ../spice/wurx_sh.spice
+.include ../spice/wurx_slicer.spice
 
 .param amp=6m
 .param fif=20e6

@@ -1,5 +1,4 @@
 wurx_ring trim sweep over all 32 codes with the mixer as LO load
-.include /work/hdr/tt.spice
 .include ../spice/wurx_bias.spice
 .include ../spice/wurx_ring.spice
 .include ../spice/wurx_mixer.spice

@@ -76,3 +76,32 @@ The plan was reviewed before design work. The table keeps each finding, its fail
      - minor
      - Vth checked over 0.35 to 0.75 V.
      - slicer_vth_low and slicer_vth_high rows.
+
+Second review
+-------------
+
+A second reading of the plan, with no simulation, gave four more cases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Failing case
+     - Fix
+     - State
+   * - 1
+     - A self-synchronising PRBS7 checker counts no errors when the slicer is stuck at 0, so a dead part passes.
+     - Seed a local generator from seven received bits, let it run free, count every bit as an error while the seed is all zero.
+     - Not built yet (test mode is pending); the rule is kept in signoff/pending.
+   * - 2
+     - A transmitter whose bit edge falls near tick 60 loses every isolated 0.
+     - Send the wake word twice, the copy half a bit later.
+     - Still open, listed in signoff/pending.
+   * - 3
+     - The tester cannot see which trim code puts the IF near 20 MHz, and a code at the edge of the band goes deaf after drift.
+     - Bring out a divided LO in test mode, or find the null with a swept strong carrier.
+     - Not built yet (test mode is pending), listed in signoff/pending.
+   * - 4
+     - smp_sig fell on the same edge as en_fe and en_ed, so skew could let the IF path collapse while the signal sample was still tracking.
+     - smp_sig now falls at tick 64, one tick ahead of the enables.
+     - Fixed in rtl/wurx_seq.sv and checked by the sequencer bench.

@@ -54,6 +54,7 @@ let peak_hz = (peak_lo + peak_hi)/2
 meas ac s11_400 find s11 at=400e6
 let s11_db = 20*log10(s11_400)
 print baw_gain_db peak_hz s11_db
+set baw_ac_db = "$&baw_gain_db"
 
 * NOISE, LO DEVICE ON
 noise v(if_sig,if_ref) vemf lin 3 10e6 30e6
@@ -85,7 +86,7 @@ let rf_amp = 2/0.4u*sqrt(rfs_int^2 + rfc_int^2)
 let conv_gain_db = 20*log10(1e-3*if_amp_mv/rf_amp)
 let emf_amp = 2/0.4u*sqrt(emfs_int^2 + emfc_int^2)
 let baw_tran_db = 20*log10(rf_amp/(emf_amp/2))
-let baw_tran_error_db = baw_tran_db - ac1.baw_gain_db
+let baw_tran_error_db = baw_tran_db - $baw_ac_db
 meas tran idd_off avg i(vsup) from=100n to=190n
 meas tran idd_on avg i(vsup) from=1.6u to=2u
 let idd_off_ua = -1e6*idd_off

@@ -1,0 +1,236 @@
+"""Chain bench: the whole receiver at transistor level from reset, the sequencer's RTL in d_cosim."""
+import argparse
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import time
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from measure import bits, power  # noqa: E402
+from measure.waves import read_wrdata  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+TICK = bits.TICK
+FIRST_TICK = -50e-9  # ref_clk rises at 50 ns, and that edge starts tick 1
+CARRIER_ON, CARRIER_OFF = 30, 66
+F_RF = 400e6
+IDLE_BITS = [0, 0]
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"{name} is not set: run this bench through signoff")
+    return value
+
+
+def tick_time(frame, tick):
+    return FIRST_TICK + (frame * bits.TICKS_PER_BIT + tick) * TICK
+
+
+def carrier_key(pattern, edge=2e-9):
+    points = ["0 0"]
+    for frame, bit in enumerate(pattern):
+        if bit:
+            on, off = tick_time(frame, CARRIER_ON), tick_time(frame, CARRIER_OFF)
+            points += [f"{on:.6e} 0", f"{on + edge:.6e} 1", f"{off:.6e} 1", f"{off + edge:.6e} 0"]
+    return " ".join(points)
+
+
+def trim_levels(code):
+    return {f"trim{index}": ((code >> index) & 1) for index in range(5)}
+
+
+def chain_deck(header, netlist, vvp, vdd, p_dbm, code, pattern, table):
+    stop = tick_time(len(pattern), 0)
+    trims = "\n".join(f"v{name} {name}_src 0 {level * vdd}\nr{name} {name}_src {name} 1k"
+                      for name, level in trim_levels(code).items())
+    emf = 2 * (100 * 1e-3 * 10 ** (p_dbm / 10)) ** 0.5
+    return f"""decode chain
+.include {header}
+.include {netlist}
+.include {KIT_CELLS}
+.include {ROOT}/benches/models.spice
+.include {ROOT}/spice/wurx_top.spice
+
+* SUPPLIES
+vsup vdd 0 {vdd}
+vbs vbias_rail 0 {vdd}
+ib vbias_rail ibias 1u
+
+* REFERENCE, RESET AND TRIM
+vclk clk_src 0 pulse(0 {vdd} 50n 200p 200p 49.8n 100n)
+rclk clk_src ref_clk 100
+vrst rst_src 0 pwl(0 0 25n 0 25.2n {vdd})
+rrst rst_src rst_n 100
+{trims}
+vtest test 0 0
+
+* RF PORT
+vkey key 0 pwl({carrier_key(pattern)})
+bemf emf 0 v = {emf:.6e} * v(key) * sin(2*3.141592653589793*{F_RF:.6e}*time)
+xport emf port wurx_port
+xbaw port rf_in wurx_baw
+rleak rf_in 0 1g
+
+* RECEIVER
+xtop rf_in ibias ref_clk rst_n trim4 trim3 trim2 trim1 trim0 seq_clk seq_rst_n
++ seq_en_fe seq_en_ed seq_rst_if1 seq_rst_if2 seq_rst_if3 seq_smp_base seq_smp_sig seq_clk_slice q vdd 0 wurx_top
+
+* SEQUENCER RTL
+.model to_logic adc_bridge(in_low={vdd / 2 - 1e-3:.4f} in_high={vdd / 2:.4f} rise_delay=1p fall_delay=1p)
+.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=200p t_fall=200p)
+.model sequencer d_cosim simulation="ivlng" sim_args=["{vvp}"]
+abridge_in [seq_clk seq_rst_n test q] [d_clk d_rst_n d_test d_q] to_logic
+aseq [d_clk d_rst_n d_test d_q] [d_en_fe d_en_ed d_rst1 d_rst2 d_rst3 d_base d_sig d_slice d_data d_strobe d_wake] sequencer
+abridge_out [d_en_fe d_en_ed d_rst1 d_rst2 d_rst3 d_base d_sig d_slice d_data d_strobe d_wake]
++ [seq_en_fe seq_en_ed seq_rst_if1 seq_rst_if2 seq_rst_if3 seq_smp_base seq_smp_sig seq_clk_slice data data_strobe wake] to_analog
+cl_data data 0 5f
+cl_strobe data_strobe 0 5f
+cl_wake wake 0 5f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(data) v(data_strobe) i(vsup) v(xtop.det) v(xtop.sig) v(xtop.base) v(q)
+tran 1n {stop:.6e} 0 1n
+wrdata {table} v(data) v(data_strobe) i(vsup) v(xtop.det) v(xtop.sig) v(xtop.base) v(q)
+.endc
+.end
+"""
+
+
+def gates_deck(header, gates, vdd, pattern, table):
+    stop = tick_time(len(pattern), 0)
+    ports = re.search(r"(?im)^\.subckt\s+wurx_seq_gates\s+(.*)$", gates.read_text())[1].split()
+    q_points = ["0 0"]
+    for frame, bit in enumerate(pattern):
+        edge = tick_time(frame, 66) + 20e-9
+        q_points += [f"{edge:.6e} {q_points[-1].split()[1]}", f"{edge + 200e-12:.6e} {bit * vdd}"]
+    loads = "\n".join(f"xload_{name} {name} 0 0 vload vload nc_{name} sky130_fd_sc_hd__buf_2"
+                       for name in ports if name not in ("ref_clk", "rst_n", "test", "q", "vdd", "vss"))
+    return f"""decode sequencer gates
+.include {header}
+.include {KIT_CELLS}
+.include {gates}
+
+* SUPPLIES
+* Only vlogic is counted. The buffers at the inputs and the loads run from their own rails,
+* because the chain run already counts the buffers of the macro.
+vlogic vdd 0 {vdd}
+vload vload 0 {vdd}
+
+* INPUTS, THROUGH KIT BUFFERS AS IN THE MACRO
+vclk clk_src 0 pulse(0 {vdd} 50n 200p 200p 49.8n 100n)
+xclk clk_src 0 0 vload vload ref_clk sky130_fd_sc_hd__buf_2
+vrst rst_src 0 pwl(0 0 25n 0 25.2n {vdd})
+xrst rst_src 0 0 vload vload rst_n sky130_fd_sc_hd__buf_2
+vtest test 0 0
+vq q_src 0 pwl({" ".join(q_points)})
+rq q_src q 1k
+
+* SEQUENCER AND ITS LOADS
+xseq {" ".join(ports[:-2])} vdd 0 wurx_seq_gates
+{loads}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save i(vlogic) v(data) v(data_strobe)
+tran 1n {stop:.6e} 0 2n
+wrdata {table} i(vlogic) v(data) v(data_strobe)
+.endc
+.end
+"""
+
+
+def run_shared(deck, windows):
+    from measure.ngshared import Shared
+    simulator = Shared(windows)
+    log = simulator.run(deck)
+    return simulator.cpu_seconds, log
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--pin-dbm", type=float, required=True)
+    parser.add_argument("--code", type=int, required=True)
+    parser.add_argument("--pattern", default="110")
+    parser.add_argument("--step-ps", type=float, default=20.0)
+    args = parser.parse_args(argv)
+
+    folder = pathlib.Path(environment("SIGNOFF_DIR"))
+    vdd = float(environment("SIGNOFF_VDD"))
+    sent = [int(bit) for bit in args.pattern]
+    pattern = IDLE_BITS + sent
+    os.chdir(folder)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
+    vvp = folder / "wurx_seq.vvp"
+    vvp.unlink(missing_ok=True)
+    vvp.symlink_to(ROOT / "build/rtl/wurx_seq_cosim.vvp")
+    table = folder / "chain.txt"
+    deck = folder / "chain.sp"
+    deck.write_text(chain_deck(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), "./wurx_seq.vvp",
+                               vdd, args.pin_dbm, args.code, pattern, table))
+
+    # The BAW's resonance needs the fine step wherever the carrier is on or ringing down.
+    windows = [(tick_time(frame, CARRIER_ON) - 5e-9, tick_time(frame, CARRIER_OFF + 2), args.step_ps * 1e-12)
+               for frame, bit in enumerate(pattern) if bit]
+    cpu, log = run_shared(deck, windows)
+    (folder / "chain.log").write_text(log)
+
+    names = ["v(data)", "v(data_strobe)", "i(vsup)", "v(xtop.det)", "v(xtop.sig)", "v(xtop.base)"]
+    t, waves = read_wrdata(table, names)
+    got = bits.received(t, waves["v(data)"], waves["v(data_strobe)"], range(len(pattern)), FIRST_TICK, vdd)
+    differences = [1e3 * (bits_value(t, waves, frame)) for frame in range(len(pattern))]
+    print(f"received = {''.join(map(str, got))}")
+    for frame, difference in enumerate(differences):
+        print(f"frame{frame}_sig_base_mv = {difference:.3f}")
+    print(f"bits_correct = {bits.bits_correct(sent, got[len(IDLE_BITS):])}")
+    supply = -waves["i(vsup)"]
+    chain_uw = 1e6 * power.average_power(t, supply, vdd, 1e-6, tick_time(0, 0) + 50e-9, tick_time(len(pattern), 0))
+    print(f"chain_power_uw = {chain_uw:.3f}")
+
+    # GATE-LEVEL SEQUENCER
+    gates_table = folder / "gates.txt"
+    gates = folder / "gates.sp"
+    gates.write_text(gates_deck(environment("SIGNOFF_HEADER"), ROOT / "build/gates/wurx_seq_gates.spice", vdd,
+                                [int(bit) for bit in got], gates_table))
+    start = time.process_time()
+    result = subprocess.run(["ngspice", "-b", str(gates)], capture_output=True, text=True)
+    (folder / "gates.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"(?im)^error", result.stdout + result.stderr):
+        raise SystemExit(f"the gate-level run failed, see {folder / 'gates.log'}")
+    cpu_gates = time.process_time() - start + resource_children()
+    t_gates, gate_waves = read_wrdata(gates_table, ["i(vlogic)", "v(data)", "v(data_strobe)"])
+    logic_uw = 1e6 * power.average_power(t_gates, -gate_waves["i(vlogic)"], vdd, 0.0, tick_time(0, 0) + 50e-9,
+                                         tick_time(len(pattern), 0))
+    gate_bits = bits.received(t_gates, gate_waves["v(data)"], gate_waves["v(data_strobe)"], range(len(pattern)),
+                              FIRST_TICK, vdd)
+    print(f"logic_power_uw = {logic_uw:.3f}")
+    print(f"gates_match_rtl = {int(gate_bits == got)}")
+    print(f"power_uw = {chain_uw + logic_uw:.3f}")
+    print(f"cpu_s = {cpu + cpu_gates:.1f}")
+    return 0
+
+
+def resource_children():
+    import resource
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def bits_value(t, waves, frame):
+    from measure.waves import value_at
+    when = tick_time(frame, CARRIER_OFF) + 0.5 * TICK
+    return value_at(t, waves["v(xtop.sig)"], when) - value_at(t, waves["v(xtop.base)"], when)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

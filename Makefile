@@ -7,7 +7,7 @@ IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test deps build unit signoff table sequencer-bench clean
+.PHONY: all test deps build unit signoff table sequencer-bench chain-transistors full-bit clean
 
 all: deps build signoff table
 
@@ -46,6 +46,26 @@ signoff:
 
 table:
 	@for config in $(CONFIGS); do name=$$(basename $$config .toml); cat build/signoff/$$name/spec/table.md 2>/dev/null || echo "no table for $$name"; done
+
+# OUTSIDE CI
+# Long runs at tt, with the kit's own corner library, whose results are written into doc/.
+OUTSIDE  := build/outside
+BLOCKS   := $(addprefix spice/,wurx_bias.spice wurx_mixer.spice wurx_ring.spice wurx_ifamp.spice wurx_envdet.spice wurx_sh.spice wurx_slicer.spice)
+TT_CODE  ?= 10
+
+$(OUTSIDE)/header_tt.spice:
+	mkdir -p $(@D)
+	printf '.lib "$(PDK_ROOT)/sky130A/libs.tech/ngspice/sky130.lib.spice" tt\n.temp 27\n.param vdd=1.4\n' > $@
+
+$(OUTSIDE)/cells.spice: $(BLOCKS)
+	mkdir -p $(@D)
+	cat $^ > $@
+
+chain-transistors: build $(OUTSIDE)/header_tt.spice $(OUTSIDE)/cells.spice
+	mkdir -p $(OUTSIDE)/chain
+	SIGNOFF_DIR=$(abspath $(OUTSIDE)/chain) SIGNOFF_VDD=1.4 SIGNOFF_HEADER=$(abspath $(OUTSIDE)/header_tt.spice) \
+	SIGNOFF_NETLIST=$(abspath $(OUTSIDE)/cells.spice) \
+	$(PYTHON) benches/decode.py --pin-dbm -55 --code $(TT_CODE) --gates-in-chain | tee $(OUTSIDE)/chain/result.txt
 
 clean:
 	rm -rf build

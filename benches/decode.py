@@ -45,11 +45,40 @@ def trim_levels(code):
     return {f"trim{index}": ((code >> index) & 1) for index in range(5)}
 
 
-def chain_deck(header, netlist, vvp, vdd, p_dbm, code, pattern, table):
+def rtl_sequencer(vvp, vdd):
+    return f"""* SEQUENCER RTL
+.model to_logic adc_bridge(in_low={vdd / 2 - 1e-3:.4f} in_high={vdd / 2:.4f} rise_delay=1p fall_delay=1p)
+.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=200p t_fall=200p)
+.model sequencer d_cosim simulation="ivlng" sim_args=["{vvp}"]
+abridge_in [seq_clk seq_rst_n test q] [d_clk d_rst_n d_test d_q] to_logic
+aseq [d_clk d_rst_n d_test d_q] [d_en_fe d_en_ed d_rst1 d_rst2 d_rst3 d_base d_sig d_slice d_data d_strobe d_wake] sequencer
+abridge_out [d_en_fe d_en_ed d_rst1 d_rst2 d_rst3 d_base d_sig d_slice d_data d_strobe d_wake]
++ [seq_en_fe seq_en_ed seq_rst_if1 seq_rst_if2 seq_rst_if3 seq_smp_base seq_smp_sig seq_clk_slice data data_strobe wake] to_analog
+"""
+
+
+def gate_sequencer(gates, vdd):
+    ports = re.search(r"(?im)^\.subckt\s+wurx_seq_gates\s+(.*)$", gates.read_text())[1].split()
+    names = {"ref_clk": "seq_clk", "rst_n": "seq_rst_n", "en_fe": "seq_en_fe", "en_ed": "seq_en_ed",
+             "rst_if1": "seq_rst_if1", "rst_if2": "seq_rst_if2", "rst_if3": "seq_rst_if3",
+             "smp_base": "seq_smp_base", "smp_sig": "seq_smp_sig", "clk_slice": "seq_clk_slice",
+             "vdd": "vlogic", "vss": "0"}
+    nodes = " ".join(names.get(port, port) for port in ports)
+    return f"""* SEQUENCER GATES
+* The logic has its own rail, so its share of the power is read apart.
+.include {gates}
+vlogic vlogic 0 {vdd}
+xseq {nodes} wurx_seq_gates
+"""
+
+
+def chain_deck(header, netlist, vvp, vdd, p_dbm, code, pattern, table, gates=None):
     stop = tick_time(len(pattern), 0)
     trims = "\n".join(f"v{name} {name}_src 0 {level * vdd}\nr{name} {name}_src {name} 1k"
                       for name, level in trim_levels(code).items())
     emf = 2 * (100 * 1e-3 * 10 ** (p_dbm / 10)) ** 0.5
+    sequencer = gate_sequencer(gates, vdd) if gates else rtl_sequencer(vvp, vdd)
+    supplies = "i(vsup) i(vlogic)" if gates else "i(vsup)"
     return f"""decode chain
 .include {header}
 .include {netlist}
@@ -81,14 +110,7 @@ rleak rf_in 0 1g
 xtop rf_in ibias ref_clk rst_n trim4 trim3 trim2 trim1 trim0 seq_clk seq_rst_n
 + seq_en_fe seq_en_ed seq_rst_if1 seq_rst_if2 seq_rst_if3 seq_smp_base seq_smp_sig seq_clk_slice q vdd 0 wurx_top
 
-* SEQUENCER RTL
-.model to_logic adc_bridge(in_low={vdd / 2 - 1e-3:.4f} in_high={vdd / 2:.4f} rise_delay=1p fall_delay=1p)
-.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=200p t_fall=200p)
-.model sequencer d_cosim simulation="ivlng" sim_args=["{vvp}"]
-abridge_in [seq_clk seq_rst_n test q] [d_clk d_rst_n d_test d_q] to_logic
-aseq [d_clk d_rst_n d_test d_q] [d_en_fe d_en_ed d_rst1 d_rst2 d_rst3 d_base d_sig d_slice d_data d_strobe d_wake] sequencer
-abridge_out [d_en_fe d_en_ed d_rst1 d_rst2 d_rst3 d_base d_sig d_slice d_data d_strobe d_wake]
-+ [seq_en_fe seq_en_ed seq_rst_if1 seq_rst_if2 seq_rst_if3 seq_smp_base seq_smp_sig seq_clk_slice data data_strobe wake] to_analog
+{sequencer}
 cl_data data 0 5f
 cl_strobe data_strobe 0 5f
 cl_wake wake 0 5f
@@ -97,9 +119,9 @@ cl_wake wake 0 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(data) v(data_strobe) i(vsup) v(xtop.det) v(xtop.sig) v(xtop.base) v(q)
+save v(data) v(data_strobe) {supplies} v(xtop.det) v(xtop.sig) v(xtop.base) v(q)
 tran 1n {stop:.6e} 0 1n
-wrdata {table} v(data) v(data_strobe) i(vsup) v(xtop.det) v(xtop.sig) v(xtop.base) v(q)
+wrdata {table} v(data) v(data_strobe) {supplies} v(xtop.det) v(xtop.sig) v(xtop.base) v(q)
 .endc
 .end
 """
@@ -157,66 +179,109 @@ def run_shared(deck, windows):
     return simulator.cpu_seconds, log
 
 
+def trim_search(folder, header, netlist):
+    """Runs the trim sweep at this corner and returns the code whose IF lies closest to 20 MHz."""
+    from measure import trim
+    deck = folder / "trim.sp"
+    deck.write_text(trim.runnable_deck((ROOT / "benches/trim.sp").read_text(), header, netlist))
+    start = resource_children()
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
+    log = result.stdout + result.stderr
+    (folder / "trim.log").write_text(log)
+    if result.returncode != 0 or re.search(r"(?im)^error", log):
+        raise SystemExit(f"the trim search failed, see {folder / 'trim.log'}")
+    code, lo_mhz = trim.code_for_if20(log)
+    return code, lo_mhz, resource_children() - start
+
+
+def gate_power(folder, header, vdd, got, frames):
+    """Second run: the gate-level sequencer at transistor level over the same frames, loaded as in the chain."""
+    table = folder / "gates.txt"
+    deck = folder / "gates.sp"
+    deck.write_text(gates_deck(header, ROOT / "build/gates/wurx_seq_gates.spice", vdd, got, table))
+    start = resource_children()
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
+    (folder / "gates.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"(?im)^error", result.stdout + result.stderr):
+        raise SystemExit(f"the gate-level run failed, see {folder / 'gates.log'}")
+    t, waves = read_wrdata(table, ["i(vlogic)", "v(data)", "v(data_strobe)"])
+    logic_uw = 1e6 * power.average_power(t, -waves["i(vlogic)"], vdd, 0.0, tick_time(0, 0) + 50e-9,
+                                         tick_time(frames, 0))
+    gate_bits = bits.received(t, waves["v(data)"], waves["v(data_strobe)"], range(frames), FIRST_TICK, vdd)
+    return logic_uw, gate_bits, resource_children() - start
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--pin-dbm", type=float, required=True)
-    parser.add_argument("--code", type=int, required=True)
+    choice = parser.add_mutually_exclusive_group(required=True)
+    choice.add_argument("--code", type=int)
+    choice.add_argument("--search", action="store_true", help="trim search at this corner first")
     parser.add_argument("--pattern", default="110")
     parser.add_argument("--step-ps", type=float, default=20.0)
+    parser.add_argument("--power", action="store_true", help="add the gate-level sequencer run and print power_uw")
+    parser.add_argument("--gates-in-chain", action="store_true",
+                        help="the gate-level sequencer at transistor level inside the chain run, in place of d_cosim")
     args = parser.parse_args(argv)
 
     folder = pathlib.Path(environment("SIGNOFF_DIR"))
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
     vdd = float(environment("SIGNOFF_VDD"))
     sent = [int(bit) for bit in args.pattern]
     pattern = IDLE_BITS + sent
     os.chdir(folder)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
+    cpu = 0.0
+
+    # TRIM CODE
+    code = args.code
+    if args.search:
+        code, lo_mhz, cpu_trim = trim_search(folder, header, netlist)
+        cpu += cpu_trim
+        print(f"lo_mhz = {lo_mhz:.3f}")
+    print(f"code = {code}")
+
+    # CHAIN, SEQUENCER IN D_COSIM
     vvp = folder / "wurx_seq.vvp"
     vvp.unlink(missing_ok=True)
     vvp.symlink_to(ROOT / "build/rtl/wurx_seq_cosim.vvp")
     table = folder / "chain.txt"
     deck = folder / "chain.sp"
-    deck.write_text(chain_deck(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), "./wurx_seq.vvp",
-                               vdd, args.pin_dbm, args.code, pattern, table))
+    gates = ROOT / "build/gates/wurx_seq_gates.spice" if args.gates_in_chain else None
+    deck.write_text(chain_deck(header, netlist, "./wurx_seq.vvp", vdd, args.pin_dbm, code, pattern, table, gates))
 
     # The BAW's resonance needs the fine step wherever the carrier is on or ringing down.
     windows = [(tick_time(frame, CARRIER_ON) - 5e-9, tick_time(frame, CARRIER_OFF + 2), args.step_ps * 1e-12)
                for frame, bit in enumerate(pattern) if bit]
-    cpu, log = run_shared(deck, windows)
+    cpu_chain, log = run_shared(deck, windows)
+    cpu += cpu_chain
     (folder / "chain.log").write_text(log)
 
     names = ["v(data)", "v(data_strobe)", "i(vsup)", "v(xtop.det)", "v(xtop.sig)", "v(xtop.base)"]
-    t, waves = read_wrdata(table, names)
+    t, waves = read_wrdata(table, names + (["i(vlogic)"] if gates else []))
     got = bits.received(t, waves["v(data)"], waves["v(data_strobe)"], range(len(pattern)), FIRST_TICK, vdd)
-    differences = [1e3 * (bits_value(t, waves, frame)) for frame in range(len(pattern))]
     print(f"received = {''.join(map(str, got))}")
-    for frame, difference in enumerate(differences):
-        print(f"frame{frame}_sig_base_mv = {difference:.3f}")
+    for frame in range(len(pattern)):
+        print(f"frame{frame}_sig_base_mv = {1e3 * bits_value(t, waves, frame):.3f}")
     print(f"bits_correct = {bits.bits_correct(sent, got[len(IDLE_BITS):])}")
-    supply = -waves["i(vsup)"]
-    chain_uw = 1e6 * power.average_power(t, supply, vdd, 1e-6, tick_time(0, 0) + 50e-9, tick_time(len(pattern), 0))
+    chain_uw = 1e6 * power.average_power(t, -waves["i(vsup)"], vdd, 1e-6, tick_time(0, 0) + 50e-9,
+                                         tick_time(len(pattern), 0))
     print(f"chain_power_uw = {chain_uw:.3f}")
+    if gates:
+        logic_uw = 1e6 * power.average_power(t, -waves["i(vlogic)"], vdd, 0.0, tick_time(0, 0) + 50e-9,
+                                             tick_time(len(pattern), 0))
+        print(f"logic_power_uw = {logic_uw:.3f}")
+        print(f"power_uw = {chain_uw + logic_uw:.3f}")
 
     # GATE-LEVEL SEQUENCER
-    gates_table = folder / "gates.txt"
-    gates = folder / "gates.sp"
-    gates.write_text(gates_deck(environment("SIGNOFF_HEADER"), ROOT / "build/gates/wurx_seq_gates.spice", vdd,
-                                [int(bit) for bit in got], gates_table))
-    start = time.process_time()
-    result = subprocess.run(["ngspice", "-b", str(gates)], capture_output=True, text=True)
-    (folder / "gates.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"(?im)^error", result.stdout + result.stderr):
-        raise SystemExit(f"the gate-level run failed, see {folder / 'gates.log'}")
-    cpu_gates = time.process_time() - start + resource_children()
-    t_gates, gate_waves = read_wrdata(gates_table, ["i(vlogic)", "v(data)", "v(data_strobe)"])
-    logic_uw = 1e6 * power.average_power(t_gates, -gate_waves["i(vlogic)"], vdd, 0.0, tick_time(0, 0) + 50e-9,
-                                         tick_time(len(pattern), 0))
-    gate_bits = bits.received(t_gates, gate_waves["v(data)"], gate_waves["v(data_strobe)"], range(len(pattern)),
-                              FIRST_TICK, vdd)
-    print(f"logic_power_uw = {logic_uw:.3f}")
-    print(f"gates_match_rtl = {int(gate_bits == got)}")
-    print(f"power_uw = {chain_uw + logic_uw:.3f}")
-    print(f"cpu_s = {cpu + cpu_gates:.1f}")
+    if args.power and not gates:
+        logic_uw, gate_bits, cpu_gates = gate_power(folder, header, vdd, got, len(pattern))
+        cpu += cpu_gates
+        print(f"logic_power_uw = {logic_uw:.3f}")
+        print(f"gates_match_rtl = {int(gate_bits == got)}")
+        print(f"power_uw = {chain_uw + logic_uw:.3f}")
+    print(f"cpu_s = {cpu:.1f}")
     return 0
 
 

@@ -3,22 +3,34 @@ wurx_ring trim sweep over all 32 codes with the mixer as LO load
 .include ../spice/wurx_ring.spice
 .include ../spice/wurx_mixer.spice
 
-.param b4=0 b3=0 b2=0 b1=0 b0=0
-.param t_on=1n
+* TIMING
+* The enable kicks vbn, and the starving bias then settles with a time constant near 40 ns.
+* At code 0, ss, 1.3 V and 0 C the frequency is within 0.5% of its final value 128 ns after the edge.
+* The 12 ns window holds two rising edges of any ring faster than 167 MHz; a slower one reads 0 MHz.
+.param t_on=2n
+.param t_meas=130n
+.param t_stop=142n
+.csparam supply={vdd}
+.csparam t_meas={t_meas}
+.csparam t_end={t_stop}
 
 * SUPPLY AND BIAS
 vsup vdd 0 {vdd}
 iref vdd ibias 1u
 xbias ibias vbn vdd 0 wurx_bias
 
-* CONTROLS
-ven en_src 0 pwl(0 0 {t_on} 0 {t_on+150p} {vdd})
-ren en_src en 200
-vt4 t4_src 0 {b4*vdd}
-vt3 t3_src 0 {b3*vdd}
-vt2 t2_src 0 {b2*vdd}
-vt1 t1_src 0 {b1*vdd}
-vt0 t0_src 0 {b0*vdd}
+* ENABLE THROUGH THE KIT BUFFER
+ven en_src 0 pwl(0 0 {t_on} 0 {t_on+200p} {vdd})
+ren en_src en_in 100
+xb_fe en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+cw_fe en 0 30f
+
+* TRIM PINS
+vt4 t4_src 0 0
+vt3 t3_src 0 0
+vt2 t2_src 0 0
+vt1 t1_src 0 0
+vt0 t0_src 0 0
 rt4 t4_src trim4 1k
 rt3 t3_src trim3 1k
 rt2 t2_src trim2 1k
@@ -30,106 +42,115 @@ xring en trim4 trim3 trim2 trim1 trim0 vbn lo vdd 0 wurx_ring
 xmix rf_in lo en vbn if_sig if_ref vdd 0 wurx_mixer
 crf rf_in 0 1p
 rrf rf_in 0 100meg ; DC path for the operating point
-cw_lo lo 0 5f ; wire from ring to the two mixer LO gates
+cw_lo lo 0 10f ; wire from ring to the two mixer LO gates
+
+* STEP GRID
+* The starving bias settles at the simulator's own step, which reads the fastest codes up to 3% slow.
+* From t_meas on, breakpoints every 40 ps keep the step near 10 ps, within 0.02% of a 5 ps run.
+vgrid grid 0 pwl(0 0 40p 1 80p 0) r=0 td={t_meas}
+rgrid grid 0 1k
 
 .control
 set num_threads=1
-save v(lo) v(vdd)
+save v(lo)
 
-* Measure after 60 ns so the starving bias has settled, over 8 cycles.
-set in_band = 0
-set lo_min = 1e6
-set lo_max = 0
-set step_max = 0
-set swing_min = 1e6
-set if_best = 1e6
-set code_best = -1
-set lo_best = 0
-set f_prev = -1
+let vmid = 0.5*supply
+let full_swing = 0.9*supply
+let in_band = 0
+let lo_min = 1e6
+let lo_max = 0
+let step_max = 0
+let swing_min = 1e6
+let if_error_best = 1e6
+let code_best = -1
+let lo_best = 0
+let f_prev = -1
+let code = 0
 
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  let c = $code
-  let bit4 = floor(c/16)
-  let bit3 = floor(c/8) - 2*floor(c/16)
-  let bit2 = floor(c/4) - 2*floor(c/8)
-  let bit1 = floor(c/2) - 2*floor(c/4)
-  let bit0 = c - 2*floor(c/2)
-  alterparam b4 = $&bit4
-  alterparam b3 = $&bit3
-  alterparam b2 = $&bit2
-  alterparam b1 = $&bit1
-  alterparam b0 = $&bit0
-  reset
-  tran 5p 100n 55n
+while code < 32
+  alter vt4 dc = supply*(floor(code/16) - 2*floor(code/32))
+  alter vt3 dc = supply*(floor(code/8) - 2*floor(code/16))
+  alter vt2 dc = supply*(floor(code/4) - 2*floor(code/8))
+  alter vt1 dc = supply*(floor(code/2) - 2*floor(code/4))
+  alter vt0 dc = supply*(code - 2*floor(code/2))
+  tran 20p $&t_end 0 200p
 
   * FRESH RESULTS FOR EVERY CODE
-  let t1 = -1
-  let t2 = -1
-  let lo_hi = 0
-  let lo_lo = 0
-  let vmid = 0.5*v(vdd)[0]
-  meas tran t1 when v(lo)=$&vmid rise=1 td=60n
-  meas tran t2 when v(lo)=$&vmid rise=9 td=60n
-
+  let t_first = -1
+  let t_second = -1
+  let t_last = -1
+  let lo_high = 0
+  let lo_low = 0
   let f_mhz = 0
   let swing = 0
-  if t1 > 0
-    if t2 > t1
-      let f_mhz = 8/(t2 - t1)/1e6
-      meas tran lo_hi max v(lo) from=$&t1 to=$&t2
-      meas tran lo_lo min v(lo) from=$&t1 to=$&t2
-      let swing = lo_hi - lo_lo
+  meas tran t_first when v(lo)=$&vmid rise=1 td=$&t_meas
+  meas tran t_second when v(lo)=$&vmid rise=2 td=$&t_meas
+  meas tran t_last when v(lo)=$&vmid rise=last
+  if t_first > t_meas
+    if t_second > t_first
+      if t_last >= t_second
+        let cycles = floor((t_last - t_first)/(t_second - t_first) + 0.5)
+        let f_mhz = cycles/(t_last - t_first)/1e6
+        meas tran lo_high max v(lo) from=$&t_first to=$&t_last
+        meas tran lo_low min v(lo) from=$&t_first to=$&t_last
+        let swing = lo_high - lo_low
+      end
     end
   end
-  echo "code $code lo_mhz = $&f_mhz swing_v = $&swing"
+  set f_text = "$&f_mhz"
+  set swing_text = "$&swing"
+  destroy all
+  setplot const
+  let f_code = $f_text
+  let swing_code = $swing_text
+
+  if code < 10
+    set label = "0$&code"
+  else
+    set label = "$&code"
+  end
+  echo lo_mhz_$label = $f_text
+  echo swing_v_$label = $swing_text
 
   * RUNNING FIGURES
-  if f_mhz >= 360
-    if f_mhz < 399
-      let in_band = $in_band + 1
-      set in_band = $&in_band
+  let if_mhz = abs(f_code - 400)
+  if if_mhz >= 1
+    if if_mhz <= 40
+      let in_band = in_band + 1
     end
   end
-  if f_mhz > 401
-    if f_mhz <= 440
-      let in_band = $in_band + 1
-      set in_band = $&in_band
+  if f_code < lo_min
+    let lo_min = f_code
+  end
+  if f_code > lo_max
+    let lo_max = f_code
+  end
+  if swing_code < swing_min
+    let swing_min = swing_code
+  end
+  if f_prev >= 0
+    if abs(f_code - f_prev) > step_max
+      let step_max = abs(f_code - f_prev)
     end
   end
-  if f_mhz < $lo_min
-    set lo_min = $&f_mhz
-  end
-  if f_mhz > $lo_max
-    set lo_max = $&f_mhz
-  end
-  if swing < $swing_min
-    set swing_min = $&swing
-  end
-  if $f_prev >= 0
-    let step = abs(f_mhz - $f_prev)
-    if step > $step_max
-      set step_max = $&step
+  let f_prev = f_code
+  if swing_code > full_swing
+    if abs(if_mhz - 20) < if_error_best
+      let if_error_best = abs(if_mhz - 20)
+      let code_best = code
+      let lo_best = f_code
     end
   end
-  set f_prev = $&f_mhz
-  let if_error = abs(abs(f_mhz - 400) - 20)
-  if swing > 0.9*v(vdd)[0]
-    if if_error < $if_best
-      set if_best = $&if_error
-      set code_best = $code
-      set lo_best = $&f_mhz
-    end
-  end
-  destroy all
+  let code = code + 1
 end
 
-echo "codes_in_band = $in_band"
-echo "lo_min_mhz = $lo_min"
-echo "lo_max_mhz = $lo_max"
-echo "step_max_mhz = $step_max"
-echo "swing_min_v = $swing_min"
-echo "code_if20 = $code_best"
-echo "lo_mhz = $lo_best"
+echo "codes_in_band = $&in_band"
+echo "lo_min_mhz = $&lo_min"
+echo "lo_max_mhz = $&lo_max"
+echo "step_max_mhz = $&step_max"
+echo "swing_min_v = $&swing_min"
+echo "code_if20 = $&code_best"
+echo "lo_if20_mhz = $&lo_best"
 rusage totalcputime
 .endc
 .end

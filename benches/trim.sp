@@ -46,7 +46,7 @@ cw_lo lo 0 10f ; wire from ring to the two mixer LO gates
 
 * STEP GRID
 * The starving bias settles at the simulator's own step, which reads the fastest codes up to 3% slow.
-* From t_meas on, breakpoints every 40 ps keep the step near 10 ps, within 0.02% of a 5 ps run.
+* From t_meas on, breakpoints every 40 ps hold the step below 40 ps, which reads within 0.02% of a 5 ps run.
 vgrid grid 0 pwl(0 0 40p 1 80p 0) r=0 td={t_meas}
 rgrid grid 0 1k
 
@@ -80,7 +80,7 @@ while code < 32
   let t_second = -1
   let t_last = -1
   let lo_high = 0
-  let lo_low = 0
+  let lo_low = supply
   let f_mhz = 0
   let swing = 0
   meas tran t_first when v(lo)=$&vmid rise=1 td=$&t_meas

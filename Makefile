@@ -51,7 +51,7 @@ table:
 # Long runs at tt, with the kit's own corner library, whose results are written into doc/.
 OUTSIDE  := build/outside
 BLOCKS   := $(addprefix spice/,wurx_bias.spice wurx_mixer.spice wurx_ring.spice wurx_ifamp.spice wurx_envdet.spice wurx_sh.spice wurx_slicer.spice)
-TT_CODE  ?= 10
+TT_CODE  ?= 19
 
 $(OUTSIDE)/header_tt.spice:
 	mkdir -p $(@D)

@@ -179,18 +179,13 @@ def run_shared(deck, windows):
     return simulator.cpu_seconds, log
 
 
-def trim_search(folder, header, netlist):
-    """Runs the trim sweep at this corner and returns the code whose IF lies closest to 20 MHz."""
+def trim_search(folder, header, netlist, vdd):
+    """Runs the trim sweep at this corner and returns the code whose IF lies closest to 20 MHz, and its LO."""
     from measure import trim
-    deck = folder / "trim.sp"
-    deck.write_text(trim.runnable_deck((ROOT / "benches/trim.sp").read_text(), header, netlist))
     start = resource_children()
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
-    log = result.stdout + result.stderr
-    (folder / "trim.log").write_text(log)
-    if result.returncode != 0 or re.search(r"(?im)^error", log):
-        raise SystemExit(f"the trim search failed, see {folder / 'trim.log'}")
-    code, lo_mhz = trim.code_for_if20(log)
+    text = trim.run_trim(folder, header, netlist)
+    code = trim.code_if20(text, vdd)
+    lo_mhz = trim.read_codes(text)[code][0]
     return code, lo_mhz, resource_children() - start
 
 
@@ -237,9 +232,10 @@ def main(argv=None):
     # TRIM CODE
     code = args.code
     if args.search:
-        code, lo_mhz, cpu_trim = trim_search(folder, header, netlist)
+        code, lo_mhz, cpu_trim = trim_search(folder, header, netlist, vdd)
         cpu += cpu_trim
         print(f"lo_mhz = {lo_mhz:.3f}")
+        print(f"if_mhz = {abs(lo_mhz - F_RF / 1e6):.3f}")
     print(f"code = {code}")
 
     # CHAIN, SEQUENCER IN D_COSIM

@@ -67,5 +67,10 @@ chain-transistors: build $(OUTSIDE)/header_tt.spice $(OUTSIDE)/cells.spice
 	SIGNOFF_NETLIST=$(abspath $(OUTSIDE)/cells.spice) \
 	$(PYTHON) benches/decode.py --pin-dbm -55 --code $(TT_CODE) --gates-in-chain | tee $(OUTSIDE)/chain/result.txt
 
+full-bit: build $(OUTSIDE)/header_tt.spice $(OUTSIDE)/cells.spice
+	mkdir -p $(OUTSIDE)/full_bit
+	SIGNOFF_VDD=1.4 SIGNOFF_HEADER=$(abspath $(OUTSIDE)/header_tt.spice) SIGNOFF_NETLIST=$(abspath $(OUTSIDE)/cells.spice) \
+	$(PYTHON) benches/full_bit.py --out $(OUTSIDE)/full_bit --code $(TT_CODE) | tee $(OUTSIDE)/full_bit/result.txt
+
 clean:
 	rm -rf build

@@ -17,6 +17,7 @@ KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs
 TICK = bits.TICK
 FIRST_TICK = -50e-9  # ref_clk rises at 50 ns, and that edge starts tick 1
 CARRIER_ON, CARRIER_OFF = 30, 66
+READ_TICK = 65.5  # both samples held, before clk_slice
 F_RF = 400e6
 IDLE_BITS = [0, 0]
 
@@ -32,12 +33,15 @@ def tick_time(frame, tick):
     return FIRST_TICK + (frame * bits.TICKS_PER_BIT + tick) * TICK
 
 
-def carrier_key(pattern, edge=2e-9):
+def carrier_spans(pattern, on=CARRIER_ON, off=CARRIER_OFF):
+    """Start and stop times of the carrier, one span for each '1', ticks counted from its own frame."""
+    return [(tick_time(frame, on), tick_time(frame, off)) for frame, bit in enumerate(pattern) if bit]
+
+
+def carrier_key(spans, edge=2e-9):
     points = ["0 0"]
-    for frame, bit in enumerate(pattern):
-        if bit:
-            on, off = tick_time(frame, CARRIER_ON), tick_time(frame, CARRIER_OFF)
-            points += [f"{on:.6e} 0", f"{on + edge:.6e} 1", f"{off:.6e} 1", f"{off + edge:.6e} 0"]
+    for start, stop in spans:
+        points += [f"{start:.6e} 0", f"{start + edge:.6e} 1", f"{stop:.6e} 1", f"{stop + edge:.6e} 0"]
     return " ".join(points)
 
 
@@ -72,7 +76,7 @@ xseq {nodes} wurx_seq_gates
 """
 
 
-def chain_deck(header, netlist, vvp, vdd, p_dbm, code, pattern, table, gates=None):
+def chain_deck(header, netlist, vvp, vdd, p_dbm, code, pattern, table, spans, phase_deg=0.0, gates=None):
     stop = tick_time(len(pattern), 0)
     trims = "\n".join(f"v{name} {name}_src 0 {level * vdd}\nr{name} {name}_src {name} 1k"
                       for name, level in trim_levels(code).items())
@@ -100,8 +104,8 @@ rrst rst_src rst_n 100
 vtest test 0 0
 
 * RF PORT
-vkey key 0 pwl({carrier_key(pattern)})
-bemf emf 0 v = {emf:.6e} * v(key) * sin(2*3.141592653589793*{F_RF:.6e}*time)
+vkey key 0 pwl({carrier_key(spans)})
+bemf emf 0 v = {emf:.6e} * v(key) * sin(2*3.141592653589793*{F_RF:.6e}*time + {phase_deg:.3f}*3.141592653589793/180)
 xport emf port wurx_port
 xbaw port rf_in wurx_baw
 rleak rf_in 0 1g
@@ -197,7 +201,7 @@ def gate_power(folder, header, vdd, got, frames):
     start = resource_children()
     result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
     (folder / "gates.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"(?im)^error", result.stdout + result.stderr):
+    if result.returncode != 0 or re.search(r"(?im)^\s*error\s*:", result.stdout + result.stderr):
         raise SystemExit(f"the gate-level run failed, see {folder / 'gates.log'}")
     t, waves = read_wrdata(table, ["i(vlogic)", "v(data)", "v(data_strobe)"])
     logic_uw = 1e6 * power.average_power(t, -waves["i(vlogic)"], vdd, 0.0, tick_time(0, 0) + 50e-9,
@@ -214,6 +218,9 @@ def main(argv=None):
     choice.add_argument("--search", action="store_true", help="trim search at this corner first")
     parser.add_argument("--pattern", default="110")
     parser.add_argument("--step-ps", type=float, default=20.0)
+    parser.add_argument("--carrier-on", type=int, default=CARRIER_ON, help="tick of each '1' frame")
+    parser.add_argument("--carrier-off", type=int, default=CARRIER_OFF, help="tick of each '1' frame")
+    parser.add_argument("--phase-deg", type=float, default=0.0, help="carrier phase")
     parser.add_argument("--power", action="store_true", help="add the gate-level sequencer run and print power_uw")
     parser.add_argument("--gates-in-chain", action="store_true",
                         help="the gate-level sequencer at transistor level inside the chain run, in place of d_cosim")
@@ -245,11 +252,15 @@ def main(argv=None):
     table = folder / "chain.txt"
     deck = folder / "chain.sp"
     gates = ROOT / "build/gates/wurx_seq_gates.spice" if args.gates_in_chain else None
-    deck.write_text(chain_deck(header, netlist, "./wurx_seq.vvp", vdd, args.pin_dbm, code, pattern, table, gates))
+    spans = carrier_spans(pattern, args.carrier_on, args.carrier_off)
+    deck.write_text(chain_deck(header, netlist, "./wurx_seq.vvp", vdd, args.pin_dbm, code, pattern, table, spans,
+                               args.phase_deg, gates))
 
     # The BAW's resonance needs the fine step wherever the carrier is on or ringing down.
-    windows = [(tick_time(frame, CARRIER_ON) - 5e-9, tick_time(frame, CARRIER_OFF + 2), args.step_ps * 1e-12)
-               for frame, bit in enumerate(pattern) if bit]
+    # A carrier that runs past the bit's sampling (full-bit keying) needs the fine step only up to clk_slice.
+    ends = [tick_time(frame, bits.TICKS_PER_BIT) for frame, bit in enumerate(pattern) if bit]
+    windows = [(start - 5e-9, min(stop + 2 * TICK, end - 32 * TICK), args.step_ps * 1e-12)
+               for (start, stop), end in zip(spans, ends)]
     cpu_chain, log = run_shared(deck, windows)
     cpu += cpu_chain
     (folder / "chain.log").write_text(log)
@@ -289,7 +300,7 @@ def resource_children():
 
 def bits_value(t, waves, frame):
     from measure.waves import value_at
-    when = tick_time(frame, CARRIER_OFF) + 0.5 * TICK
+    when = tick_time(frame, READ_TICK)
     return value_at(t, waves["v(xtop.sig)"], when) - value_at(t, waves["v(xtop.base)"], when)
 
 

@@ -2,8 +2,10 @@
 import ctypes
 import ctypes.util
 import os
+import re
 import time
 
+ERROR = re.compile(r"(?i)^\s*error\s*:")  # not a node such as error_count0
 LIBRARY = os.environ.get("NGSPICE_LIBRARY", "libngspice.so")
 
 _SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
@@ -65,7 +67,7 @@ class Shared:
         if self._library.ngSpice_Command(f"source {deck_path}".encode()) != 0:
             raise SimulationError(f"ngspice could not read {deck_path}")
         self.cpu_seconds = time.process_time() - start
-        errors = [line for line in self.lines if line.lower().startswith("error") or "fatal" in line.lower()]
+        errors = [line for line in self.lines if ERROR.match(line) or "fatal" in line.lower()]
         if errors or self.exited not in (None, 0):
             raise SimulationError(f"ngspice failed on {deck_path}: " + "; ".join(errors[:5] or [f"exit {self.exited}"]))
         return "\n".join(self.lines)

@@ -1,93 +1,153 @@
-wurx IF-fed baseband chain, detector step and pedestal
+wurx IF-fed baseband chain, smallest detector step at -55 dBm and no-input pedestal
 .include ../spice/wurx_bias.spice
 .include ../spice/wurx_ifamp.spice
 .include ../spice/wurx_envdet.spice
 .include ../spice/wurx_sh.spice
 .include ../spice/wurx_slicer.spice
 
-.param amp=6m
+* Differential IF amplitude, peak. The front-end bench gives 20.73 mV at tt and 18.38 mV
+* at ss_cold for -50 dBm at the port, so -55 dBm takes the smaller less 5 dB.
+.param amp=10.34m
 .param fif=20e6
 .param phase=0
-* start and stop of the keyed IF in the '1' bit (ticks 30 and 66 of bit 2)
-.param ton=23u
-.param toff=26.6u
-.param phoff='phase + 360*fif*(toff-ton) + 180'
+
+* One frame from reset. Tick 40 is placed 0.2 us after the start rather than 4 us,
+* because nothing in the chain moves between the reset and the window.
+.param tick=100n
+.param t40=0.2u
+.param edge=200p
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 iref vdd ibias 1u
 xbias ibias vbn vdd 0 wurx_bias
 
-* SEQUENCE
-* Ticks of 100 ns, bits of 10 us. smp_sig falls on the same edge as en_fe and en_ed.
-vrstn rst_n 0 pwl(0 0 1u 0 1.0002u {vdd})
-vfe en_fe 0 pulse(0 {vdd} 4.0u 200p 200p 2.5u 10u)
-ved en_ed 0 pulse(0 {vdd} 4.2u 200p 200p 2.3u 10u)
-vsb smp_base 0 pulse(0 {vdd} 4.2u 200p 200p 1.0u 10u)
-vss_ smp_sig 0 pulse(0 {vdd} 5.8u 200p 200p 0.7u 10u)
-vr1 rst_if1 0 pulse({vdd} 0 5.2u 200p 200p 1.3u 10u)
-vr2 rst_if2 0 pulse({vdd} 0 5.3u 200p 200p 1.2u 10u)
-vr3 rst_if3 0 pulse({vdd} 0 5.4u 200p 200p 1.1u 10u)
-vck clk_slice 0 pulse(0 {vdd} 6.6u 200p 200p 0.1u 10u)
+* SEQUENCER OUTPUTS
+vrst seq_rst_n 0 pwl(0 0 50n 0 '50n+edge' {vdd})
+vfe seq_en_fe 0 pwl(0 0 't40' 0 't40+edge' {vdd} 't40+25*tick' {vdd} 't40+25*tick+edge' 0)
+ved seq_en_ed 0 pwl(0 0 't40+2*tick' 0 't40+2*tick+edge' {vdd} 't40+25*tick' {vdd} 't40+25*tick+edge' 0)
+vsb seq_smp_base 0 pwl(0 0 't40+2*tick' 0 't40+2*tick+edge' {vdd} 't40+12*tick' {vdd} 't40+12*tick+edge' 0)
+vr1 seq_rst_if1 0 pwl(0 {vdd} 't40+12*tick' {vdd} 't40+12*tick+edge' 0 't40+25*tick' 0 't40+25*tick+edge' {vdd})
+vr2 seq_rst_if2 0 pwl(0 {vdd} 't40+13*tick' {vdd} 't40+13*tick+edge' 0 't40+25*tick' 0 't40+25*tick+edge' {vdd})
+vr3 seq_rst_if3 0 pwl(0 {vdd} 't40+14*tick' {vdd} 't40+14*tick+edge' 0 't40+25*tick' 0 't40+25*tick+edge' {vdd})
+vss_ seq_smp_sig 0 pwl(0 0 't40+18*tick' 0 't40+18*tick+edge' {vdd} 't40+24*tick' {vdd} 't40+24*tick+edge' 0)
+vsl seq_clk_slice 0 pwl(0 0 't40+26*tick' 0 't40+26*tick+edge' {vdd} 't40+27*tick' {vdd} 't40+27*tick+edge' 0)
+
+* CONTROL BUFFERS AND WIRES
+xb_rst seq_rst_n 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
+xb_fe seq_en_fe 0 0 vdd vdd en_fe sky130_fd_sc_hd__buf_2
+xb_ed seq_en_ed 0 0 vdd vdd en_ed sky130_fd_sc_hd__buf_2
+xb_r1 seq_rst_if1 0 0 vdd vdd rst_if1 sky130_fd_sc_hd__buf_2
+xb_r2 seq_rst_if2 0 0 vdd vdd rst_if2 sky130_fd_sc_hd__buf_2
+xb_r3 seq_rst_if3 0 0 vdd vdd rst_if3 sky130_fd_sc_hd__buf_2
+xb_sb seq_smp_base 0 0 vdd vdd smp_base sky130_fd_sc_hd__buf_2
+xb_ss seq_smp_sig 0 0 vdd vdd smp_sig sky130_fd_sc_hd__buf_2
+xb_sl seq_clk_slice 0 0 vdd vdd clk_slice sky130_fd_sc_hd__buf_2
+cw_rst rst_n 0 15f
+cw_fe en_fe 0 30f
+cw_ed en_ed 0 15f
+cw_r1 rst_if1 0 10f
+cw_r2 rst_if2 0 10f
+cw_r3 rst_if3 0 10f
+cw_sb smp_base 0 10f
+cw_ss smp_sig 0 10f
+cw_sl clk_slice 0 10f
+cw_q q 0 10f
 
 * IF SOURCE
-* The second sine of each side starts in antiphase at toff and cancels the first.
-vcm ifcm 0 0.9
-va1 a1 ifcm sin(0 {amp/2} {fif} {ton} 0 {phase})
-va2 sp a1 sin(0 {amp/2} {fif} {toff} 0 {phoff})
-vb1 b1 ifcm sin(0 {-amp/2} {fif} {ton} 0 {phase})
-vb2 sn b1 sin(0 {-amp/2} {fif} {toff} 0 {phoff})
-rsp sp if_sig 30k
-rsn sn if_ref 30k
+* The mixer gives IF only while en_fe is high, so the IF is keyed to the window.
+vkey key 0 pwl(0 0 't40' 0 't40+2n' 1 't40+25*tick' 1 't40+25*tick+2n' 0)
+bsp sp_src 0 v = 0.9 + amp/2*v(key)*sin(2*pi*fif*(time - t40) + pi*phase/180)
+bsn sn_src 0 v = 0.9 - amp/2*v(key)*sin(2*pi*fif*(time - t40) + pi*phase/180)
+rsp sp_src if_sig 30k $ mixer output resistance
+rsn sn_src if_ref 30k
 
 * CHAIN
-xifamp if_sig if_ref en_fe rst_if1 rst_if2 rst_if3 vbn ifo_p ifo_n vdd 0 wurx_ifamp
-xdet ifo_p ifo_n en_ed rst_n vbn det vdd 0 wurx_envdet
+xifamp if_sig if_ref en_fe rst_if1 rst_if2 rst_if3 vbn if_p if_n vdd 0 wurx_ifamp
+xdet if_p if_n en_ed rst_n vbn det vdd 0 wurx_envdet
 xsh det smp_base smp_sig base sig vdd 0 wurx_sh
 xslicer sig base clk_slice q vdd 0 wurx_slicer
 
 .control
 set num_threads=1
-save v(sig) v(base) v(q) v(det) i(vdd)
-set freqs = ( 1e6 20e6 40e6 )
-set phases = ( 0 90 180 270 )
+save v(sig) v(base) v(q)
+let t40 = 0.2u
+let tick = 100n
+let t_held = t40 + 25.9*tick
+let t_decided = t40 + 26.95*tick
+let t_stop = t40 + 27*tick
 set stepmin = 1000
 set pedmax = -1000
-let cases = 0
+set wrong = 0
+
+* IF CASES
+set freqs = ( 1e6 20e6 40e6 )
+set tags = ( f1_p f20_p f40_p )
+set phases = ( 0 90 180 270 )
+let index = 0
 foreach f $freqs
+  let index = index + 1
+  set tag = $tags[$&index]
   foreach ph $phases
+    alterparam amp = 10.34m
     alterparam fif = $f
     alterparam phase = $ph
     reset
-    tran 1n 38u 0 1n
+    tran 1n $&t_stop 0 1n
+    let held = -1
+    let qend = -1
+    let vdd_level = 1e3
     let diff = v(sig) - v(base)
-    meas tran one find diff at=26.59u
-    meas tran zero find diff at=36.59u
-    meas tran q_one find v(q) at=27.7u
-    meas tran q_zero find v(q) at=37.7u
-    let one_mv = one * 1000
-    let zero_mv = zero * 1000
-    echo "case fif=$f phase=$ph step_mv = $&one_mv pedestal_mv = $&zero_mv q_one = $&q_one q_zero = $&q_zero"
-    if one_mv < $stepmin
-      set stepmin = "$&one_mv"
+    meas tran held find diff at=$&t_held
+    meas tran qend find v(q) at=$&t_decided
+    meas tran vdd_level find v(vdd) at=10n
+    let step_mv = 1000*held
+    let right = 0
+    if qend > vdd_level/2
+      let right = 1
     end
-    if zero_mv > $pedmax
-      set pedmax = "$&zero_mv"
+    echo "step_mv_$tag$ph = $&step_mv"
+    echo "decided_one_$tag$ph = $&right"
+    if step_mv < $stepmin
+      set stepmin = "$&step_mv"
     end
-    if cases = 0
-      meas tran iwin avg i(vdd) from=24.3u to=26.4u
-      meas tran ioff avg i(vdd) from=27u to=29.9u
-      let iwin_ua = -iwin * 1e6
-      let ioff_ua = -ioff * 1e6
-      echo "supply_ua_window = $&iwin_ua"
-      echo "supply_ua_idle = $&ioff_ua"
+    if right = 0
+      let count = $wrong + 1
+      set wrong = "$&count"
     end
-    let cases = cases + 1
     destroy all
   end
 end
+
+* NO INPUT
+alterparam amp = 0
+alterparam fif = 20e6
+alterparam phase = 0
+reset
+tran 1n $&t_stop 0 1n
+let held = 1
+let qend = 2
+let vdd_level = -1e3
+let diff = v(sig) - v(base)
+meas tran held find diff at=$&t_held
+meas tran qend find v(q) at=$&t_decided
+meas tran vdd_level find v(vdd) at=10n
+let pedestal_mv = 1000*held
+let right = 0
+if qend < vdd_level/2
+  let right = 1
+end
+echo "pedestal_mv = $&pedestal_mv"
+echo "decided_zero = $&right"
+if right = 0
+  let count = $wrong + 1
+  set wrong = "$&count"
+end
+
 echo "step_min_mv = $stepmin"
-echo "pedestal_max_mv = $pedmax"
-rusage totalcputime
+echo "pedestal_max_mv = $&pedestal_mv"
+echo "wrong_decisions = $wrong"
+
+shell python3 $ROOT/measure/cputime.py
 .endc
 .end

@@ -74,6 +74,6 @@ end
 echo "vth_min_mv = $vthmin"
 echo "vth_max_mv = $vthmax"
 echo "decide_ns_max = $tdecmax"
-rusage totalcputime
+shell python3 $ROOT/measure/cputime.py
 .endc
 .end

@@ -73,6 +73,6 @@ echo "i_ring_off_ua = $&i_ring_off_ua"
 echo "i_ring_on_ua = $&i_ring_on_ua"
 echo "i_total_off_ua = $&i_total_off_ua"
 echo "i_total_on_ua = $&i_total_on_ua"
-rusage totalcputime
+shell python3 $ROOT/measure/cputime.py
 .endc
 .end

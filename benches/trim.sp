@@ -151,6 +151,6 @@ echo "step_max_mhz = $&step_max"
 echo "swing_min_v = $&swing_min"
 echo "code_if20 = $&code_best"
 echo "lo_if20_mhz = $&lo_best"
-rusage totalcputime
+shell python3 $ROOT/measure/cputime.py
 .endc
 .end

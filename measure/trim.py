@@ -81,6 +81,7 @@ def trim_deck(header, netlist, deck=DECK, kit_cells=KIT_CELLS):
     if len(body) == len(lines) - 1:
         raise TrimError(f"{deck} has no .include of ../spice to replace")
     includes = [f".include {path}" for path in (header, netlist, kit_cells)]
+    body = [re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), line) for line in body]
     return "\n".join([lines[0], *includes, *body]) + "\n"
 
 

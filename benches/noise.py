@@ -34,7 +34,7 @@ GROUPS = [
     ("mixer_signal", r"\.xmix\.xm[123]\."),
     ("mixer_replica", r"\.xmix\.xm[456]\."),
     ("mixer_loads", r"\.xmix\.xr[12]\."),
-    ("ifamp_stage1", r"\.xifamp\.x\w*1[pnab]?\."),
+    ("ifamp_stage1", r"\.xifamp\.x[crsitmlb]1[pnab]\."),
     ("ifamp_other", r"\.xifamp\."),
     ("bias", r"\.xbias\."),
     ("detector", r"\.xdet\."),
@@ -56,6 +56,14 @@ def tick(number):
 
 def pulse(low, high, start, width, edge=150e-12):
     return f"pulse({low} {high} {start:.6e} {edge:.3e} {edge:.3e} {width - edge:.6e} 10u)"
+
+
+def sample_wave(vdd, edge=150e-12):
+    points = ["0 0"]
+    for start, stop in ((43, 51), (58, 64)):
+        points += [f"{tick(start):.6e} 0", f"{tick(start) + edge:.6e} {vdd}",
+                   f"{tick(stop) - edge:.6e} {vdd}", f"{tick(stop):.6e} 0"]
+    return f"pwl({' '.join(points)})"
 
 
 def chain(vdd, emf):
@@ -90,16 +98,18 @@ ved ed_src 0 dc {vdd} {pulse(0, vdd, tick(42), 23 * TICK)}
 vr1 r1_src 0 dc 0 {pulse(vdd, 0, tick(52), 13 * TICK)}
 vr2 r2_src 0 dc 0 {pulse(vdd, 0, tick(53), 12 * TICK)}
 vr3 r3_src 0 dc 0 {pulse(vdd, 0, tick(54), 11 * TICK)}
-vsb sb_src 0 dc 0 {pulse(0, vdd, tick(42), 10 * TICK)}
-vss ss_src 0 dc 0 {pulse(0, vdd, tick(58), 6 * TICK)}
+vbase base_src 0 dc 0 {pulse(0, vdd, tick(42), 10 * TICK)}
+* smp_sig also tracks from tick 43 to 51, so that its hold capacitor starts from the idle level that a
+* '0' bit leaves. Left at its operating point, it kicks det by some 20 mV when it is connected at tick 58.
+vsig sig_src 0 dc 0 {sample_wave(vdd)}
 vrst rst_src 0 dc {vdd} pwl(0 0 {tick(39):.6e} 0 {tick(39) + 150e-12:.6e} {vdd})
 rfe fe_src en_fe 1k
 red ed_src en_ed 1k
 rr1 r1_src rst_if1 1k
 rr2 r2_src rst_if2 1k
 rr3 r3_src rst_if3 1k
-rsb sb_src smp_base 1k
-rss ss_src smp_sig 1k
+rbase base_src smp_base 1k
+rsig sig_src smp_sig 1k
 rrst rst_src rst_n 1k
 cw_fe en_fe 0 30f
 cw_ed en_ed 0 15f
@@ -210,8 +220,12 @@ cl_ref if_ref 0 1p
 
 .control
 set num_threads=1
+set filetype=ascii
 set wr_singlescale
 set wr_vecnames
+ac lin 801 398e6 402e6
+let ac_gain = mag(v(xmix.rf_gate))/0.5
+write front_end_ac.raw ac_gain
 save v(xmix.rf_gate) v(emf)
 tran {FRONT_END_STEP:.3e} {stop:.6e} 0 {FRONT_END_STEP:.3e}
 wrdata {table} v(xmix.rf_gate) v(emf)
@@ -290,6 +304,8 @@ def main():
     report = [("op_idd_ua", op_idd)] + evaluate(folder)
     for name, value in report:
         print(f"{name} = {value:.4g}")
+    print("sensitivity_dbm is an estimate from .noise with the LO device held on, scaled by the transient's"
+          " conversion gain, with square-law detection computed")
     for name, seconds in cpu.items():
         print(f"cpu_{name}_s = {seconds:.1f}")
     print(f"cpu_s = {children_cpu() + time.process_time():.1f}")
@@ -319,11 +335,13 @@ def evaluate(folder):
     report.append(("s11_db", spectra.db(spectra.interpolate(ac["frequency"], ac["ac_s11"], F_RF))))
     report.append(("baw_peak_mhz", 1e-6 * ac["frequency"][ac["ac_gain"].argmax()]))
 
-    # BAW AND DIVIDER, TRANSIENT AT A FINE STEP
+    # BAW AND DIVIDER, TRANSIENT AT A FINE STEP AGAINST .AC OF THE SAME CIRCUIT
+    front_ac = spectra.read_raw(folder / "front_end_ac.raw")
+    front_ac_gain = spectra.interpolate(front_ac["frequency"], front_ac["ac_gain"], F_RF)
     t, front = read_wrdata(folder / "front_end.txt", ["v(xmix.rf_gate)", "v(emf)"])
     gate = spectra.tone_amplitude(t, front["v(xmix.rf_gate)"], F_RF, *SETTLED)
     source = spectra.tone_amplitude(t, front["v(emf)"], F_RF, *SETTLED)
-    report.append(("baw_tran_error_db", spectra.db(gate / (source / 2)) - spectra.db(ac_gain)))
+    report.append(("baw_tran_error_db", spectra.db(gate / (source / 2)) - spectra.db(front_ac_gain)))
 
     # CHAIN AT -50 DBM AND WITH NO INPUT
     strong = chain_figures(folder, "chain50")

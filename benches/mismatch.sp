@@ -5,8 +5,8 @@ wurx IF-fed chain from reset with the sequencer RTL, two idle bits then 10
 .include ../spice/wurx_sh.spice
 .include ../spice/wurx_slicer.spice
 
-* Differential IF amplitude, peak, that -50 dBm gives at ss_cold in the front-end bench.
-.param amp=18.38m
+* Differential IF amplitude, peak, that -50 dBm gives at the mixer output at ss_cold (noise bench).
+.param amp=17.4m
 .param fif=20e6
 .param tick=100n
 

@@ -5,9 +5,9 @@ wurx IF-fed baseband chain, smallest detector step at -55 dBm and no-input pedes
 .include ../spice/wurx_sh.spice
 .include ../spice/wurx_slicer.spice
 
-* Differential IF amplitude, peak. The front-end bench gives 20.73 mV at tt and 18.38 mV
-* at ss_cold for -50 dBm at the port, so -55 dBm takes the smaller less 5 dB.
-.param amp=10.34m
+* Differential IF amplitude, peak. The noise bench gives 20.0, 17.4 and 15.5 mV at the mixer
+* output for -50 dBm at tt, ss_cold and ff_hot, so -55 dBm takes the smallest less 5 dB.
+.param amp=8.71m
 .param fif=20e6
 .param phase=0
 
@@ -89,7 +89,7 @@ foreach f $freqs
   let index = index + 1
   set tag = $tags[$&index]
   foreach ph $phases
-    alterparam amp = 10.34m
+    alterparam amp = 8.71m
     alterparam fif = $f
     alterparam phase = $ph
     reset

@@ -12,3 +12,33 @@ d_cosim sequencer never left reset
 ----------------------------------
 
 d_cosim starts every Verilog input at 0 without an event, so the edge-triggered asynchronous reset never fired and every output stayed unknown, read as 0. The cosimulation wrapper starts its copy of rst_n high and follows the pin from 1 ps on, which gives the reset its falling edge. The product RTL is unchanged.
+
+Ring cannot reach the band at the slow corner
+---------------------------------------------
+
+The trim bench finds no code in the 1 to 40 MHz IF band at ss_cold. The LO spans 209.5 to 325.4 MHz at 0 C and 230.1 to 336.6 MHz at 70 C, so the smallest IF is 63 MHz. At tt the span is 283 to 471 MHz (14 codes in band) and at ff_hot 320 to 593 MHz (8 to 9 codes). The cause is the current-starved ring's delay at ss and 1.3 V with the present starving currents. The ring needs more speed at the top codes or a wider trim span. This is open, and trim_range and decode_corners stand in signoff/pending at ss_cold. First recorded attempt: the first-cut ring as it stands (trim bench at six points).
+
+Trim frequencies read zero at the low codes
+-------------------------------------------
+
+A trim sweep measured from 22 ns after a 1 ns enable printed 0 MHz for codes 0 to 7. The ring starts within 1 to 4 ns at every code, but the low codes ran out of edges before the ninth rising edge that the measurement asked for, and the starving bias had not settled, which read up to 5% high. The bench now measures from 130 ns, when the bias is within 0.5% at the slowest code and corner, and counts edges inside a fixed 12 ns window.
+
+Gate-level power run reported as failed
+---------------------------------------
+
+The second run of decode55 was reported as failed although ngspice finished. Its log lists the operating point, in which the node names error_count0 to error_count7 start a line, and the check for error lines matched them. Error lines are now matched as "error:" at the start of a line, in the chain bench and in the libngspice runner.
+
+Sampled capacitor kicked the detector in the noise bench
+--------------------------------------------------------
+
+The noise bench's pedestal at ss_cold read 8.4 mV instead of 1.1 mV. The sample-and-hold's sig capacitor started from the operating point, and when smp_sig connected it at tick 58 it pulled the detector output by about 20 mV. In the product the capacitor holds the level of the previous window. The bench now also samples once from tick 43 to 51 before the measured window, so the capacitor starts at the idle level.
+
+libngspice results depend on the run folder
+-------------------------------------------
+
+A libngspice run started outside its run folder does not read signoff's .spiceinit (ngbehavior=hsa, ng_nomodcheck) and gave a mixer IF amplitude of 24.8 mV against 20.0 mV with it, on the same deck. Every libngspice run now starts in its run folder and writes that .spiceinit first.
+
+Benches printed elapsed time, not CPU time
+------------------------------------------
+
+In ngspice 45, rusage totalcputime prints "Total elapsed time", which grows with the machine's load. Every deck now ends with a shell call of measure/cputime.py, which reads the CPU time of the ngspice process from /proc and prints cpu_s. A run that cannot read it fails.

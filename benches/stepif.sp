@@ -30,7 +30,11 @@ vsb seq_smp_base 0 pwl(0 0 't40+2*tick' 0 't40+2*tick+edge' {vdd} 't40+12*tick' 
 vr1 seq_rst_if1 0 pwl(0 {vdd} 't40+12*tick' {vdd} 't40+12*tick+edge' 0 't40+25*tick' 0 't40+25*tick+edge' {vdd})
 vr2 seq_rst_if2 0 pwl(0 {vdd} 't40+13*tick' {vdd} 't40+13*tick+edge' 0 't40+25*tick' 0 't40+25*tick+edge' {vdd})
 vr3 seq_rst_if3 0 pwl(0 {vdd} 't40+14*tick' {vdd} 't40+14*tick+edge' 0 't40+25*tick' 0 't40+25*tick+edge' {vdd})
-vss_ seq_smp_sig 0 pwl(0 0 't40+18*tick' 0 't40+18*tick+edge' {vdd} 't40+24*tick' {vdd} 't40+24*tick+edge' 0)
+* smp_sig also tracks from tick 43 to 51. A run from reset would otherwise start the sig capacitor at its
+* operating point, and its charge kicks the detector by some 20 mV at tick 58, which a previous idle
+* window would not do.
+vss_ seq_smp_sig 0 pwl(0 0 't40+3*tick' 0 't40+3*tick+edge' {vdd} 't40+11*tick' {vdd} 't40+11*tick+edge' 0
++ 't40+18*tick' 0 't40+18*tick+edge' {vdd} 't40+24*tick' {vdd} 't40+24*tick+edge' 0)
 vsl seq_clk_slice 0 pwl(0 0 't40+26*tick' 0 't40+26*tick+edge' {vdd} 't40+27*tick' {vdd} 't40+27*tick+edge' 0)
 
 * CONTROL BUFFERS AND WIRES

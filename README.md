@@ -1,6 +1,6 @@
 # ilmen-wurx
 
-ilmen-wurx is a duty-cycled 400 MHz on-off-keying wake-up receiver for a wearable patch chip, built as a hard macro on SKY130 1.8 V devices from one 1.3 to 1.5 V rail. It uses uncertain-IF detection: a free-running ring LO, trimmed by a 5-bit code, mixes the RF to an IF anywhere between 1 and 40 MHz, a three-stage IF amplifier raises it, and a square-law envelope detector, a sample-and-hold and a StrongARM slicer decide each 10 us bit. Every analog block draws bias only inside a 2.5 us window of each bit.
+ilmen-wurx is a duty-cycled 400 MHz on-off-keying wake-up receiver for a wearable patch chip, built as a hard macro on SKY130 1.8 V devices from one 1.3 to 1.5 V rail. It uses uncertain-IF detection. A free-running ring LO, trimmed by a 5-bit code, mixes the RF to an IF anywhere between 1 and 40 MHz. A three-stage IF amplifier raises it, and a square-law envelope detector, a sample-and-hold and a StrongARM slicer decide each 10 us bit. Every analog block draws bias only inside a 2.5 us window of each bit.
 
 ```
  50 ohm port -- BAW (off-core) -- rf_in --> mixer --> IF amplifier --> envelope --> sample --> slicer --> sequencer --> data
@@ -13,28 +13,66 @@ ilmen-wurx is a duty-cycled 400 MHz on-off-keying wake-up receiver for a wearabl
 
 ## Status
 
-The seven analog blocks exist as first-cut transistor netlists in `spice/`, and the sequencer's window function in `rtl/wurx_seq.sv`. The whole chain has not yet been simulated end to end, so the main rows (decoding, power, sensitivity) are not measured yet. Every row that is not met is listed in `signoff/pending` with its reason.
+The whole chain exists as first-cut transistors (seven blocks in `spice/`, joined by `spice/wurx_top.spice` with kit buffers on the sequencer's outputs) and decodes the pattern 110 at -55 dBm at tt, with the sequencer's RTL (`rtl/wurx_seq.sv`) running in ngspice's d_cosim. It also decodes 110 at -50 dBm at tt and ff_hot with the trim code that each corner's own search picks. At ss_cold the ring cannot reach the band, so no trim code exists there and the chain does not decode. That row and the others not met yet are listed in `signoff/pending` with their figures. Test mode, wake, the chain model, the sequencer's flow, the drawn core and the planted faults are not built yet.
 
 ## Results
 
-All figures below come from `signoff run signoff/wurx.toml` on the schematic (no layout exists yet), over the corners tt (1.4 V, 27 C), ss_cold (1.3 V, 0 C) and ff_hot (1.5 V, 70 C).
+All figures are from the schematic view, simulated with `signoff sim signoff/wurx.toml BENCH` (the same benches that `signoff run` judges) over the corners tt (1.4 V, 27 C), ss_cold (1.3 V, 0 C) and ff_hot (1.5 V, 70 C).
 
-| Row | Limit | Worst | Where | View | Status |
+| Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| lo_startup | at most 100 ns | 4.75 ns | ss_cold | schematic | met |
-| sequencer_bench | 0 failures | 0 | once | RTL, Icarus | met |
-| sequencer_reset | 0 unknown outputs | 0 | once | RTL, Icarus | met |
-| slicer_decision (project) | at most 100 ns | 6.5 ns | ss_cold | schematic | met |
-| slicer_vth_low, slicer_vth_high (project) | 8 to 16 mV | 9.0 to 14.4 mV | ss_cold, ff_hot | schematic | met |
-| decode_typ, decode_corners, power, sensitivity, trim_range, mismatch_decode, model rows, flow rows | | | | | pending |
+| decode_typ (decode55.bits_correct) | 3 bits at -55 dBm | 3 | | | met |
+| power (decode55.power_uw), stretch 40 | at most 80 uW | 30.2 (27.8 chain, 2.4 logic) | | | met, stretch met |
+| decode_corners (decode50.bits_correct) | 3 bits at -50 dBm | 3 (code 19, IF 19.9 MHz) | see pending | 3 (code 5, IF 17.3 MHz) | pending at ss_cold |
+| sensitivity (noise.sensitivity_dbm), stretch -62 | at most -55 dBm | -71.3 | -70.2 | -68.9 | met, estimate from .noise |
+| trim_range (trim.codes_in_band), 0 and 70 C | at least 1 code | 14 and 13 | 0 and 0 | 9 and 8 | pending at ss_cold |
+| mismatch_decode (mismatch.bits_correct), 40 samples | 2 bits | | 40 of 40 at 0 C and at 70 C | | met |
+| lo_startup (startup.lo_start_ns) | at most 100 ns | 2.6 | 4.75 | | met |
+| sequencer_bench, sequencer_reset | 0 | 0, 0 | | | met (RTL, Icarus) |
+| model_ber, model_agreement, sequencer_setup, _hold, _route | | | | | not built, pending |
 
-Figures from benches run by hand, outside `signoff run`, at tt only:
+Project rows, from the design review of the plan:
 
-| Figure | Value | Run |
-|---|---|---|
-| trim codes in band | 13 of 32, LO 285 to 473 MHz, largest step 9.8 MHz | `benches/trim.sp` at tt, 520 s of CPU |
-| slicer Vth over common mode | 11.2 to 12.3 mV, decision 2.3 ns | `benches/slicer.sp` at tt |
-| smallest sampled step, IF-fed at 6 mV differential | 110 mV over IF 1, 20, 40 MHz and four phases | `benches/stepif.sp` at tt, 397 s of CPU |
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| baw_tran_gain_low, _high (noise.baw_tran_error_db) | -0.2 to 0.2 dB | 0.034 | -0.036 | 0.051 |
+| mixer_if_50 (noise.mixer_if_mv_50) | at least 17.4 mV, the mismatch source | 20.0 | 17.4 | 15.5 (not judged) |
+| step_min_55 (stepif.step_min_mv) | at least 40 mV | 200 | 235 | 97 |
+| pedestal_55 (stepif.pedestal_max_mv) | at most 3 mV | 1.9 | 1.3 | 2.2 |
+| step_decisions (stepif.wrong_decisions) | 0 | 0 | 0 | 0 |
+| slicer_decision (slicer.decide_ns_max) | at most 100 ns | | 6.5 | |
+| slicer_vth_low, slicer_vth_high | 8 to 16 mV | | 9.0 to 14.4 over the corners | |
+
+More figures from the same runs:
+
+| Figure | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|
+| LO span over the 32 codes, MHz | 283 to 471 | 210 to 337 | 320 to 593 | trim |
+| largest step between codes, MHz | 9.6 | 7.9 | 13.5 | trim |
+| BAW and divider gain at 400 MHz (.ac), dB | 19.1 | 18.7 | 16.9 | noise |
+| S11 at 400 MHz, dB | -8.1 | -12.3 | -2.3 | noise |
+| mixer output noise, 10 to 30 MHz, nV/rtHz (budget 55) | 100.7 | 99.8 | 100.6 | noise |
+| detector step at -50 dBm, mV | 341 | 249 | 190 | noise |
+
+The mixer's output noise is about twice its budget, mostly from the replica half's RF device, and the sensitivity estimate still clears -55 dBm by 14 dB at the worst corner. The detector carries a level from one bit to the next, so the second '1' of 110 gives a third less than the first (191 and 128 mV at -55 dBm, tt). The match at ff_hot is -2.3 dB.
+
+## CPU time
+
+Each bench prints the CPU time of its simulations (cpu_s). The estimate is transistors times time steps times 10 us.
+
+| Bench | Estimate | CPU at tt | Other corners |
+|---|---|---|---|
+| decode55 (trim search, chain, gate-level sequencer) | 210 transistors x 630k steps = 22 min | 18.5 min chain + 7.5 min gates + 0.7 min trim | tt only |
+| decode50 (trim search, chain) | as decode55's chain | 20.8 min | 20.1 min at ff_hot |
+| noise | | 4.3 min | 4.3 min, 4.4 min |
+| trim | 56 transistors x 32 codes | 43 s a point | 6 points |
+| mismatch | | 20 s a sample | 80 samples at ss_cold |
+| stepif | | 30 s | 32 s, 30 s |
+| startup | | 11 s | |
+
+## Runs outside CI
+
+`make chain-transistors` runs one chain at tt with the gate-level sequencer at transistor level in place of d_cosim, for comparison with decode55's summed power. `make full-bit` runs the chain with the carrier on for the whole bit at eight carrier phases, and with the transmitter leading and lagging by 2.5 us. Their results are in `doc/outside_ci.rst`.
 
 ## Commands
 
@@ -43,6 +81,6 @@ make        # installs the Python packages, builds the sequencer and its gate ne
 make test   # unit tests of the measurement code, then the same sign-off
 ```
 
-The project needs the `signoff` command, which is installed on the development and CI machines. It judges every row of the specification; only a last line of SIGNOFF PASS is signed off. While rows stand in `signoff/pending` its verdict is SIGNOFF OPEN.
+The project needs the `signoff` command, which is installed on the development and CI machines. It judges every row of the specification, and only a last line of SIGNOFF PASS is signed off. While rows stand in `signoff/pending` its verdict is SIGNOFF OPEN.
 
 Tools: ngspice 45 with libngspice and its d_cosim Icarus bridge, Icarus Verilog, Yosys with read_slang, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and scipy. CI runs `.ci/run`, which installs what it uses and calls `make test`.

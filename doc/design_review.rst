@@ -15,42 +15,42 @@ The plan was reviewed before design work. The table keeps each finding, its fail
      - The detector step at -55 dBm was taken from the differential amplitude, so it was about twice too large.
      - serious
      - Step is n Vt ln I0(a / n Vt) with a = A/2; port to detector at least 53 dB.
-     - benches/stepif.sp by hand at tt (110 mV at 6 mV IF input); the row is pending.
+     - Project row step_min_55 (stepif bench, IF 1, 20 and 40 MHz at four phases): 97 mV at ff_hot, the worst corner. decode55 at tt.
    * - R2
      - Chain gain moved about 10 dB over corners because gain rested on a fixed current times a poly resistance.
      - serious
      - Gain by ratios or a constant-gm current.
-     - Not yet measured over corners; pending.
+     - noise bench: port to detector input 61.6, 60.8 and 57.1 dB small-signal at tt, ss_cold and ff_hot (4.5 dB spread), pedestal 1.8, 1.1 and 2.3 mV; decode50 decodes at ff_hot.
    * - R3
      - Stage 3 captured the IF's instantaneous value at its release.
      - serious
      - A poly resistor from each coupled gate to its bias beside the reset switch.
-     - In wurx_ifamp; the phase sweep of benches/stepif.sp by hand at tt.
+     - In wurx_ifamp. stepif's four IF phases differ by at most 22 mV of 108 (ff_hot, 1 MHz); the full-bit carrier phase sweep is a make target (doc/outside_ci.rst).
    * - R4
      - The gate-level sequencer inside the chain run would exceed the run limit.
      - serious
      - Two runs, chain with RTL in d_cosim plus the gate-level sequencer alone.
-     - The gate netlist is built by make; decode55 is pending.
+     - decode55: chain 18.5 CPU-minutes, gate-level run 7.5; make chain-transistors compares the all-transistor power.
    * - R5
      - A 100 ps transient step detunes the BAW.
      - serious
      - At most 20 ps while the carrier is on; measure/ngshared.py limits the step per interval through libngspice.
-     - Pending with the noise bench.
+     - Project rows baw_tran_gain_low and _high: 0.034, -0.036 and 0.051 dB at tt, ss_cold and ff_hot, 2.8 to 3.4 us after keying, 5 ps step.
    * - R6
      - CI would not finish on two cores.
      - serious
      - Short keyed benches, CPU time printed.
-     - Pending with the chain benches.
+     - CPU time of every bench in the README; CI's wall time is recorded there after the first whole run.
    * - R7
      - A mismatch row of identical counts is refused.
      - serious
      - margin_mv printed beside the count (measure/bits.py, decision_margin).
-     - Pending with the mismatch bench.
+     - mismatch bench prints margin_mv; 40 samples at ss_cold give distinct margins at 0 and 70 C.
    * - R8
      - Clocked flops miss the 40 uW stretch.
      - minor
      - Once-per-bit registers behind sky130_fd_sc_hd__dlclkp_1.
-     - In rtl/wurx_seq.sv; power pending.
+     - decode55: logic 2.4 uW of 30.2 uW at tt.
    * - R9
      - NMOS-input StrongARM too slow at low common mode at ss.
      - serious
@@ -60,22 +60,81 @@ The plan was reviewed before design work. The table keeps each finding, its fail
      - Detector output floats high at power-up.
      - serious
      - Output pulled low while rst_n is low; benches start from reset.
-     - In wurx_envdet; decode55 pending.
+     - decode55 and decode50 start from reset with two idle bits and read both as 0.
    * - R11
      - RF-gate bias sags between windows.
      - serious
      - Gate-bias leg stays on.
-     - In wurx_mixer; decode55 pending.
+     - decode55's idle and '0' bits; the no-input pedestal of stepif and noise.
    * - R12
      - A trim search can pick a stalled code.
      - minor
      - Swing checked and measurements cleared for every code.
-     - benches/trim.sp prints swing_min_v (1.45 V at tt, by hand).
+     - trim prints every code's swing (smallest 1.35 V at ss_cold); the search in decode50 skips codes under 0.9 vdd.
    * - R13
      - A width-ratio Vth grows with common mode.
      - minor
      - Vth checked over 0.35 to 0.75 V.
      - slicer_vth_low and slicer_vth_high rows.
+
+Review of the first-cut circuits
+--------------------------------
+
+The first-cut blocks were read and their benches run at all three corners. This table keeps the state of each finding.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Id
+     - Failing case
+     - Severity
+     - State
+     - Covered by
+   * - C1
+     - The ring spans only 210 to 337 MHz at ss_cold, so no code is in band.
+     - serious
+     - Open. The ring is unchanged.
+     - trim_range at six points; pending at ss_cold.
+   * - C2
+     - The detector carries a level from one bit to the next.
+     - serious
+     - Open. decode55 shows it (second '1' 128 mV against 191 mV).
+     - Pending as detector_carry_over.
+   * - C3
+     - The BAW's transient gain was measured before it settled.
+     - serious
+     - Fixed. Measured 2.8 to 3.4 us after keying, with a 5 ps step.
+     - baw_tran_gain_low and _high.
+   * - C4
+     - A failed measurement keeps its old value.
+     - serious
+     - Fixed in the benches of this revision. Each value is preset to a failing one and checked.
+     - Every bench's figures.
+   * - C5
+     - The trim bench took 520 s a point.
+     - serious
+     - Fixed. It measures from 130 ns over 12 ns, 43 s a point.
+     - trim's cpu_s.
+   * - C6
+     - IF-fed controls came from ideal sources, smp_sig off a tick late.
+     - minor
+     - Fixed. stepif and mismatch drive their controls through kit buffers on the sequencer's ticks.
+     - step_min_55, pedestal_55, mismatch_decode.
+   * - C7
+     - The mixer's output noise is twice its budget.
+     - minor
+     - Measured at 100 nV/rtHz with each contributor printed. The sensitivity row holds.
+     - noise bench; pending as mixer_noise.
+   * - C8
+     - The IF amplifier's step falls with IF.
+     - minor
+     - The smallest step at -55 dBm is 97 mV, at ff_hot and 40 MHz.
+     - step_min_55.
+   * - C9
+     - S11 at 400 MHz varies over corners.
+     - minor
+     - Printed per corner (-8.1, -12.3 and -2.3 dB).
+     - noise bench.
 
 Second review
 -------------

@@ -25,7 +25,7 @@ The plan was reviewed before design work. The table keeps each finding, its fail
      - Stage 3 captured the IF's instantaneous value at its release.
      - serious
      - A poly resistor from each coupled gate to its bias beside the reset switch.
-     - In wurx_ifamp. stepif's four IF phases differ by at most 22 mV of 108 (ff_hot, 1 MHz); the full-bit carrier phase sweep is a make target (doc/outside_ci.rst).
+     - In wurx_ifamp. stepif's four IF phases differ by at most 24 mV of 109 (ff_hot, 1 MHz); the full-bit carrier phase sweep is a make target (doc/outside_ci.rst).
    * - R4
      - The gate-level sequencer inside the chain run would exceed the run limit.
      - serious

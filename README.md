@@ -21,12 +21,12 @@ All figures are from the schematic view, simulated with `signoff sim signoff/wur
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| decode_typ (decode55.bits_correct) | 3 bits at -55 dBm | 3 | | | met |
-| power (decode55.power_uw), stretch 40 | at most 80 uW | 30.2 (27.8 chain, 2.4 logic) | | | met, stretch met |
+| decode_typ (decode55.bits_correct) | 3 bits at -55 dBm | 3 (code 19, IF 19.9 MHz) | | | met |
+| power (decode55.power_uw), stretch 40 | at most 80 uW | 32.0 (29.6 chain and bias, 2.4 logic) | | | met, stretch met |
 | decode_corners (decode50.bits_correct) | 3 bits at -50 dBm | 3 (code 19, IF 19.9 MHz) | see pending | 3 (code 5, IF 17.3 MHz) | pending at ss_cold |
 | sensitivity (noise.sensitivity_dbm), stretch -62 | at most -55 dBm | -71.3 | -70.2 | -68.9 | met, estimate from .noise |
 | trim_range (trim.codes_in_band), 0 and 70 C | at least 1 code | 14 and 13 | 0 and 0 | 9 and 8 | pending at ss_cold |
-| mismatch_decode (mismatch.bits_correct), 40 samples | 2 bits | | 40 of 40 at 0 C and at 70 C | | met |
+| mismatch_decode (mismatch.bits_correct), 40 samples | 2 bits | | 40 of 40 at 0 C and at 70 C, margin at least 75.4 and 127.8 mV | | met |
 | lo_startup (startup.lo_start_ns) | at most 100 ns | 2.6 | 4.75 | | met |
 | sequencer_bench, sequencer_reset | 0 | 0, 0 | | | met (RTL, Icarus) |
 | model_ber, model_agreement, sequencer_setup, _hold, _route | | | | | not built, pending |
@@ -54,7 +54,7 @@ More figures from the same runs:
 | mixer output noise, 10 to 30 MHz, nV/rtHz (budget 55) | 100.7 | 99.8 | 100.6 | noise |
 | detector step at -50 dBm, mV | 341 | 249 | 190 | noise |
 
-The mixer's output noise is about twice its budget, mostly from the replica half's RF device, and the sensitivity estimate still clears -55 dBm by 14 dB at the worst corner. The detector carries a level from one bit to the next, so the second '1' of 110 gives a third less than the first (191 and 128 mV at -55 dBm, tt). The match at ff_hot is -2.3 dB.
+The mixer's output noise is about twice its budget, mostly from the replica half's RF device, and the sensitivity estimate still clears -55 dBm by 14 dB at the worst corner. The detector carries a level from one bit to the next, so the second '1' of 110 gives half of the first (279 and 142 mV at -55 dBm, tt). The match at ff_hot is -2.3 dB.
 
 ## CPU time
 
@@ -62,7 +62,7 @@ Each bench prints the CPU time of its simulations (cpu_s). The estimate is trans
 
 | Bench | Estimate | CPU at tt | Other corners |
 |---|---|---|---|
-| decode55 (trim search, chain, gate-level sequencer) | 210 transistors x 630k steps = 22 min | 18.5 min chain + 7.5 min gates + 0.7 min trim | tt only |
+| decode55 (trim search, chain, gate-level sequencer) | 210 transistors x 630k steps = 22 min for the chain | 30.7 min in all (about 22 chain, 7.5 gates, 0.7 trim) | tt only |
 | decode50 (trim search, chain) | as decode55's chain | 20.8 min | 20.1 min at ff_hot |
 | noise | | 4.3 min | 4.3 min, 4.4 min |
 | trim | 56 transistors x 32 codes | 43 s a point | 6 points |

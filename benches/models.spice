@@ -4,7 +4,8 @@
 .func emf_dbm(p) {20*sqrt(1e-3*pwr(10, p/10))}
 
 * BAW resonator, modified Butterworth-Van Dyke
-.subckt wurx_baw a b params: fs=393.5e6
+* Series resonance placed so that BAW and the mixer's divider peak at 400 MHz at tt.
+.subckt wurx_baw a b params: fs=393.88e6
 .param cm=47f
 .param lm={1/(pwr(2*3.141592653589793*fs, 2)*cm)}
 .param rm={2*3.141592653589793*fs*lm/1000}

@@ -78,7 +78,7 @@ xbias ibias vbn vdd 0 wurx_bias
 * PORT AND BAW
 vemf emf 0 dc 0 ac 1 sin(0 {emf:.6e} {F_RF:.6e} 0)
 xport emf port wurx_port
-xbaw port rf_in wurx_baw fs=393.88e6
+xbaw port rf_in wurx_baw
 * The BAW passes no DC, so the pin needs a leak to define the operating point.
 rleak rf_in 0 1g
 
@@ -207,7 +207,7 @@ ibias 0 ibias 1u
 xbias ibias vbn vdd 0 wurx_bias
 vemf emf 0 dc 0 ac 1 sin(0 {emf:.6e} {F_RF:.6e} 0)
 xport emf port wurx_port
-xbaw port rf_in wurx_baw fs=393.88e6
+xbaw port rf_in wurx_baw
 rleak rf_in 0 1g
 
 * MIXER, LO DEVICE HELD ON AS IN .AC

@@ -16,7 +16,7 @@ d_cosim starts every Verilog input at 0 without an event, so the edge-triggered 
 Ring cannot reach the band at the slow corner
 ---------------------------------------------
 
-The trim bench finds no code in the 1 to 40 MHz IF band at ss_cold. The LO spans 209.5 to 325.4 MHz at 0 C and 230.1 to 336.6 MHz at 70 C, so the smallest IF is 63 MHz. At tt the span is 283 to 471 MHz (14 codes in band) and at ff_hot 320 to 593 MHz (8 to 9 codes). The cause is the current-starved ring's delay at ss and 1.3 V with the present starving currents. The ring needs more speed at the top codes or a wider trim span. This is open, and trim_range and decode_corners stand in signoff/pending at ss_cold. First recorded attempt: the first-cut ring as it stands (trim bench at six points).
+The trim bench finds no code in the 1 to 40 MHz IF band at ss_cold. The LO spans 209.5 to 325.4 MHz at 0 C and 230.1 to 336.6 MHz at 70 C, so the smallest IF is 63 MHz. At tt the span is 283 to 471 MHz (14 codes in band) and at ff_hot 320 to 593 MHz (8 to 9 codes). The cause is the current-starved ring's delay at ss and 1.3 V with the present starving currents. The ring needs more speed at the top codes or a wider trim span. This is open, and trim_range stands in signoff/pending at ss_cold. decode50 still decodes 110 at -50 dBm there with code 31 (IF 74.6 MHz), outside the band. First recorded attempt: the first-cut ring as it stands (trim bench at six points).
 
 Trim frequencies read zero at the low codes
 -------------------------------------------
@@ -42,3 +42,8 @@ Benches printed elapsed time, not CPU time
 ------------------------------------------
 
 In ngspice 45, rusage totalcputime prints "Total elapsed time", which grows with the machine's load. Every deck now ends with a shell call of measure/cputime.py, which reads the CPU time of the ngspice process from /proc and prints cpu_s. A run that cannot read it fails.
+
+Cosimulated sequencer counted an extra clock
+--------------------------------------------
+
+decode50 at ss_cold stopped with no data_strobe in frame 1: the strobe came one tick early, so the RTL in d_cosim had counted one extra ref_clk edge between 6.7 and 16.5 us. The input bridge reads x inside its 1 mV band, and Verilog counts both 0 to x and x to 1 as rising edges, so a time point that lands in the band on a slow edge adds a clock. The cosimulation wrapper now passes only a definite 1 on ref_clk and q, and rst_n is low only on a definite 0. The rerun at ss_cold keeps every frame on its ticks. The product RTL is unchanged.

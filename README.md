@@ -13,7 +13,7 @@ ilmen-wurx is a duty-cycled 400 MHz on-off-keying wake-up receiver for a wearabl
 
 ## Status
 
-The whole chain exists as first-cut transistors (seven blocks in `spice/`, joined by `spice/wurx_top.spice` with kit buffers on the sequencer's outputs) and decodes the pattern 110 at -55 dBm at tt, with the sequencer's RTL (`rtl/wurx_seq.sv`) running in ngspice's d_cosim. It also decodes 110 at -50 dBm at tt and ff_hot with the trim code that each corner's own search picks. At ss_cold the ring cannot reach the band, so no trim code exists there and the chain does not decode. That row and the others not met yet are listed in `signoff/pending` with their figures. Test mode, wake, the chain model, the sequencer's flow, the drawn core and the planted faults are not built yet.
+The whole chain exists as first-cut transistors (seven blocks in `spice/`, joined by `spice/wurx_top.spice` with kit buffers on the sequencer's outputs) and decodes the pattern 110 at -55 dBm at tt, with the sequencer's RTL (`rtl/wurx_seq.sv`) running in ngspice's d_cosim. It also decodes 110 at -50 dBm at every corner with the trim code that each corner's own search picks. At ss_cold the ring cannot reach the band, so the search picks the fastest code, whose IF of 74.6 MHz lies outside the 1 to 40 MHz band. The IF amplifier still passes enough of it at -50 dBm (steps of 58 and 53 mV), but the trim range row is missed there. That row and the others not met yet are listed in `signoff/pending` with their figures. Test mode, wake, the chain model, the sequencer's flow, the drawn core and the planted faults are not built yet.
 
 ## Results
 
@@ -23,7 +23,7 @@ All figures are from the schematic view, simulated with `signoff sim signoff/wur
 |---|---|---|---|---|---|
 | decode_typ (decode55.bits_correct) | 3 bits at -55 dBm | 3 (code 19, IF 19.9 MHz) | | | met |
 | power (decode55.power_uw), stretch 40 | at most 80 uW | 32.0 (29.6 chain and bias, 2.4 logic) | | | met, stretch met |
-| decode_corners (decode50.bits_correct) | 3 bits at -50 dBm | 3 (code 19, IF 19.9 MHz) | see pending | 3 (code 5, IF 17.3 MHz) | pending at ss_cold |
+| decode_corners (decode50.bits_correct) | 3 bits at -50 dBm | 3 (code 19, IF 19.9 MHz) | 3 (code 31, IF 74.6 MHz) | 3 (code 5, IF 17.3 MHz) | met |
 | sensitivity (noise.sensitivity_dbm), stretch -62 | at most -55 dBm | -71.3 | -70.2 | -68.9 | met, estimate from .noise |
 | trim_range (trim.codes_in_band), 0 and 70 C | at least 1 code | 14 and 13 | 0 and 0 | 9 and 8 | pending at ss_cold |
 | mismatch_decode (mismatch.bits_correct), 40 samples | 2 bits | | 40 of 40 at 0 C and at 70 C, margin at least 75.4 and 127.8 mV | | met |
@@ -63,7 +63,7 @@ Each bench prints the CPU time of its simulations (cpu_s). The estimate is trans
 | Bench | Estimate | CPU at tt | Other corners |
 |---|---|---|---|
 | decode55 (trim search, chain, gate-level sequencer) | 210 transistors x 630k steps = 22 min for the chain | 30.7 min in all (about 22 chain, 7.5 gates, 0.7 trim) | tt only |
-| decode50 (trim search, chain) | as decode55's chain | 20.8 min | 20.1 min at ff_hot |
+| decode50 (trim search, chain) | as decode55's chain | 20.8 min | 18.8 min at ss_cold, 20.1 min at ff_hot |
 | noise | | 4.3 min | 4.3 min, 4.4 min |
 | trim | 56 transistors x 32 codes | 43 s a point | 6 points |
 | mismatch | | 20 s a sample | 80 samples at ss_cold |

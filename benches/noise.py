@@ -70,18 +70,7 @@ def chain(vdd, emf):
     """Port, BAW, mixer, IF amplifier, detector and sample-and-hold, controls on the window's timing."""
     t_lo = 1 / F_LO
     return f"""
-* SUPPLY AND BIAS
-vsup vdd 0 {vdd}
-ibias 0 ibias 1u
-xbias ibias vbn vdd 0 wurx_bias
-
-* PORT AND BAW
-vemf emf 0 dc 0 ac 1 sin(0 {emf:.6e} {F_RF:.6e} 0)
-xport emf port wurx_port
-xbaw port rf_in wurx_baw
-* The BAW passes no DC, so the pin needs a leak to define the operating point.
-rleak rf_in 0 1g
-
+{supply_and_port(vdd, emf)}
 * LO
 * A bench source with the swing and edges of the ring's LO buffer, through about its output
 * resistance. It starts with en_fe, as the ring does, and sits high at DC, so .ac and .noise
@@ -199,17 +188,25 @@ wrdata {table} v(xmix.rf_gate) v(emf) v(if_sig) v(if_ref) v(if_p) v(if_n) v(det)
 """
 
 
-def front_end_deck(header, netlist, vdd, emf, stop, table):
-    return f"""noise front end, BAW and divider at a fine step
-{includes(header, netlist)}
+def supply_and_port(vdd, emf):
+    return f"""* SUPPLY AND BIAS
 vsup vdd 0 {vdd}
 ibias 0 ibias 1u
 xbias ibias vbn vdd 0 wurx_bias
+
+* PORT AND BAW
 vemf emf 0 dc 0 ac 1 sin(0 {emf:.6e} {F_RF:.6e} 0)
 xport emf port wurx_port
 xbaw port rf_in wurx_baw
+* The BAW passes no DC, so the pin needs a leak to define the operating point.
 rleak rf_in 0 1g
+"""
 
+
+def front_end_deck(header, netlist, vdd, emf, stop, table):
+    return f"""noise front end, BAW and divider at a fine step
+{includes(header, netlist)}
+{supply_and_port(vdd, emf)}
 * MIXER, LO DEVICE HELD ON AS IN .AC
 vlo lo 0 {vdd}
 ven en_src 0 {vdd}

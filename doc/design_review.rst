@@ -30,7 +30,7 @@ The plan was reviewed before design work. The table keeps each finding, its fail
      - The gate-level sequencer inside the chain run would exceed the run limit.
      - serious
      - Two runs, chain with RTL in d_cosim plus the gate-level sequencer alone.
-     - decode55: 30.7 CPU-minutes with the gate-level run (7.5); make chain-transistors compares the all-transistor power.
+     - decode55: 24.7 CPU-minutes with the gate-level run; make chain-transistors compares the all-transistor power (doc/outside_ci.rst).
    * - R5
      - A 100 ps transient step detunes the BAW.
      - serious
@@ -50,7 +50,7 @@ The plan was reviewed before design work. The table keeps each finding, its fail
      - Clocked flops miss the 40 uW stretch.
      - minor
      - Once-per-bit registers behind sky130_fd_sc_hd__dlclkp_1.
-     - decode55: logic 2.4 uW of 32.0 uW at tt.
+     - decode55: logic 2.4 uW of 32.1 uW at tt.
    * - R9
      - NMOS-input StrongARM too slow at low common mode at ss.
      - serious
@@ -98,7 +98,7 @@ The first-cut blocks were read and their benches run at all three corners. This 
    * - C2
      - The detector carries a level from one bit to the next.
      - serious
-     - Open. decode55 shows it (second '1' 142 mV against 279 mV at tt).
+     - Open. decode55 shows it (second '1' 145 mV against 316 mV at tt).
      - Pending as detector_carry_over.
    * - C3
      - The BAW's transient gain was measured before it settled.

@@ -48,14 +48,15 @@ table:
 	@for config in $(CONFIGS); do name=$$(basename $$config .toml); cat build/signoff/$$name/spec/table.md 2>/dev/null || echo "no table for $$name"; done
 
 # OUTSIDE CI
-# Long runs at tt, with the kit's own corner library, whose results are written into doc/.
+# Long runs at tt, whose results are written into doc/. They take the same combined models as the
+# sign-off runs, because the kit's other library gives a different chain gain.
 OUTSIDE  := build/outside
 BLOCKS   := $(addprefix spice/,wurx_bias.spice wurx_mixer.spice wurx_ring.spice wurx_ifamp.spice wurx_envdet.spice wurx_sh.spice wurx_slicer.spice)
 TT_CODE  ?= 19
 
-$(OUTSIDE)/header_tt.spice:
+$(OUTSIDE)/header_tt.spice: benches/header_tt.spice.in
 	mkdir -p $(@D)
-	printf '.lib "$(PDK_ROOT)/sky130A/libs.tech/ngspice/sky130.lib.spice" tt\n.temp 27\n.param vdd=1.4\n' > $@
+	sed 's|@KIT@|$(PDK_ROOT)/sky130A/libs.tech/combined|' $< > $@
 
 $(OUTSIDE)/cells.spice: $(BLOCKS)
 	mkdir -p $(@D)

@@ -47,3 +47,8 @@ Cosimulated sequencer counted an extra clock
 --------------------------------------------
 
 decode50 at ss_cold stopped with no data_strobe in frame 1: the strobe came one tick early, so the RTL in d_cosim had counted one extra ref_clk edge between 6.7 and 16.5 us. The input bridge reads x inside its 1 mV band, and Verilog counts both 0 to x and x to 1 as rising edges, so a time point that lands in the band on a slow edge adds a clock. The cosimulation wrapper now passes only a definite 1 on ref_clk and q, and rst_n is low only on a definite 0. The rerun at ss_cold keeps every frame on its ticks. The product RTL is unchanged.
+
+Runs outside CI took other models
+---------------------------------
+
+The first full-bit and all-transistor runs read the kit's ngspice corner library (sky130.lib.spice, tt), while the sign-off runs read the kit's combined models. At the same trim code and BAW, the first '1' at -55 dBm gave 158 to 160 mV of sig - base against 279 mV in decode55. The make targets now write a header with the same combined model files as the sign-off runs, and the full-bit run then gives 316 mV, equal to decode55's. Figures from the first runs are not used.

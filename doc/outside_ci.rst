@@ -1,0 +1,38 @@
+Runs outside CI
+===============
+
+Two chain runs are too long for CI and are kept as make targets. Both run at tt (1.4 V, 27 C) with trim code 19 (LO 419.9 MHz, IF 19.9 MHz), the code that the trim search picks there, and with the same combined models of the kit as the sign-off runs. The figures below are from the schematic view.
+
+Full-bit carrier
+----------------
+
+``make full-bit`` runs the whole chain from reset with two idle bits and one '1'. The carrier is on for the whole '1' bit at eight carrier phases (0 to 315 degrees in steps of 45), and at phase 0 with the transmitter leading and lagging the frame by 2.5 us. The CI benches key the carrier only from tick 30 to 66.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - sig - base at -55 dBm (mV)
+     - Bit read
+   * - phases 0 to 315 degrees
+     - 316.29 to 316.88
+     - 1 in every case
+   * - leading by 2.5 us
+     - 316.41
+     - 1
+   * - lagging by 2.5 us
+     - 316.41
+     - 1
+
+- The spread over the eight phases is 0.016 dB, and 0.016 dB with the lead and lag cases, against the 0.5 dB allowed.
+- The step equals decode55's first '1' (316.4 mV), so keying the carrier from tick 30 leaves the signal sample where the full-bit carrier puts it.
+- The ten runs took 8,589 s of CPU, 625 to 917 s each.
+
+An earlier run of this target read the kit's other model library and gave 160 mV. It is not used (see the design failures).
+
+All-transistor chain
+--------------------
+
+``make chain-transistors`` runs decode55's first frames (two idle bits, then 110 at -55 dBm) with the gate-level sequencer at transistor level inside the chain, in place of the RTL in d_cosim. Its power is compared with decode55's sum of the chain run and the separate gate-level run.
+
+This run with the combined models had not finished when this note was written (over 92 CPU-minutes at that point), so no comparison is recorded yet. An earlier run with the kit's other model library decoded 00110 and gave 33.4 uW against 32.0 uW for decode55 with those models (4.1% apart). Because the models differed, that run does not count as the comparison.

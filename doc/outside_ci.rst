@@ -35,4 +35,4 @@ All-transistor chain
 
 ``make chain-transistors`` runs decode55's first frames (two idle bits, then 110 at -55 dBm) with the gate-level sequencer at transistor level inside the chain, in place of the RTL in d_cosim. Its power is compared with decode55's sum of the chain run and the separate gate-level run.
 
-This run with the combined models had not finished when this note was written (over 92 CPU-minutes at that point), so no comparison is recorded yet. An earlier run with the kit's other model library decoded 00110 and gave 33.4 uW against 32.0 uW for decode55 with those models (4.1% apart). Because the models differed, that run does not count as the comparison.
+This run with the combined models had not finished when this note was written (over 92 CPU-minutes at that point), so no comparison is recorded yet. An earlier run with the kit's other model library decoded 00110 and gave 33.4 uW, against 32.0 uW for decode55 with the combined models (4.1% apart). Because the models differed, that run does not count as the comparison.

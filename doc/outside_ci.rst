@@ -35,4 +35,29 @@ All-transistor chain
 
 ``make chain-transistors`` runs decode55's first frames (two idle bits, then 110 at -55 dBm) with the gate-level sequencer at transistor level inside the chain, in place of the RTL in d_cosim. Its power is compared with decode55's sum of the chain run and the separate gate-level run.
 
-This run with the combined models had not finished when this note was written (over 92 CPU-minutes at that point), so no comparison is recorded yet. An earlier run with the kit's other model library decoded 00110 and gave 33.4 uW, against 32.0 uW for decode55 with the combined models (4.1% apart). Because the models differed, that run does not count as the comparison.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - All-transistor run
+     - decode55 (CI run)
+   * - bits read (idle, idle, 1, 1, 0)
+     - 00110
+     - 00110
+   * - sig - base of the two '1' bits (mV)
+     - 316.9, 143.8
+     - 316.4, 144.6
+   * - chain and bias (uW)
+     - 30.06
+     - 29.61
+   * - logic (uW)
+     - 2.46
+     - 2.45
+   * - total (uW)
+     - 32.53
+     - 32.06
+
+- The two totals differ by 1.5%, inside the 5% allowed.
+- The run took 6,454 s of CPU, against 1,482 s for both runs of decode55.
+
+An earlier run with the kit's other model library gave 33.4 uW. It is not used.

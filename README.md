@@ -76,7 +76,7 @@ Each bench prints the CPU time of its simulations (cpu_s). The estimate is trans
 
 ## Runs outside CI
 
-`make chain-transistors` runs one chain at tt with the gate-level sequencer at transistor level in place of d_cosim, for comparison with decode55's summed power. `make full-bit` runs the chain with the carrier on for the whole bit at eight carrier phases, and with the transmitter leading and lagging by 2.5 us. Their results are in `doc/outside_ci.rst`. The full-bit carrier gives the same step as decode55's keyed carrier (316.4 mV), with 0.016 dB of spread over phase, lead and lag. The all-transistor comparison is not recorded yet.
+`make chain-transistors` runs one chain at tt with the gate-level sequencer at transistor level in place of d_cosim, for comparison with decode55's summed power. `make full-bit` runs the chain with the carrier on for the whole bit at eight carrier phases, and with the transmitter leading and lagging by 2.5 us. Their results are in `doc/outside_ci.rst`. The full-bit carrier gives the same step as decode55's keyed carrier (316.4 mV), with 0.016 dB of spread over phase, lead and lag. The all-transistor chain decodes the same bits and draws 32.5 uW, 1.5% above decode55's 32.1 uW.
 
 ## Commands
 

@@ -7,7 +7,7 @@ IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test deps build unit signoff table sequencer-bench chain-transistors full-bit clean
+.PHONY: all test deps build unit signoff table sequencer-bench chain-transistors full-bit crossings clean
 
 all: deps build signoff table
 
@@ -72,6 +72,14 @@ full-bit: build $(OUTSIDE)/header_tt.spice $(OUTSIDE)/cells.spice
 	mkdir -p $(OUTSIDE)/full_bit
 	SIGNOFF_VDD=1.4 SIGNOFF_HEADER=$(abspath $(OUTSIDE)/header_tt.spice) SIGNOFF_NETLIST=$(abspath $(OUTSIDE)/cells.spice) \
 	$(PYTHON) benches/full_bit.py --out $(OUTSIDE)/full_bit --code $(TT_CODE) | tee $(OUTSIDE)/full_bit/result.txt
+
+CROSSING_BENCHES := startup trim slicer stepif noise
+CROSSING_RUN := signoff sim crossings/wurx_crossings.toml $(CROSSING_BENCHES) -j 4 --out build/crossings
+
+crossings:
+	$(CROSSING_RUN)
+	$(PYTHON) measure/crossings.py crossings/wurx_crossings.toml build/crossings/spec/values.csv \
+		--command "make crossings  # $(CROSSING_RUN)" --out doc/crossings.rst
 
 clean:
 	rm -rf build

@@ -9,7 +9,7 @@ import time
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from measure import bits, power  # noqa: E402
+from measure import bits, ngshared, power  # noqa: E402
 from measure.waves import read_wrdata  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -20,13 +20,6 @@ CARRIER_ON, CARRIER_OFF = 30, 66
 READ_TICK = 65.5  # both samples held, before clk_slice
 F_RF = 400e6
 IDLE_BITS = [0, 0]
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"{name} is not set: run this bench through signoff")
-    return value
 
 
 def tick_time(frame, tick):
@@ -186,11 +179,11 @@ def run_shared(deck, windows):
 def trim_search(folder, header, netlist, vdd):
     """Runs the trim sweep at this corner and returns the code whose IF lies closest to 20 MHz, and its LO."""
     from measure import trim
-    start = resource_children()
+    start = ngshared.children_cpu()
     text = trim.run_trim(folder, header, netlist)
     code = trim.code_if20(text, vdd)
     lo_mhz = trim.read_codes(text)[code][0]
-    return code, lo_mhz, resource_children() - start
+    return code, lo_mhz, ngshared.children_cpu() - start
 
 
 def gate_power(folder, header, vdd, got, frames):
@@ -198,16 +191,16 @@ def gate_power(folder, header, vdd, got, frames):
     table = folder / "gates.txt"
     deck = folder / "gates.sp"
     deck.write_text(gates_deck(header, ROOT / "build/gates/wurx_seq_gates.spice", vdd, got, table))
-    start = resource_children()
+    start = ngshared.children_cpu()
     result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
     (folder / "gates.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"(?im)^\s*error\s*:", result.stdout + result.stderr):
+    if result.returncode != 0 or ngshared.failed_lines(result.stdout + result.stderr):
         raise SystemExit(f"the gate-level run failed, see {folder / 'gates.log'}")
     t, waves = read_wrdata(table, ["i(vlogic)", "v(data)", "v(data_strobe)"])
     logic_uw = 1e6 * power.average_power(t, -waves["i(vlogic)"], vdd, 0.0, tick_time(0, 0) + 50e-9,
                                          tick_time(frames, 0))
     gate_bits = bits.received(t, waves["v(data)"], waves["v(data_strobe)"], range(frames), FIRST_TICK, vdd)
-    return logic_uw, gate_bits, resource_children() - start
+    return logic_uw, gate_bits, ngshared.children_cpu() - start
 
 
 def main(argv=None):
@@ -226,14 +219,14 @@ def main(argv=None):
                         help="the gate-level sequencer at transistor level inside the chain run, in place of d_cosim")
     args = parser.parse_args(argv)
 
-    folder = pathlib.Path(environment("SIGNOFF_DIR"))
-    header = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
-    vdd = float(environment("SIGNOFF_VDD"))
+    folder = pathlib.Path(ngshared.environment("SIGNOFF_DIR"))
+    header = ngshared.environment("SIGNOFF_HEADER")
+    netlist = ngshared.environment("SIGNOFF_NETLIST")
+    vdd = float(ngshared.environment("SIGNOFF_VDD"))
     sent = [int(bit) for bit in args.pattern]
     pattern = IDLE_BITS + sent
     os.chdir(folder)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
+    ngshared.write_spiceinit(folder)
     cpu = 0.0
 
     # TRIM CODE
@@ -291,11 +284,6 @@ def main(argv=None):
     print(f"cpu_s = {cpu:.1f}")
     return 0
 
-
-def resource_children():
-    import resource
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def bits_value(t, waves, frame):

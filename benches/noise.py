@@ -1,14 +1,13 @@
 import os
 import pathlib
 import re
-import resource
 import subprocess
 import sys
 import time
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from measure import sensitivity, spectra  # noqa: E402
+from measure import ngshared, sensitivity, spectra  # noqa: E402
 from measure.ngshared import Shared  # noqa: E402
 from measure.waves import read_wrdata, value_at  # noqa: E402
 
@@ -41,13 +40,6 @@ GROUPS = [
     ("sample_hold", r"\.xsh\."),
     ("bench", r"."),
 ]
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"{name} is not set: run this bench through signoff")
-    return value
 
 
 def tick(number):
@@ -235,7 +227,7 @@ def run_batch(deck, log):
     result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=deck.parent)
     text = result.stdout + result.stderr
     log.write_text(text)
-    if result.returncode != 0 or re.search(r"(?im)^\s*error|fatal|singular|timestep too small", text):
+    if result.returncode != 0 or ngshared.failed_lines(text):
         raise SystemExit(f"ngspice failed on {deck.name}, see {log}")
     return text
 
@@ -245,7 +237,7 @@ def run_windowed(deck, log, start, stop, step):
     command = [sys.executable, __file__, "--windowed", str(deck), repr(start), repr(stop), repr(step)]
     result = subprocess.run(command, capture_output=True, text=True, cwd=deck.parent)
     log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"(?i)timestep too small|singular", result.stdout):
+    if result.returncode != 0 or ngshared.failed_lines(result.stdout):
         raise SystemExit(f"ngspice failed on {deck.name}, see {log}")
 
 
@@ -262,16 +254,11 @@ def printed(text, name):
     return float(match[1])
 
 
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main():
-    folder = pathlib.Path(environment("SIGNOFF_DIR"))
-    vdd = float(environment("SIGNOFF_VDD"))
-    header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
+    folder = pathlib.Path(ngshared.environment("SIGNOFF_DIR"))
+    vdd = float(ngshared.environment("SIGNOFF_VDD"))
+    header, netlist = ngshared.environment("SIGNOFF_HEADER"), ngshared.environment("SIGNOFF_NETLIST")
+    ngshared.write_spiceinit(folder, "set numdgt=10")
     cpu = {}
 
     # SMALL-SIGNAL RUNS
@@ -279,14 +266,14 @@ def main():
     deck.write_text(small_signal_deck(header, netlist, vdd))
     text = run_batch(deck, folder / "small_signal.log")
     op_idd = printed(text, "op_idd_ua")
-    cpu["small_signal"] = children_cpu()
+    cpu["small_signal"] = ngshared.children_cpu()
 
     # FRONT END AT A FINE STEP
     deck = folder / "front_end.sp"
     deck.write_text(front_end_deck(header, netlist, vdd, 2 * sensitivity.port_amplitude(P_DBM), SETTLED[1],
                                    "front_end.txt"))
     run_batch(deck, folder / "front_end.log")
-    cpu["front_end"] = children_cpu() - sum(cpu.values())
+    cpu["front_end"] = ngshared.children_cpu() - sum(cpu.values())
 
     # CHAIN AT -50 DBM, AT A LOW LEVEL AND WITH NO INPUT
     # Only the carrier runs need the fine step before en_fe, where the BAW rings up.
@@ -296,7 +283,7 @@ def main():
         deck = folder / f"{name}.sp"
         deck.write_text(chain_deck(header, netlist, vdd, emf, stop, f"{name}.txt"))
         run_windowed(deck, folder / f"{name}.log", tick(40) if p_dbm is None else 0.0, stop, CARRIER_STEP)
-        cpu[name] = children_cpu() - sum(cpu.values())
+        cpu[name] = ngshared.children_cpu() - sum(cpu.values())
 
     report = [("op_idd_ua", op_idd)] + evaluate(folder)
     for name, value in report:
@@ -305,7 +292,7 @@ def main():
           " conversion gain, with square-law detection computed")
     for name, seconds in cpu.items():
         print(f"cpu_{name}_s = {seconds:.1f}")
-    print(f"cpu_s = {children_cpu() + time.process_time():.1f}")
+    print(f"cpu_s = {ngshared.children_cpu() + time.process_time():.1f}")
     return 0
 
 

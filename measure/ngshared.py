@@ -3,10 +3,12 @@ import ctypes
 import ctypes.util
 import os
 import re
+import resource
 import time
 
 ERROR = re.compile(r"(?i)^\s*error\s*:")  # not a node such as error_count0
 LIBRARY = os.environ.get("NGSPICE_LIBRARY", "libngspice.so")
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
 _SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
 _SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
@@ -17,6 +19,27 @@ _GET_SYNC = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_double, ctypes.POINTER(ctype
 
 class SimulationError(RuntimeError):
     pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"{name} is not set: run this bench through signoff")
+    return value
+
+
+def write_spiceinit(folder, *extra):
+    (folder / ".spiceinit").write_text(SPICEINIT + "".join(line + "\n" for line in extra))
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def failed_lines(text):
+    return [line for line in text.splitlines()
+            if ERROR.match(line) or re.search(r"(?i)fatal|singular matrix|timestep too small", line)]
 
 
 def step_limit(windows, now, step):

@@ -5,10 +5,11 @@ import pathlib
 import re
 import subprocess
 
+from measure import ngshared
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches/trim.sp"
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
 CODES = 32
 F_RF_MHZ = 400.0
@@ -93,13 +94,13 @@ def run_trim(folder, header, netlist, deck=DECK):
             raise TrimError(f"no file {path}")
     deck_path = folder / "trim.sp"
     deck_path.write_text(trim_deck(header, netlist, deck))
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    ngshared.write_spiceinit(folder)
     result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     log_path = folder / "trim.log"
     log_path.write_text(log)
-    errors = [line for line in log.splitlines() if re.match(r"(?i)^\s*error", line)
-              and not re.match(rf"(?i)^\s*error: measure\s+({'|'.join(SEARCH_MEASURES)})\s", line)]
+    errors = [line for line in ngshared.failed_lines(log)
+              if not re.match(rf"(?i)^\s*error: measure\s+({'|'.join(SEARCH_MEASURES)})\s", line)]
     if result.returncode != 0 or errors:
         raise TrimError(f"the trim run failed, see {log_path}: {errors[0] if errors else result.returncode}")
     return result.stdout

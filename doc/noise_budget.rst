@@ -43,7 +43,7 @@ Why it stays
 
 Dropping the replica's noise would take its RF device out of the stack, and the replica is what
 keeps the LO feedthrough and the DC shift of the enable out of the IF amplifier's differential
-input. Halving the noise by current alone would take four times the mixer current, against a
+input. Halving the input-referred noise by current alone would take four times the mixer current, against a
 power row that stands at 32 uW of its 40 uW stretch. The sensitivity row decides whether more is
 needed, and it does not: the estimate is -71.3, -70.2 and -68.9 dBm at tt, ss_cold and ff_hot (CI
 run of commit 778777b), 14 dB inside the -55 dBm limit and 7 dB inside the -62 dBm stretch at the

@@ -37,8 +37,14 @@ foreach cmv $levels
     set midv = "$&mid"
     alter vd dc = $midv
     tran 0.1n 320n
+    let qend = -10
+    let vddv = -1
     meas tran qend find v(q) at=315n
     meas tran vddv find v(vdd) at=10n
+    if qend < -5 | vddv <= 0
+      echo "slicer_run_failed = 1"
+      quit 1
+    end
     if qend > vddv / 2
       set high = "$midv"
     else
@@ -61,11 +67,18 @@ foreach cmv $levels
   set overv = "$&over"
   alter vd dc = $overv
   tran 0.1n 320n
+  let vddv = -1
   meas tran vddv find v(vdd) at=10n
   let half = vddv / 2
   set halfv = "$&half"
+  let tdec = -1
   meas tran tdec trig v(clk) val=$halfv rise=2 targ v(q) val=$halfv rise=1 td=200n
-  let tdecns = tdec * 1e9
+
+  * A slicer that never decides reads as 1000 ns.
+  let tdecns = 1000
+  if tdec > 0
+    let tdecns = tdec * 1e9
+  end
   echo "decide_ns_$tag = $&tdecns"
   if tdecns > $tdecmax
     set tdecmax = "$&tdecns"

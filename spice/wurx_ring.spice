@@ -19,13 +19,13 @@ xm_t4n trim4_b trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 xm_ref0 ref_d vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror unit, 1 uA
 xm_ref1 ref_d vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; second unit for a faster start
 xm_refsw vpr en ref_d vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; drain-side switch, vbn stays put
-xm_refd vpr vpr vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.25 nf=20 ad=2.9 as=2.9 pd=25.8 ps=25.8 ; 20 DAC units at 0.1 uA
+xm_refd vpr vpr vdd vdd sky130_fd_pr__pfet_01v8 w=12.5 l=0.25 nf=25 ad=3.63 as=3.63 pd=32 ps=32 ; 25 DAC units at 80 nA
 xm_refoff vpr en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; DAC off while disabled
 
-* TRIM DAC, 0.1 UA UNITS INTO THE STARVING DIODE
+* TRIM DAC, 80 NA UNITS INTO THE STARVING DIODE
 * Every DAC device is built from 0.5 um fingers. Whole widths from 0.5 to 8 um differ by up to 5x in
 * current per um at this subthreshold bias, which made the code non-monotonic.
-xm_fix vn vpr vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.25 nf=11 ad=1.6 as=1.6 pd=14.2 ps=14.2 ; 11 fixed units set the lowest code
+xm_fix vn vpr vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=16 ad=2.32 as=2.32 pd=20.6 ps=20.6 ; 16 fixed units put code 0 near 380 MHz at ff
 xm_sw0 s0 trim0_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_leg0 vn vpr s0 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xm_sw1 s1 trim1_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -55,19 +55,19 @@ xc_kn vn en sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; about 0.8 V step on vn
 * RING STAGE 1
 xm_1ps p1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; wide so ss at 1.3 V keeps headroom
 xm_1p n1 n3 p1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long lvt input cancels the drift over temperature
-xm_1n n1 n3 q1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_1n n1 n3 q1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; lvt gains more speed at ss and 1.3 V than at ff, which narrows the spread
 xm_1ns q1 vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * RING STAGE 2
 xm_2ps p2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm_2p n2 n1 p2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_2n n2 n1 q2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_2n n2 n1 q2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_2ns q2 vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * RING STAGE 3
 xm_3ps p3 vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm_3p n3 n2 p3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_3n n3 n2 q3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_3n n3 n2 q3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_3ns q3 vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PRESET WHILE DISABLED

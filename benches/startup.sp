@@ -3,7 +3,7 @@ wurx_ring start-up from en at the tt design code
 .include ../spice/wurx_ring.spice
 .include ../spice/wurx_mixer.spice
 
-.param code=8
+.param code=9
 .param t_on=20n
 
 * SUPPLY AND BIAS

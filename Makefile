@@ -52,7 +52,7 @@ table:
 # sign-off runs, because the kit's other library gives a different chain gain.
 OUTSIDE  := build/outside
 BLOCKS   := $(addprefix spice/,wurx_bias.spice wurx_mixer.spice wurx_ring.spice wurx_ifamp.spice wurx_envdet.spice wurx_sh.spice wurx_slicer.spice)
-TT_CODE  ?= 19
+TT_CODE  ?= 9
 
 $(OUTSIDE)/header_tt.spice: benches/header_tt.spice.in
 	mkdir -p $(@D)

@@ -93,8 +93,8 @@ The first-cut blocks were read and their benches run at all three corners. This 
    * - C1
      - The ring spans only 210 to 337 MHz at ss_cold, so no code is in band.
      - serious
-     - Open. The ring is unchanged.
-     - trim_range at six points; pending at ss_cold.
+     - Fixed. lvt pull-downs and a DAC of 16 fixed and 31 trimmed 80 nA units give 6 to 14 codes in band at every point, steps up to 12.5 MHz.
+     - trim_range, trim_codes and trim_step at six points; drift_if_low and drift_if_high.
    * - C2
      - The detector carries a level from one bit to the next.
      - serious

@@ -16,7 +16,59 @@ d_cosim starts every Verilog input at 0 without an event, so the edge-triggered 
 Ring cannot reach the band at the slow corner
 ---------------------------------------------
 
-The trim bench finds no code in the 1 to 40 MHz IF band at ss_cold. The LO spans 209.5 to 325.4 MHz at 0 C and 230.1 to 336.6 MHz at 70 C, so the smallest IF is 63 MHz. At tt the span is 283 to 471 MHz (14 codes in band) and at ff_hot 320 to 593 MHz (8 to 9 codes). The cause is the current-starved ring's delay at ss and 1.3 V with the present starving currents. The ring needs more speed at the top codes or a wider trim span. This is open, and trim_range stands in signoff/pending at ss_cold. decode50 still decodes 110 at -50 dBm there with code 31 (IF 74.6 MHz), outside the band. First recorded attempt: the first-cut ring as it stands (trim bench at six points).
+The trim bench found no code in the 1 to 40 MHz IF band at ss_cold. The LO spanned 209.5 to 325.4 MHz at 0 C and 230.1 to 336.6 MHz at 70 C, so the smallest IF was 63 MHz. At tt the span was 283 to 471 MHz and at ff_hot 320 to 593 MHz. The starving devices sit in triode at every code (q1 averages 10 mV at ss_cold and code 31), so the inverter devices set the ring's speed and the starving current only trims it. The same code ran 1.5 to 1.8 times faster at ff_hot than at ss_cold, and more DAC current would hardly have moved ss_cold, whose top codes were already flat. First recorded attempt: the first-cut ring (trim bench at six points).
+
+The stage pull-downs are now nfet_01v8_lvt. A lower threshold gains more speed at ss and 1.3 V than at ff and 1.5 V, and lifts the top of ss_cold to 377 MHz at 0 C. The DAC unit falls from 100 to 80 nA (25 units in the reference diode) and the fixed part rises to 16 units, so code 0 lies near 380 MHz at ff_hot and the largest step there is 12.5 MHz. Stages starved in earnest, with starving devices at two to three times the diodes, were tried first. They stalled at the ring's DC midpoint at low codes at tt and ff_hot, or drifted 11% from 0 to 70 C at ff_hot.
+
+The trim bench after the fix (runs in /tmp/ring):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - LO span (MHz)
+     - Codes in band
+     - Largest step (MHz)
+     - Run
+   * - tt
+     - 0 C
+     - 347.5 to 523.1
+     - 11
+     - 8.2
+     - trim_tt0_a
+   * - tt
+     - 70 C
+     - 360.0 to 528.2
+     - 11
+     - 8.3
+     - f_trim_tt_70
+   * - ss_cold
+     - 0 C
+     - 272.1 to 377.3
+     - 9
+     - 6.5
+     - f_trim_ss_cold_0
+   * - ss_cold
+     - 70 C
+     - 288.6 to 385.8
+     - 14
+     - 5.9
+     - f_trim_ss_cold_70
+   * - ff_hot
+     - 0 C
+     - 381.8 to 628.4
+     - 6
+     - 11.2
+     - f_trim_ff_hot_0
+   * - ff_hot
+     - 70 C
+     - 376.0 to 634.4
+     - 6
+     - 12.5
+     - f_trim_ff_hot_70
+
+The drift bench keeps the code chosen at 27 C within the band at both ends: IF 13.1 to 25.1 MHz at tt (code 9), 15.6 to 24.0 MHz at ss_cold (code 30) and 19.4 to 20.5 MHz at ff_hot (code 4), in f_drift_tt1, f_drift_ss_cold and f_drift_ff_hot. Start-up takes 2.4, 4.3 and 1.6 ns at tt, ss_cold and ff_hot, and the ring draws 20.0 uA at tt and code 9 with its buffer and LO load (f_startup_CORNER).
 
 Trim frequencies read zero at the low codes
 -------------------------------------------

@@ -48,7 +48,7 @@ xm_poff vp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 * The falling en_b edge pulls vpr and vp down and the en edge pushes vn up, close to their final levels.
 * Without it vp, which carries only about 1 uA, needs some 60 ns to reach bias at the lowest code.
 * An overshoot clears within a few ns because the diodes are then strongly on.
-xc_kr vpr en_b sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; about 0.8 V step on vpr
+xc_kr vpr en_b sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; about 1 V step on vpr
 xc_kp vp en_b sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about 0.9 V step on 120 fF of starving gates
 xc_kn vn en sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; about 0.8 V step on vn
 

@@ -7,7 +7,7 @@ IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test deps build unit signoff table sequencer-bench chain-transistors full-bit clean
+.PHONY: all test deps build layout unit signoff table sequencer-bench chain-transistors full-bit clean
 
 all: deps build signoff table
 
@@ -36,6 +36,16 @@ build/gates/wurx_seq_gates.spice: build/gates/wurx_seq.json syn/json2spice.py
 
 sequencer-bench: build/rtl/wurx_seq_tb.vvp
 	vvp -n $<
+
+# LAYOUT
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/wurx_slicer.gds build/layout/wurx_sh.gds
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p $(@D)
+	cd $(@D) && OUT=. $(MAGIC) $(abspath $<) > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	test -s $@
 
 # CHECKS
 unit:

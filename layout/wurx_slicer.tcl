@@ -103,16 +103,17 @@ snap internal
 load wurx_slicer -force
 
 # CHANNELS
-set topC  [channel C 0.5 0.6 {vss clkb q qb p1 p2 outa outb}]
+set topC  [channel C 0.5 0.6 {vss clkb q p1 outa outb p2 qb}]
 set yN    [expr {$topC + 0.8}]
-set topBl [channel Bl [expr {$yN + 1.5}] 0.6 {clk outa qb clkb outb q}]
+set topBl [channel Bl [expr {$yN + 1.5}] 0.6 {clk q outa clkb outb qb}]
 set topBu [channel Bu [expr {$topBl + 0.6}] 0.6 {vdd clkb qx q outa p1 tail p2 outb qb qbx}]
 set yP    [expr {$topBu + 0.9}]
-channel A [expr {$yP + 3.1}] 0.6 {clk outa qb clkb outb q sig base vdd}
+channel A [expr {$yP + 3.1}] 0.6 {clk q outa sig clkb base outb qb vdd}
 
 # INPUT PAIR
 # Eleven sig fingers and nine base fingers, mirrored about the centre except for the middle pair,
-# which puts the two centroids 0.14 um apart. Dummies close both ends.
+# which puts the two centroids 0.14 um apart. Dummies close both ends, and their drains sit on p2
+# so that p1 and p2 carry eleven drains each.
 set order {D A B A B A B A B A A B A B A B A B A B A D}
 set pitch 1.5
 set x [expr {-10.5 * $pitch}]
@@ -121,7 +122,7 @@ foreach finger $order {
     switch $finger {
         A {set nets {sig p1 tail}}
         B {set nets {base p2 tail}}
-        D {set nets {vdd vdd vdd}}
+        D {set nets {vdd p1 vdd}}
     }
     dev xpair[incr i] pfet_01v8_lvt 2 0.5 $x $yP {*}$nets A Bu
     set x [expr {$x + $pitch}]
@@ -163,9 +164,16 @@ tap p -7.65 $yN 0.5 C vss
 tap p  6.5 $yN 0.5 C vss
 
 # WIRING
+# Each net of a differential pair gets its spine on its own side, mirrored, so that both carry the
+# same track length.
 set spines {}
 set x 23.7
-foreach net {vdd clk clkb outa outb q qb p1 p2} {
+foreach {left right} {outa outb p1 p2 q qb} {
+    dict set spines $left [expr {-$x}]
+    dict set spines $right $x
+    set x [expr {$x + 0.8}]
+}
+foreach net {vdd clk clkb} {
     dict set spines $net $x
     set x [expr {$x + 0.8}]
 }
@@ -175,8 +183,8 @@ finish $spines 0
 set i 0
 foreach {net channel} {sig A base A clk A q A vdd Bu vss C} {
     set y [track $channel $net]
-    set x0 [tcl::mathfunc::min {*}$spans($channel,$net)]
-    box [um $x0] [um [expr {$y - 0.1}]] [um [expr {$x0 + 0.2}]] [um [expr {$y + 0.1}]]
+    set x0 [tcl::mathfunc::max {*}$spans($channel,$net)]
+    box [um [expr {$x0 - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x0 + 0.1}]] [um [expr {$y + 0.1}]]
     label $net c metal2
     port make [incr i]
 }

@@ -14,7 +14,6 @@ xbp in smp_base_b base vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.5
 xbdn base smp_base_b base vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ half-size dummy
 xbdp base smp_base base vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-size dummy
 xcb base vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
-cw_base base vss 5f $ wire
 
 * SIGNAL
 xsn in smp_sig sig vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -22,5 +21,4 @@ xsp in smp_sig_b sig vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 
 xsdn sig smp_sig_b sig vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ half-size dummy
 xsdp sig smp_sig sig vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-size dummy
 xcs sig vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
-cw_sig sig vss 5f $ wire
 .ends wurx_sh

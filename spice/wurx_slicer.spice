@@ -13,8 +13,8 @@ xic2 clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd
 xtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ current-limited tail
 xin1 p1 sig tail vdd sky130_fd_pr__pfet_01v8_lvt w=22 l=0.5 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48 $ 11 fingers
 xin2 p2 base tail vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 nf=9 ad=3.48 as=2.9 pd=27.48 ps=22.9 $ 9 fingers, drain area as in1
-xdum1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ array end dummy
-xdum2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ array end dummy
+xdum1 p1 vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ array end dummy
+xdum2 p1 vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ array end dummy
 
 * LATCH
 xlp1 outa outb p1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -122,7 +122,7 @@ foreach finger $order {
     switch $finger {
         A {set nets {sig p1 tail}}
         B {set nets {base p2 tail}}
-        D {set nets {vdd p1 vdd}}
+        D {set nets {vdd p2 vdd}}
     }
     dev xpair[incr i] pfet_01v8_lvt 2 0.5 $x $yP {*}$nets A Bu
     set x [expr {$x + $pitch}]
@@ -165,7 +165,8 @@ tap p  6.5 $yN 0.5 C vss
 
 # WIRING
 # Each net of a differential pair gets its spine on its own side, mirrored, so that both carry the
-# same track length.
+# same track length. clkb runs up the centre line because its coupling into outa or outb moves the
+# threshold by some 7 mV a femtofarad.
 set spines {}
 set x 23.7
 foreach {left right} {outa outb p1 p2 q qb} {
@@ -173,7 +174,8 @@ foreach {left right} {outa outb p1 p2 q qb} {
     dict set spines $right $x
     set x [expr {$x + 0.8}]
 }
-foreach net {vdd clk clkb} {
+dict set spines clkb 0
+foreach net {vdd clk} {
     dict set spines $net $x
     set x [expr {$x + 0.8}]
 }

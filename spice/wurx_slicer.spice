@@ -6,15 +6,16 @@ xic1 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 xic2 clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * INPUT PAIR
-* Eleven fingers against nine place the threshold near 12 mV in sig - base. Both drains
-* carry the same diffusion area, so the threshold follows the current ratio and not a
-* capacitance ratio. The long tail limits the current, which keeps the threshold flat
-* over input level.
+* Eleven fingers against nine place the threshold near 12 mV in sig - base. Each finger has its
+* own diffusion in the common-centroid array, and the drains of both end dummies sit on p2, so p1
+* and p2 carry the same drain area. The threshold then follows the current ratio and not a
+* capacitance ratio. The long tail limits the current, which keeps the threshold flat over input
+* level.
 xtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ current-limited tail
-xin1 p1 sig tail vdd sky130_fd_pr__pfet_01v8_lvt w=22 l=0.5 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48 $ 11 fingers
-xin2 p2 base tail vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 nf=9 ad=3.48 as=2.9 pd=27.48 ps=22.9 $ 9 fingers, drain area as in1
-xdum1 p1 vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ array end dummy
-xdum2 p1 vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ array end dummy
+xin1 p1 sig tail vdd sky130_fd_pr__pfet_01v8_lvt w=22 l=0.5 nf=11 ad=6.38 as=6.38 pd=50.38 ps=50.38 $ 11 fingers
+xin2 p2 base tail vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 nf=9 ad=5.22 as=5.22 pd=41.22 ps=41.22 $ 9 fingers
+xdum1 p2 vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ end dummy, drain area for p2
+xdum2 p2 vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ end dummy, drain area for p2
 
 * LATCH
 xlp1 outa outb p1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58

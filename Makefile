@@ -3,11 +3,12 @@ KIT_HD   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 KIT_V    := $(KIT_HD)/verilog/primitives.v $(KIT_HD)/verilog/sky130_fd_sc_hd.v
 KIT_LIB  := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 PYTHON   ?= python3
+PYTHON_EXE ?= $(PYTHON)
 IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test deps build layout unit signoff table sequencer-bench chain-transistors full-bit clean
+.PHONY: all test deps build layout layout-png unit signoff table sequencer-bench chain-transistors full-bit clean
 
 all: deps build signoff table
 
@@ -46,6 +47,9 @@ build/layout/%.gds: layout/%.tcl
 	mkdir -p $(@D)
 	cd $(@D) && OUT=. $(MAGIC) $(abspath $<) > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	test -s $@
+
+layout-png: layout
+	for cell in wurx_slicer wurx_sh; do $(PYTHON_EXE) layout/snapshot.py build/layout/$$cell.gds doc/$$cell.png || exit 1; done
 
 # CHECKS
 unit:

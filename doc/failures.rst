@@ -52,3 +52,28 @@ Runs outside CI took other models
 ---------------------------------
 
 The first full-bit and all-transistor runs read the kit's ngspice corner library (sky130.lib.spice, tt), while the sign-off runs read the kit's combined models. At the same trim code and BAW, the first '1' at -55 dBm gave 158 to 160 mV of sig - base against 279 mV in decode55. The make targets now write a header with the same combined model files as the sign-off runs, and the full-bit run then gives 316 mV, equal to decode55's. Figures from the first runs are not used.
+
+Drawn slicer failed latch-up spacing
+------------------------------------
+
+The first slicer layout had well taps only at both ends of the PMOS row, and Magic reported 19 cases of LU.3 (P-diffusion more than 15 um from an N-tap) in the middle of the input pair. An N-tap strip in local interconnect now runs above the gates of the whole row and meets both tap columns, so the wiring in metal 1 crosses it freely.
+
+Slicer ports lost their nets
+----------------------------
+
+After the port labels were moved to the far end of their tracks, LVS found an untied substrate and ports sig, base and q without their devices. Each label box reached 0.07 um past the end of its metal 2, and Magic did not attach it to the track. The labels are now centred on a via pad.
+
+Hold capacitor via too close to its bottom plate
+------------------------------------------------
+
+The first sample-and-hold layout failed capm.11 (Magic) and capm.2b_a (KLayout): the metal 3 pad under the via that brings the top plate down stood 0.6 um from the capacitor's bottom plate, against 1.34 um. The via stack now stands 1.8 um above the bottom plate, and the channel above it moved up by 1 um.
+
+Slicer threshold moved by the wiring
+------------------------------------
+
+The first extracted slicer read 24 mV at tt and 0.55 V common mode, against 11.9 mV on the schematic. Every spine stood on the right, so outa, whose devices sit on the left, carried 36 fF against 25 fF on outb. With mirrored spines for outa and outb, p1 and p2, and q and qb, the threshold still read 18.6 mV, because clkb coupled 3.3 fF into outb and 0.7 fF into outa, which moves the threshold by about 7 mV a femtofarad. clkb now runs up the centre line (1.0 and 1.2 fF). The common-centroid pair has a diffusion for every finger, so p1 carried eleven drains and p2 nine; the drains of both end dummies now sit on p2, as the schematic's equal drain areas intend. The extracted threshold is 9.0 to 9.9 mV at tt over common mode 0.35 to 0.75 V.
+
+Schematic slicer with the drawn drain areas
+-------------------------------------------
+
+With the drain areas of the drawn pair (6.38 um2 on p1 and on p2, against 3.48 um2 for a shared diffusion) and no wiring, the schematic reads 14.5 to 16.2 mV at tt, just over the 16 mV bound. The drawn outputs carry about 23 fF each, which the schematic lacks, and the extracted slicer reads 9.0 to 9.9 mV. The chain benches simulate the extraction, so the schematic's figure is kept only as a record.

@@ -172,13 +172,23 @@ set x 23.7
 foreach {left right} {outa outb p1 p2 q qb} {
     dict set spines $left [expr {-$x}]
     dict set spines $right $x
-    set x [expr {$x + 0.8}]
+    set x [expr {$x + ($left eq "p1" ? 1.4 : 0.8)}]
 }
 dict set spines clkb 0
 foreach net {vdd clk} {
     dict set spines $net $x
     set x [expr {$x + 0.8}]
 }
+
+# THRESHOLD TRIM
+# A vss strip in m3 beside the p2 spine adds about 1 fF to p2. The drawn outputs carry some 22 fF
+# each, which pulls the threshold about 2 mV under its schematic value, and this brings it back.
+set xtrim [expr {[dict get $spines p2] + 0.7}]
+set ytrim [track C vss]
+via2 $xtrim $ytrim
+lappend spans(C,vss) $xtrim
+rect metal3 [expr {$xtrim - 0.15}] [expr {$ytrim - 0.15}] [expr {$xtrim + 0.15}] [track Bu p2]
+
 finish $spines 0
 
 # PORTS

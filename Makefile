@@ -55,7 +55,7 @@ layout-png: layout
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 table:

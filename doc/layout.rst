@@ -1,0 +1,70 @@
+Drawn baseband blocks
+=====================
+
+The slicer and the sample-and-hold are drawn by Magic Tcl scripts in layout/, which place the kit's device generators and wire them by hand-placed paint. `make layout` writes build/layout/wurx_slicer.gds and build/layout/wurx_sh.gds, and `make layout-png` renews the pictures below. Each block has its own configuration of kind analog (signoff/wurx_slicer.toml and signoff/wurx_sh.toml), and the chain configuration simulates both extractions, capacitance only.
+
+Floorplan
+---------
+
+Both blocks use the same plan. Every transistor is one finger from the generator, with its gate contact on top. A PMOS row in one n-well sits above an NMOS row. Metal 2 tracks run in channels above each row (gates) and below it (sources and drains), and metal 3 spines join the channels. The two nets of every differential pair have mirrored spines, one on each side.
+
+.. image:: wurx_slicer.png
+
+In the slicer, the input pair is one row of 22 fingers (pfet_01v8_lvt, 2 um by 0.5 um): a dummy at each end and sig and base fingers in the order A B A B A B A B A A B A B A B A B A B A, mirrored about the centre except for the middle pair. Both centroids lie within 0.14 um of the centre. The latch PMOS pair sits at both ends of the array, and the latch NMOS, reset and SR latch devices are mirrored about the same centre line in the NMOS row. A tap strip in local interconnect runs above the pair, because its middle is farther than 15 um from the end taps.
+
+We noted three layout choices that hold the threshold (see the design failures):
+
+- The end dummies have their drains on p2, so p1 and p2 carry eleven drains each.
+- clkb runs up the centre line, so its coupling into outa and outb stays within 0.2 fF.
+- A vss strip in metal 3 beside the p2 spine adds about 1 fF to p2, which makes up for the 22 fF that the drawn wiring puts on each output.
+
+.. image:: wurx_sh.png
+
+In the sample-and-hold, the base half and the sig half are mirror images about the centre line, each with its switch, half-size dummies and clock inverter, and with its 1 pF MIM capacitor (22 um by 22 um) below. The switches sit innermost, so the in track is short and shared. The top plates come down through a via stack 1.8 um above the bottom plate.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area (um2)
+     - Own row
+     - tt
+     - ss_cold
+     - ff_hot
+   * - wurx_slicer
+     - 1359.6
+     - decision time at Vth + 5 mV, 0.55 V (at most 100 ns)
+     - 6.38 ns
+     - 11.72 ns
+     - 4.47 ns
+   * - wurx_sh
+     - 2079.7
+     - sig - base after sampling the same 0.55 V (at most 1 mV)
+     - 0.365 mV
+     - 0.296 mV
+     - 0.435 mV
+
+The chain's slicer bench on the extracted slicer gives the threshold over input common mode 0.35 to 0.75 V and the decision time at Vth + 5 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vth_min_mv
+     - vth_max_mv
+     - decide_ns_max
+   * - tt
+     - 10.82
+     - 11.29
+     - 7.74
+   * - ss_cold
+     - 8.70
+     - 9.52
+     - 25.69
+   * - ff_hot
+     - 11.02
+     - 13.07
+     - 4.73

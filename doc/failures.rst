@@ -71,9 +71,11 @@ The first sample-and-hold layout failed capm.11 (Magic) and capm.2b_a (KLayout):
 Slicer threshold moved by the wiring
 ------------------------------------
 
-The first extracted slicer read 24 mV at tt and 0.55 V common mode, against 11.9 mV on the schematic. Every spine stood on the right, so outa, whose devices sit on the left, carried 36 fF against 25 fF on outb. With mirrored spines for outa and outb, p1 and p2, and q and qb, the threshold still read 18.6 mV, because clkb coupled 3.3 fF into outb and 0.7 fF into outa, which moves the threshold by about 7 mV a femtofarad. clkb now runs up the centre line (1.0 and 1.2 fF). The common-centroid pair has a diffusion for every finger, so p1 carried eleven drains and p2 nine; the drains of both end dummies now sit on p2, as the schematic's equal drain areas intend. The extracted threshold is 9.0 to 9.9 mV at tt over common mode 0.35 to 0.75 V.
+The first extracted slicer read 24 mV at tt and 0.55 V common mode, against 11.9 mV on the schematic. Every spine stood on the right, so outa, whose devices sit on the left, carried 36 fF against 25 fF on outb. With mirrored spines for outa and outb, p1 and p2, and q and qb, the threshold still read 18.6 mV, because clkb coupled 3.3 fF into outb and 0.7 fF into outa, which moves the threshold by about 7 mV a femtofarad. clkb now runs up the centre line (1.0 and 1.2 fF). The common-centroid pair has a diffusion for every finger, so p1 carried eleven drains and p2 nine. The drains of both end dummies now sit on p2, as the schematic's equal drain areas intend. That left 9.0 to 9.9 mV at tt but 7.9 mV at ss_cold and 0.75 V, under the 8 mV bound. A vss strip in metal 3 beside the p2 spine now adds about 1 fF to p2, and the extracted threshold is 10.8 to 11.3 mV at tt, 8.7 to 9.5 mV at ss_cold and 11.0 to 13.1 mV at ff_hot.
+
+A first trim put the source of one end dummy on p2 as well. Magic then gave that device the junction area of the whole p2 net (as=7.25 um2) on top of the other drains, and the threshold read 31 mV at tt. A device with both source and drain on one net is avoided for that reason.
 
 Schematic slicer with the drawn drain areas
 -------------------------------------------
 
-With the drain areas of the drawn pair (6.38 um2 on p1 and on p2, against 3.48 um2 for a shared diffusion) and no wiring, the schematic reads 14.5 to 16.2 mV at tt, just over the 16 mV bound. The drawn outputs carry about 23 fF each, which the schematic lacks, and the extracted slicer reads 9.0 to 9.9 mV. The chain benches simulate the extraction, so the schematic's figure is kept only as a record.
+With the drain areas of the drawn pair (6.38 um2 on p1 and on p2, against 3.48 um2 for a shared diffusion) and no wiring, the schematic reads 11.8 to 13.9 mV at ss_cold, 14.5 to 16.2 mV at tt and 16.8 to 18.1 mV at ff_hot, over the 16 mV bound at tt and ff_hot. The drawn outputs carry about 23 fF each, which the schematic lacks, and the extracted slicer reads 10.8 to 11.3 mV. The chain benches simulate the extraction, so the schematic's figure is kept only as a record.

@@ -16,7 +16,7 @@ We noted three layout choices that hold the threshold (see the design failures):
 
 - The end dummies have their drains on p2, so p1 and p2 carry eleven drains each.
 - clkb runs up the centre line, so its coupling into outa and outb stays within 0.2 fF.
-- A vss strip in metal 3 beside the p2 spine adds about 1 fF to p2, which makes up for the 22 fF that the drawn wiring puts on each output.
+- A vss strip in metal 3 beside the p2 spine adds about 1 fF to p2, which makes up for the 23 fF that the drawn wiring puts on each output.
 
 .. image:: wurx_sh.png
 

@@ -181,7 +181,7 @@ foreach net {vdd clk} {
 }
 
 # THRESHOLD TRIM
-# A vss strip in m3 beside the p2 spine adds about 1 fF to p2. The drawn outputs carry some 22 fF
+# A vss strip in m3 beside the p2 spine adds about 1 fF to p2. The drawn outputs carry some 23 fF
 # each, which pulls the threshold about 2 mV under its schematic value, and this brings it back.
 set xtrim [expr {[dict get $spines p2] + 0.7}]
 set ytrim [track C vss]

@@ -21,7 +21,10 @@ xtb out en tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xch out vss sky130_fd_pr__cap_mim_m3_1 w=86 l=86 $ 15 pF
 
 * RESET
-* The tail slews down at only 0.13 V/us, so the level left at power-up is removed here.
+* The tail slews down at only 0.13 V/us, so out is emptied while en or rst_n is low. Every window
+* then starts from ground whatever the previous bit left, and the followers bring out to within
+* about 2 mV of its quiescent level by the baseline sample.
 xrs out rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xre out enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, so the 15 pF empties over about 1 us at under 40 uA
 cw_out out vss 10f $ wire
 .ends wurx_envdet

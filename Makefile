@@ -3,15 +3,16 @@ KIT_HD   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 KIT_V    := $(KIT_HD)/verilog/primitives.v $(KIT_HD)/verilog/sky130_fd_sc_hd.v
 KIT_LIB  := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 PYTHON   ?= python3
+PYTHON_EXE ?= $(PYTHON)
 IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test deps build unit signoff table sequencer-bench chain-transistors full-bit crossings clean
+.PHONY: all test deps build layout layout-png unit signoff table sequencer-bench chain-transistors full-bit crossings clean
 
-all: deps build signoff table
+all: deps build layout signoff table
 
-test: deps build unit signoff
+test: deps build layout unit signoff
 
 deps:
 	$(PYTHON) -m pip install -q --root-user-action=ignore -r requirements.txt
@@ -36,6 +37,20 @@ build/gates/wurx_seq_gates.spice: build/gates/wurx_seq.json syn/json2spice.py
 
 sequencer-bench: build/rtl/wurx_seq_tb.vvp
 	vvp -n $<
+
+# LAYOUT
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN   := wurx_envdet
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p $(@D)
+	cd $(@D) && OUT=. $(MAGIC) $(abspath $<) > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	test -s $@
+
+layout-png: layout
+	for cell in $(DRAWN); do $(PYTHON_EXE) layout/snapshot.py build/layout/$$cell.gds doc/$$cell.png || exit 1; done
 
 # CHECKS
 unit:

@@ -11,9 +11,11 @@ wurx IF-fed baseband chain, smallest detector step at -55 dBm and no-input pedes
 .param fif=20e6
 .param phase=0
 
-* One frame from reset. Tick 40 is placed 0.2 us after the start rather than 4 us,
-* because nothing in the chain moves between the reset and the window.
+* An idle frame from reset, then the measured frame. Tick 40 of the idle frame is placed 0.2 us
+* after the start rather than 4 us, because nothing in the chain moves between the reset and the
+* first window. The idle window leaves the hold capacitors where a previous bit would.
 .param tick=100n
+.param frame=10u
 .param t40=0.2u
 .param edge=200p
 
@@ -24,18 +26,14 @@ xbias ibias vbn vdd 0 wurx_bias
 
 * SEQUENCER OUTPUTS
 vrst seq_rst_n 0 pwl(0 0 50n 0 '50n+edge' {vdd})
-vfe seq_en_fe 0 pwl(0 0 't40' 0 't40+edge' {vdd} 't40+25*tick' {vdd} 't40+25*tick+edge' 0)
-ved seq_en_ed 0 pwl(0 0 't40+2*tick' 0 't40+2*tick+edge' {vdd} 't40+25*tick' {vdd} 't40+25*tick+edge' 0)
-vsb seq_smp_base 0 pwl(0 0 't40+2*tick' 0 't40+2*tick+edge' {vdd} 't40+12*tick' {vdd} 't40+12*tick+edge' 0)
-vr1 seq_rst_if1 0 pwl(0 {vdd} 't40+12*tick' {vdd} 't40+12*tick+edge' 0 't40+25*tick' 0 't40+25*tick+edge' {vdd})
-vr2 seq_rst_if2 0 pwl(0 {vdd} 't40+13*tick' {vdd} 't40+13*tick+edge' 0 't40+25*tick' 0 't40+25*tick+edge' {vdd})
-vr3 seq_rst_if3 0 pwl(0 {vdd} 't40+14*tick' {vdd} 't40+14*tick+edge' 0 't40+25*tick' 0 't40+25*tick+edge' {vdd})
-* smp_sig also tracks from tick 43 to 51. A run from reset would otherwise start the sig capacitor at its
-* operating point, and its charge kicks the detector by some 20 mV at tick 58, which a previous idle
-* window would not do.
-vss_ seq_smp_sig 0 pwl(0 0 't40+3*tick' 0 't40+3*tick+edge' {vdd} 't40+11*tick' {vdd} 't40+11*tick+edge' 0
-+ 't40+18*tick' 0 't40+18*tick+edge' {vdd} 't40+24*tick' {vdd} 't40+24*tick+edge' 0)
-vsl seq_clk_slice 0 pwl(0 0 't40+26*tick' 0 't40+26*tick+edge' {vdd} 't40+27*tick' {vdd} 't40+27*tick+edge' 0)
+vfe seq_en_fe 0 pulse(0 {vdd} 't40' {edge} {edge} '25*tick-edge' {frame})
+ved seq_en_ed 0 pulse(0 {vdd} 't40+2*tick' {edge} {edge} '23*tick-edge' {frame})
+vsb seq_smp_base 0 pulse(0 {vdd} 't40+2*tick' {edge} {edge} '10*tick-edge' {frame})
+vr1 seq_rst_if1 0 pulse({vdd} 0 't40+12*tick' {edge} {edge} '13*tick-edge' {frame})
+vr2 seq_rst_if2 0 pulse({vdd} 0 't40+13*tick' {edge} {edge} '12*tick-edge' {frame})
+vr3 seq_rst_if3 0 pulse({vdd} 0 't40+14*tick' {edge} {edge} '11*tick-edge' {frame})
+vss_ seq_smp_sig 0 pulse(0 {vdd} 't40+18*tick' {edge} {edge} '6*tick-edge' {frame})
+vsl seq_clk_slice 0 pulse(0 {vdd} 't40+26*tick' {edge} {edge} '1*tick-edge' {frame})
 
 * CONTROL BUFFERS AND WIRES
 xb_rst seq_rst_n 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
@@ -59,10 +57,10 @@ cw_sl clk_slice 0 10f
 cw_q q 0 10f
 
 * IF SOURCE
-* The mixer gives IF only while en_fe is high, so the IF is keyed to the window.
-vkey key 0 pwl(0 0 't40' 0 't40+2n' 1 't40+25*tick' 1 't40+25*tick+2n' 0)
-bsp sp_src 0 v = 0.9 + amp/2*v(key)*sin(2*pi*fif*(time - t40) + pi*phase/180)
-bsn sn_src 0 v = 0.9 - amp/2*v(key)*sin(2*pi*fif*(time - t40) + pi*phase/180)
+* The mixer gives IF only while en_fe is high, so the IF is keyed to the measured window.
+vkey key 0 pwl(0 0 'frame+t40' 0 'frame+t40+2n' 1 'frame+t40+25*tick' 1 'frame+t40+25*tick+2n' 0)
+bsp sp_src 0 v = 0.9 + amp/2*v(key)*sin(2*pi*fif*(time - frame - t40) + pi*phase/180)
+bsn sn_src 0 v = 0.9 - amp/2*v(key)*sin(2*pi*fif*(time - frame - t40) + pi*phase/180)
 rsp sp_src if_sig 30k $ mixer output resistance
 rsn sn_src if_ref 30k
 
@@ -75,13 +73,30 @@ xslicer sig base clk_slice q vdd 0 wurx_slicer
 .control
 set num_threads=1
 save v(sig) v(base) v(q)
-let t40 = 0.2u
+let t_window = 10.2u
 let tick = 100n
-let t_held = t40 + 25.9*tick
-let t_decided = t40 + 26.95*tick
-let t_stop = t40 + 27*tick
+let t_held = t_window + 25.9*tick
+let t_decided = t_window + 26.95*tick
+let t_stop = t_window + 27*tick
+
+* FINE STEP UNDER THE IF
+* The key is rebuilt with a corner every 2 ns while the IF is on. Each corner is a breakpoint, which
+* holds the step under about 1 ns there, while it grows to 20 ns elsewhere. Against a fixed 1 ns step
+* the step at 40 MHz agrees within 0.2%.
+let spacing = 2n
+let points = floor(25*tick/spacing)
+let key = 0*vector(2*points + 6)
+let key[2] = t_window
+let k = 4
+let i = 1
+while i <= points
+  let key[k] = t_window + i*spacing
+  let key[k + 1] = 1
+  let k = k + 2
+  let i = i + 1
+end
+let key[k] = t_window + points*spacing + 2n
 set stepmin = 1000
-set pedmax = -1000
 set wrong = 0
 
 * IF CASES
@@ -97,7 +112,8 @@ foreach f $freqs
     alterparam fif = $f
     alterparam phase = $ph
     reset
-    tran 1n $&t_stop 0 1n
+    alter @vkey[pwl] = key
+    tran 1n $&t_stop 0 20n
     let held = -1
     let qend = -1
     let vdd_level = 1e3
@@ -128,7 +144,8 @@ alterparam amp = 0
 alterparam fif = 20e6
 alterparam phase = 0
 reset
-tran 1n $&t_stop 0 1n
+alter @vkey[pwl] = key
+tran 1n $&t_stop 0 20n
 let held = 1
 let qend = 2
 let vdd_level = -1e3

@@ -120,10 +120,12 @@ load wurx_envdet -force
 # HOLD CAPACITOR
 # Sixteen units in a 4 x 4 array. The generator joins each column's plates, so one metal 3 sheet
 # joins the bottom plates and a metal 4 bar above the array joins the top plates.
+# Each top plate is contacted over a fifth of its width. Magic counts metal 4 over metal 3 as wiring
+# even where the plate between them shields it, and a full cover added 0.6 pF to out.
 set units 4
 set pitch 24.46
 box 0um 0um 0um 0um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xch w 21.4 l 21.4 nx $units ny $units
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xch w 21.4 l 21.4 nx $units ny $units ccov 20
 select cell xch
 lassign [box values] x0 y0 x1 y1
 shift e [expr {-[magic::i2u $x0]}]

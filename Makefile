@@ -10,9 +10,9 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all test deps build layout layout-png unit signoff table sequencer-bench chain-transistors full-bit crossings clean
 
-all: deps build layout signoff table
+all: deps build signoff table
 
-test: deps build layout unit signoff
+test: deps build unit signoff
 
 deps:
 	$(PYTHON) -m pip install -q --root-user-action=ignore -r requirements.txt
@@ -39,10 +39,9 @@ sequencer-bench: build/rtl/wurx_seq_tb.vvp
 	vvp -n $<
 
 # LAYOUT
-MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN   := wurx_envdet
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(DRAWN:%=build/layout/%.gds)
+layout: build/layout/wurx_envdet.gds
 
 build/layout/%.gds: layout/%.tcl
 	mkdir -p $(@D)
@@ -50,13 +49,13 @@ build/layout/%.gds: layout/%.tcl
 	test -s $@
 
 layout-png: layout
-	for cell in $(DRAWN); do $(PYTHON_EXE) layout/snapshot.py build/layout/$$cell.gds doc/$$cell.png || exit 1; done
+	for cell in wurx_envdet; do $(PYTHON_EXE) layout/snapshot.py build/layout/$$cell.gds doc/$$cell.png || exit 1; done
 
 # CHECKS
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 table:

@@ -104,3 +104,8 @@ Runs outside CI took other models
 ---------------------------------
 
 The first full-bit and all-transistor runs read the kit's ngspice corner library (sky130.lib.spice, tt), while the sign-off runs read the kit's combined models. At the same trim code and BAW, the first '1' at -55 dBm gave 158 to 160 mV of sig - base against 279 mV in decode55. The make targets now write a header with the same combined model files as the sign-off runs, and the full-bit run then gives 316 mV, equal to decode55's. Figures from the first runs are not used.
+
+Drawn hold capacitor extracted 0.7 pF high
+------------------------------------------
+
+The first detector layout extracted 709 fF of wiring between out and vss on top of the sixteen 21.4 um MIM units (14.88 pF), so the chain benches saw the hold capacitor 4.8% high. Magic counts metal 4 over metal 3 as wiring (84 aF/um2) also where the capacitor's top plate lies between them and shields the two, and the generator covered each top plate with metal 4 over its whole width, which gave 594 fF of the total. Each unit's top plate is now contacted over a fifth of its width (ccov 20), and out carries 198 fF of wiring, of which some 120 fF is still metal 4 over a shielded plate.

@@ -143,7 +143,7 @@ rect metal4 9.9 [expr {$ytop + 0.6}] [expr {($units - 1) * $pitch + 11.9}] [expr
 # CHANNELS
 set topC  [channel C [expr {$ytop + 3.0}] 0.6 {vss out tail drn enb rst}]
 set yN    [expr {$topC + 0.8}]
-set topBl [channel Bl [expr {$yN + 3.0}] 0.6 {in_p in_n vbn en rst_n enb rst vss}]
+set topBl [channel Bl [expr {$yN + 3.0}] 0.6 {in_n in_p vbn en rst_n enb rst vss}]
 set topBu [channel Bu [expr {$topBl + 0.6}] 0.6 {vdd drn enb rst}]
 set yP    [expr {$topBu + 0.9}]
 channel A [expr {$yP + 3.1}] 0.6 {en rst_n enb}

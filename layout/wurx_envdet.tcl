@@ -123,7 +123,7 @@ load wurx_envdet -force
 # Each top plate is contacted over a fifth of its width. Magic counts metal 4 over metal 3 as wiring
 # even where the plate between them shields it, and a full cover added 0.6 pF to out.
 set units 4
-set pitch 24.46
+set pitch 24.46 ;# column pitch of the generator
 box 0um 0um 0um 0um
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xch w 21.4 l 21.4 nx $units ny $units ccov 20
 select cell xch
@@ -135,7 +135,7 @@ set ytop [magic::i2u [expr {$y1 - $y0}]]
 select clear
 rect metal3 0 0.6 $width [expr {$ytop - 0.6}]
 for {set i 0} {$i < $units} {incr i} {
-    set x [expr {$i * $pitch + 10.9}]
+    set x [expr {$i * $pitch + 10.9}] ;# centre of the top plate
     rect metal4 [expr {$x - 1.0}] [expr {$ytop - 0.5}] [expr {$x + 1.0}] [expr {$ytop + 1.6}]
 }
 rect metal4 9.9 [expr {$ytop + 0.6}] [expr {($units - 1) * $pitch + 11.9}] [expr {$ytop + 1.6}]

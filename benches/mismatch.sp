@@ -101,6 +101,30 @@ meas tran data2 find v(data) at=$&t_read2
 meas tran data3 find v(data) at=$&t_read3
 meas tran strobe2 find v(data_strobe) at=$&t_read2
 meas tran strobe3 find v(data_strobe) at=$&t_read3
+
+* A value still at its preset was not measured, and no decision is counted then.
+let missed = 0
+if vdd_level = 1e3
+  let missed = missed + 1
+end
+if held2 = -1
+  let missed = missed + 1
+end
+if held3 = 1
+  let missed = missed + 1
+end
+if data2 = -1
+  let missed = missed + 1
+end
+if data3 = 1e3
+  let missed = missed + 1
+end
+if strobe2 = -1
+  let missed = missed + 1
+end
+if strobe3 = -1
+  let missed = missed + 1
+end
 let half = vdd_level/2
 let correct = 0
 if strobe2 > half
@@ -112,6 +136,9 @@ if strobe3 > half
   if data3 < half
     let correct = correct + 1
   end
+end
+if missed > 0
+  let correct = 0
 end
 let one_mv = 1000*held2
 let zero_mv = 1000*held3

@@ -98,8 +98,8 @@ The first-cut blocks were read and their benches run at all three corners. This 
    * - C2
      - The detector carries a level from one bit to the next.
      - serious
-     - Open. decode55 shows it (second '1' 145 mV against 316 mV at tt).
-     - Pending as detector_carry_over.
+     - The detector empties its capacitor while en is low, so every window starts from ground. The sample-and-hold's sig capacitor still carries the previous bit, and that part is open.
+     - Project rows carry_idle_low, _high, carry_zero_after_low, _high and carry_second_one (carry bench, idle frame then 0110 at every corner). The '0' after the '1's misses at tt and ss_cold.
    * - C3
      - The BAW's transient gain was measured before it settled.
      - serious
@@ -118,7 +118,7 @@ The first-cut blocks were read and their benches run at all three corners. This 
    * - C6
      - IF-fed controls came from ideal sources, smp_sig off a tick late.
      - minor
-     - Fixed. stepif and mismatch drive their controls through kit buffers on the sequencer's ticks.
+     - Fixed. stepif, carry and mismatch drive their controls through kit buffers on the sequencer's ticks. stepif runs an idle frame before the measured one, in place of an extra sig sample.
      - step_min_55, pedestal_55, mismatch_decode.
    * - C7
      - The mixer's output noise is twice its budget.

@@ -52,3 +52,30 @@ Runs outside CI took other models
 ---------------------------------
 
 The first full-bit and all-transistor runs read the kit's ngspice corner library (sky130.lib.spice, tt), while the sign-off runs read the kit's combined models. At the same trim code and BAW, the first '1' at -55 dBm gave 158 to 160 mV of sig - base against 279 mV in decode55. The make targets now write a header with the same combined model files as the sign-off runs, and the full-bit run then gives 316 mV, equal to decode55's. Figures from the first runs are not used.
+
+Detector carried a level from one bit to the next
+-------------------------------------------------
+
+The carry bench (an idle frame, then 0110 at 20 MHz IF and the amplitude that -55 dBm gives) showed the second '1' at about half of the first and the '0' after them far negative. On the first-cut detector it gave these sig - base figures:
+
+============  ==========  ==========  ==========  ===========
+Corner        Idle bit    First '1'   Second '1'  '0' after
+============  ==========  ==========  ==========  ===========
+tt            0.0 mV      288 mV      142 mV      -125 mV
+ss_cold       0.0 mV      374 mV      136 mV      -126 mV
+ff_hot        -15.9 mV    114 mV      42 mV       -90 mV
+============  ==========  ==========  ==========  ===========
+
+Between windows the 15 pF floated. It kept the level of a '1', and at ff_hot it also rose by leakage during the 7.5 us off-time. The tail pulls out down at only 0.13 V/us, so the next baseline was taken on a falling slope. A second switch beside the reset device now empties out while en is low. Every window starts from ground, and the followers bring out to within about 2 mV of its quiescent level by the baseline sample at tick 52. The fix costs the 15 pF times the quiescent level once a bit. That is 0.85 uW at tt (0.41 V from 1.4 V), 0.32 uW at ss_cold and 1.54 uW at ff_hot.
+
+After the fix, `signoff sim signoff/wurx.toml carry` gives:
+
+============  ==========  ==========  ==========  ===========  ============
+Corner        Idle bit    First '1'   Second '1'  '0' after    Second/first
+============  ==========  ==========  ==========  ===========  ============
+tt            1.80 mV     290.1 mV    292.4 mV    4.90 mV      1.008
+ss_cold       2.01 mV     374.9 mV    378.8 mV    7.32 mV      1.010
+ff_hot        1.67 mV     133.0 mV    134.0 mV    2.87 mV      1.007
+============  ==========  ==========  ==========  ===========  ============
+
+The rest of the carry-over is in the sample-and-hold. Its sig capacitor keeps the previous bit's level until smp_sig connects it to the detector at tick 58. After a '1' that shares about 18 mV (tt) to 30 mV (ss_cold) onto out, and the tail removes only part of it by tick 64. The '0' after the '1's therefore misses its 3 mV rows at tt and ss_cold. In the mismatch bench at ss_cold and 0 C the '0' reads 8 to 10 mV, and 3 of 4 samples decide it as a '1'. The old detector hid this because it drove every '0' after a '1' far below zero. We tried a second pair of sig switches, driven by smp_base, on a copy of the sample-and-hold, so that sig also tracks during the baseline. The carry bench then gives 2.1 to 2.3 mV for the idle bit and for the '0' after the '1's at every corner, with a second/first ratio of 1.000. The same copy passed 4 of 4 mismatch samples, with margins of 8.8 to 9.9 mV. The sample-and-hold change is still open.

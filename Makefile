@@ -41,7 +41,9 @@ sequencer-bench: build/rtl/wurx_seq_tb.vvp
 # LAYOUT
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/wurx_slicer.gds build/layout/wurx_sh.gds
+LAYOUT_CELLS := wurx_envdet wurx_sh wurx_slicer
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl
 	mkdir -p $(@D)
@@ -49,7 +51,7 @@ build/layout/%.gds: layout/%.tcl
 	test -s $@
 
 layout-png: layout
-	for cell in wurx_slicer wurx_sh; do $(PYTHON_EXE) layout/snapshot.py build/layout/$$cell.gds doc/$$cell.png || exit 1; done
+	for cell in $(LAYOUT_CELLS); do $(PYTHON_EXE) layout/snapshot.py build/layout/$$cell.gds doc/$$cell.png || exit 1; done
 
 # CHECKS
 unit:

@@ -92,7 +92,7 @@ full-bit: build $(OUTSIDE)/header_tt.spice $(OUTSIDE)/cells.spice
 CROSSING_BENCHES := startup trim slicer stepif noise
 CROSSING_RUN := signoff sim crossings/wurx_crossings.toml $(CROSSING_BENCHES) -j 4 --out build/crossings
 
-crossings:
+crossings: layout
 	$(CROSSING_RUN)
 	$(PYTHON) measure/crossings.py crossings/wurx_crossings.toml build/crossings/spec/values.csv \
 		--command "make crossings  # $(CROSSING_RUN)" --out doc/crossings.rst

@@ -164,3 +164,29 @@ A second reading of the plan, with no simulation, gave four more cases.
      - smp_sig fell on the same edge as en_fe and en_ed, so skew could let the IF path collapse while the signal sample was still tracking.
      - smp_sig now falls at tick 64, one tick ahead of the enables.
      - Fixed in rtl/wurx_seq.sv and checked by the sequencer bench.
+
+Review of the plan for corners, layout, model and logic
+-------------------------------------------------------
+
+Two findings of this review bear on the corners and the drawn core. The others (checker, model fit,
+transmitter alignment, row count and the sequencer bench's fit) belong to the model and the
+sequencer and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D3
+     - CI would pass 200 CPU-minutes once the chain benches, trim, drift, DRC, LVS and the faults are added.
+     - serious
+     - Every chain bench is estimated as transistors times time steps times 10 us before it is registered, the carrier is keyed only from tick 30 to 66 of a '1', the step grows outside the burst, and both faults aim at benches under a minute.
+     - The CPU table in the README, with each estimate beside the measured time, and CI's wall time.
+   * - D4
+     - A drawn block's configuration of kind analog cannot include the chain's limits file of kind models.
+     - serious
+     - Each drawn block has signoff/wurx_envdet.toml, signoff/wurx_sh.toml or signoff/wurx_slicer.toml, which includes the locked limits file of its own name and adds one row on that block alone.
+     - signoff run on each of the three configurations.

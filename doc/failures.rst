@@ -66,7 +66,7 @@ ss_cold       0.0 mV      374 mV      136 mV      -126 mV
 ff_hot        -15.9 mV    114 mV      42 mV       -90 mV
 ============  ==========  ==========  ==========  ===========
 
-Between windows the 15 pF floated. It kept the level of a '1', and at ff_hot it also rose by leakage during the 7.5 us off-time. The tail pulls out down at only 0.13 V/us, so the next baseline was taken on a falling slope. A second switch beside the reset device now empties out while en is low. Every window starts from ground, and the followers bring out to within about 2 mV of its quiescent level by the baseline sample at tick 52. The fix costs the 15 pF times the quiescent level once a bit. That is 0.85 uW at tt (0.41 V from 1.4 V), 0.32 uW at ss_cold and 1.54 uW at ff_hot.
+Between windows the 15 pF floated. It kept the level of a '1', and at ff_hot it also rose by leakage during the 7.5 us off-time. The tail pulls out down at only 0.13 V/us, so the next baseline was taken on a falling slope. A second switch beside the reset device now empties out while en is low. Every window starts from ground, and the followers bring out to within about 2 mV of its quiescent level by the baseline sample at tick 52. The fix costs the 15 pF times the quiescent level once a bit. That is 0.85 uW at tt (0.41 V from 1.4 V), 0.32 uW at ss_cold and 1.54 uW at ff_hot. decode55 at tt draws 32.98 uW in all, against 32.1 uW before, and reads 110 with 318 and 320 mV for the two '1's.
 
 After the fix, `signoff sim signoff/wurx.toml carry` gives:
 

@@ -23,7 +23,7 @@ xbias ibias vbn vdd 0 wurx_bias
 
 * SEQUENCER OUTPUTS
 * Window ticks of the sequencer RTL: en_fe 40 to 65, en_ed 42 to 65, smp_base 42 to 52,
-* rst_if 52, 53 and 54 to 65, smp_sig 58 to 64, clk_slice 66.
+* rst_if 52, 53 and 54 to 65, smp_sig 42 to 52 and 58 to 64, clk_slice 66.
 vrst seq_rst_n 0 pwl(0 0 50n 0 '50n+edge' {vdd})
 vfe seq_en_fe 0 pulse(0 {vdd} 't40' {edge} {edge} '25*tick-edge' {frame})
 ved seq_en_ed 0 pulse(0 {vdd} 't40+2*tick' {edge} {edge} '23*tick-edge' {frame})
@@ -31,7 +31,9 @@ vsb seq_smp_base 0 pulse(0 {vdd} 't40+2*tick' {edge} {edge} '10*tick-edge' {fram
 vr1 seq_rst_if1 0 pulse({vdd} 0 't40+12*tick' {edge} {edge} '13*tick-edge' {frame})
 vr2 seq_rst_if2 0 pulse({vdd} 0 't40+13*tick' {edge} {edge} '12*tick-edge' {frame})
 vr3 seq_rst_if3 0 pulse({vdd} 0 't40+14*tick' {edge} {edge} '11*tick-edge' {frame})
-vss_ seq_smp_sig 0 pulse(0 {vdd} 't40+18*tick' {edge} {edge} '6*tick-edge' {frame})
+* smp_sig tracks with smp_base and again from tick 58, as two pulse sources in series.
+vss_ seq_smp_sig sig_pre pulse(0 {vdd} 't40+18*tick' {edge} {edge} '6*tick-edge' {frame})
+vsp_ sig_pre 0 pulse(0 {vdd} 't40+2*tick' {edge} {edge} '10*tick-edge' {frame})
 vsl seq_clk_slice 0 pulse(0 {vdd} 't40+26*tick' {edge} {edge} '1*tick-edge' {frame})
 
 * CONTROL BUFFERS AND WIRES

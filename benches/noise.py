@@ -52,7 +52,7 @@ def pulse(low, high, start, width, edge=150e-12):
 
 def sample_wave(vdd, edge=150e-12):
     points = ["0 0"]
-    for start, stop in ((43, 51), (58, 64)):
+    for start, stop in ((42, 52), (58, 64)):
         points += [f"{tick(start):.6e} 0", f"{tick(start) + edge:.6e} {vdd}",
                    f"{tick(stop) - edge:.6e} {vdd}", f"{tick(stop):.6e} 0"]
     return f"pwl({' '.join(points)})"
@@ -80,8 +80,6 @@ vr1 r1_src 0 dc 0 {pulse(vdd, 0, tick(52), 13 * TICK)}
 vr2 r2_src 0 dc 0 {pulse(vdd, 0, tick(53), 12 * TICK)}
 vr3 r3_src 0 dc 0 {pulse(vdd, 0, tick(54), 11 * TICK)}
 vbase base_src 0 dc 0 {pulse(0, vdd, tick(42), 10 * TICK)}
-* smp_sig also tracks from tick 43 to 51, so that its hold capacitor starts from the idle level that a
-* '0' bit leaves. Left at its operating point, it kicks det by some 20 mV when it is connected at tick 58.
 vsig sig_src 0 dc 0 {sample_wave(vdd)}
 vrst rst_src 0 dc {vdd} pwl(0 0 {tick(39):.6e} 0 {tick(39) + 150e-12:.6e} {vdd})
 rfe fe_src en_fe 1k

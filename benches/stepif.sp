@@ -32,7 +32,9 @@ vsb seq_smp_base 0 pulse(0 {vdd} 't40+2*tick' {edge} {edge} '10*tick-edge' {fram
 vr1 seq_rst_if1 0 pulse({vdd} 0 't40+12*tick' {edge} {edge} '13*tick-edge' {frame})
 vr2 seq_rst_if2 0 pulse({vdd} 0 't40+13*tick' {edge} {edge} '12*tick-edge' {frame})
 vr3 seq_rst_if3 0 pulse({vdd} 0 't40+14*tick' {edge} {edge} '11*tick-edge' {frame})
-vss_ seq_smp_sig 0 pulse(0 {vdd} 't40+18*tick' {edge} {edge} '6*tick-edge' {frame})
+* smp_sig tracks with smp_base and again from tick 58, as two pulse sources in series.
+vss_ seq_smp_sig sig_pre pulse(0 {vdd} 't40+18*tick' {edge} {edge} '6*tick-edge' {frame})
+vsp_ sig_pre 0 pulse(0 {vdd} 't40+2*tick' {edge} {edge} '10*tick-edge' {frame})
 vsl seq_clk_slice 0 pulse(0 {vdd} 't40+26*tick' {edge} {edge} '1*tick-edge' {frame})
 
 * CONTROL BUFFERS AND WIRES

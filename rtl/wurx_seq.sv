@@ -46,6 +46,8 @@ module wurx_seq (
 
   // WINDOW DECODE
   // Outputs are registered from the next tick, so each one changes on a clock edge without glitches.
+  // smp_sig also tracks with smp_base. The sig capacitor then holds this window's baseline when it
+  // reconnects at SIG_ON, where the level of the previous bit would have kicked the detector.
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       en_fe       <= 1'b0;
@@ -62,7 +64,8 @@ module wurx_seq (
       rst_if[2]   <= !(next_tick >= RST2_OFF && next_tick < WINDOW_OFF);
       rst_if[3]   <= !(next_tick >= RST3_OFF && next_tick < WINDOW_OFF);
       smp_base    <= next_tick >= ED_ON && next_tick < BASE_OFF;
-      smp_sig     <= next_tick >= SIG_ON && next_tick < SIG_OFF;
+      smp_sig     <= (next_tick >= ED_ON && next_tick < BASE_OFF)
+                  || (next_tick >= SIG_ON && next_tick < SIG_OFF);
       clk_slice   <= next_tick == SLICE;
       data_strobe <= next_tick == UPDATE;
     end

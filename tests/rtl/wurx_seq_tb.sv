@@ -13,7 +13,7 @@ module wurx_seq_tb;
     r2     = !(t >= 53 && t <= 64);
     r3     = !(t >= 54 && t <= 64);
     base   = t >= 42 && t <= 51;
-    sig    = t >= 58 && t <= 63;
+    sig    = (t >= 42 && t <= 51) || (t >= 58 && t <= 63);
     slice  = t == 66;
     strobe = t == 67;
     return {3'b000, fe, ed, r1, r2, r3, base, sig, slice, strobe};

@@ -21,8 +21,8 @@ xslicer sig base clk q vdd 0 wurx_slicer
 .control
 set num_threads=1
 save v(q) v(clk) v(vdd)
-set tags = ( cm035 cm045 cm055 cm065 cm075 )
-set levels = ( 0.35 0.45 0.55 0.65 0.75 )
+set tags = ( cm015 cm035 cm045 cm055 cm065 cm075 )
+set levels = ( 0.15 0.35 0.45 0.55 0.65 0.75 )
 set vthmin = 1000
 set vthmax = -1
 set tdecmax = 0

@@ -89,7 +89,7 @@ full-bit: build $(OUTSIDE)/header_tt.spice $(OUTSIDE)/cells.spice
 	SIGNOFF_VDD=1.4 SIGNOFF_HEADER=$(abspath $(OUTSIDE)/header_tt.spice) SIGNOFF_NETLIST=$(abspath $(OUTSIDE)/cells.spice) \
 	$(PYTHON) benches/full_bit.py --out $(OUTSIDE)/full_bit --code $(TT_CODE) | tee $(OUTSIDE)/full_bit/result.txt
 
-CROSSING_BENCHES := startup trim slicer stepif noise
+CROSSING_BENCHES := startup trim slicer stepif carry noise
 CROSSING_RUN := signoff sim crossings/wurx_crossings.toml $(CROSSING_BENCHES) -j 4 --out build/crossings
 
 crossings: layout

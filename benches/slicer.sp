@@ -55,11 +55,15 @@ foreach cmv $levels
   let vthmv = vth * 1000
   set tag = $tags[$&idx]
   echo "vth_mv_$tag = $&vthmv"
-  if vthmv < $vthmin
-    set vthmin = "$&vthmv"
-  end
-  if vthmv > $vthmax
-    set vthmax = "$&vthmv"
+
+  * The 0.15 V level is the detector's at ss_cold alone, so it has rows of its own.
+  if idx > 1
+    if vthmv < $vthmin
+      set vthmin = "$&vthmv"
+    end
+    if vthmv > $vthmax
+      set vthmax = "$&vthmv"
+    end
   end
 
   * decision time at 5 mV above threshold

@@ -157,7 +157,17 @@ ss_cold       2.01 mV     374.9 mV    378.8 mV    7.32 mV      1.010
 ff_hot        1.67 mV     133.0 mV    134.0 mV    2.87 mV      1.007
 ============  ==========  ==========  ==========  ===========  ============
 
-The rest of the carry-over is in the sample-and-hold. Its sig capacitor keeps the previous bit's level until smp_sig connects it to the detector at tick 58. After a '1' that shares about 18 mV (tt) to 30 mV (ss_cold) onto out, and the tail removes only part of it by tick 64. The '0' after the '1's therefore misses its 3 mV rows at tt and ss_cold. In the mismatch bench at ss_cold and 0 C the '0' reads 8 to 10 mV, and 3 of 4 samples decide it as a '1'. The old detector hid this because it drove every '0' after a '1' far below zero. We tried a second pair of sig switches, driven by smp_base, on a copy of the sample-and-hold, so that sig also tracks during the baseline. The carry bench then gives 2.1 to 2.3 mV for the idle bit and for the '0' after the '1's at every corner, with a second/first ratio of 1.000. The same copy passed 4 of 4 mismatch samples, with margins of 8.8 to 9.9 mV. The sample-and-hold change is still open.
+The rest of the carry-over is in the sample-and-hold. Its sig capacitor keeps the previous bit's level until smp_sig connects it to the detector at tick 58. After a '1' that shares about 18 mV (tt) to 30 mV (ss_cold) onto out, and the tail removes only part of it by tick 64. The '0' after the '1's therefore misses its 3 mV rows at tt and ss_cold. In the mismatch bench at ss_cold and 0 C the '0' reads 8 to 10 mV, and 3 of 4 samples decide it as a '1'. The old detector hid this because it drove every '0' after a '1' far below zero. We tried a second pair of sig switches, driven by smp_base, on a copy of the sample-and-hold, so that sig also tracks during the baseline. The carry bench then gives 2.1 to 2.3 mV for the idle bit and for the '0' after the '1's at every corner, with a second/first ratio of 1.000. The same copy passed 4 of 4 mismatch samples, with margins of 8.8 to 9.9 mV.
+
+The sequencer now does the same without new devices: smp_sig is also asserted with smp_base, ticks 42 to 52, so the sig capacitor holds this window's baseline when it reconnects at tick 58. Both capacitors are released on the same edge at tick 52, with the same level. With the drawn sample-and-hold, slicer and detector, ``signoff sim signoff/wurx.toml carry`` at commit cc5b3ac gives:
+
+============  ==========  ==========  ==========  ===========  ============
+Corner        Idle bit    First '1'   Second '1'  '0' after    Second/first
+============  ==========  ==========  ==========  ===========  ============
+tt            2.05 mV     287.1 mV    287.0 mV    2.03 mV      1.000
+ss_cold       2.37 mV     370.6 mV    370.3 mV    2.25 mV      0.999
+ff_hot        1.77 mV     131.7 mV    131.7 mV    1.76 mV      1.000
+============  ==========  ==========  ==========  ===========  ============
 
 Drawn hold capacitor extracted 0.7 pF high
 ------------------------------------------

@@ -1,7 +1,7 @@
 Runs outside CI
 ===============
 
-Two chain runs are too long for CI and are kept as make targets. Both run at tt (1.4 V, 27 C) with trim code 19 (LO 419.9 MHz, IF 19.9 MHz), the code that the trim search picks there, and with the same combined models of the kit as the sign-off runs. The figures below are from the schematic view.
+Two chain runs are too long for CI and are kept as make targets. Both run at tt (1.4 V, 27 C) with trim code 19 (LO 419.9 MHz, IF 19.9 MHz), the code that the trim search picks there, and with the same combined models of the kit as the sign-off runs. The figures below are from the schematic view at commit 778777b, before the ring's trim range, the detector's reset and the sequencer's sig preset were changed and before the core was drawn. They have not been rerun since, and `make full-bit` and `make chain-transistors` now take trim code 9, the code of the present ring at tt.
 
 Full-bit carrier
 ----------------

@@ -80,7 +80,7 @@ The plan was reviewed before design work. The table keeps each finding, its fail
 Review of the first-cut circuits
 --------------------------------
 
-The first-cut blocks were read and their benches run at all three corners. This table keeps the state of each finding.
+The first-cut blocks were read and their benches run at all three corners. Each finding below has its fix and the rows or runs that cover it. Figures are from the final CI run listed in the README unless a run is named.
 
 .. list-table::
    :header-rows: 1
@@ -88,52 +88,52 @@ The first-cut blocks were read and their benches run at all three corners. This 
    * - Id
      - Failing case
      - Severity
-     - State
+     - Fix
      - Covered by
    * - C1
-     - The ring spans only 210 to 337 MHz at ss_cold, so no code is in band.
+     - The ring spans only 210 to 337 MHz at ss_cold, so no code places the IF in band.
      - serious
-     - Fixed. lvt pull-downs and a DAC of 16 fixed and 31 trimmed 80 nA units give 6 to 14 codes in band at every point, steps up to 12.5 MHz.
-     - trim_range, trim_codes and trim_step at six points; drift_if_low and drift_if_high.
+     - lvt pull-downs in the stages and a DAC of 16 fixed and 31 trimmed 80 nA units. Every corner and temperature end has at least 6 codes in band, with steps under 12.5 MHz.
+     - trim_range, trim_codes and trim_step at six points. drift_if_low and drift_if_high at each corner.
    * - C2
-     - The detector carries a level from one bit to the next.
+     - The detector carries a level from one bit to the next, so the second '1' of 0110 loses a third to a half and a '0' after a '1' reads far negative.
      - serious
-     - The detector empties its capacitor while en is low, so every window starts from ground. The sample-and-hold's sig capacitor still carries the previous bit, and that part is open.
-     - Project rows carry_idle_low, _high, carry_zero_after_low, _high and carry_second_one (carry bench, idle frame then 0110 at every corner). The '0' after the '1's misses at tt and ss_cold.
+     - The detector empties its hold capacitor while en is low, so every window starts from ground. smp_sig also tracks with smp_base, so the sig capacitor starts each signal sample from the baseline.
+     - carry_idle_low, _high, carry_zero_after_low, _high and carry_second_one at every corner, from the carry bench (an idle frame, then 0110).
    * - C3
      - The BAW's transient gain was measured before it settled.
      - serious
-     - Fixed. Measured 2.8 to 3.4 us after keying, with a 5 ps step.
-     - baw_tran_gain_low and _high.
+     - Measured 2.8 to 3.4 us after the carrier is keyed on, at a 5 ps step.
+     - baw_tran_gain_low and _high at every corner.
    * - C4
-     - A failed measurement keeps its old value.
+     - A failed measurement keeps its old value, so a slicer that never decides could pass.
      - serious
-     - Fixed in the benches of this revision. Each value is preset to a failing one and checked.
-     - Every bench's figures.
+     - Every deck presets each measured value to a failing one and checks it. The slicer bench reads a missing decision as 1000 ns. The Python benches read waveforms and stop on a missing figure.
+     - Each bench's figures. The planted slicer fault fails slicer_vth_high and slicer_decision.
    * - C5
      - The trim bench took 520 s a point.
      - serious
-     - Fixed. It measures from 130 ns over 12 ns, 43 s a point.
-     - trim's cpu_s.
+     - It measures from 130 ns over 12 ns, at 30 to 43 s a point, and prints its CPU time at each of the six points.
+     - trim's cpu_s. CI's wall time.
    * - C6
-     - IF-fed controls came from ideal sources, smp_sig off a tick late.
+     - IF-fed controls came from ideal sources, and smp_sig fell a tick late.
      - minor
-     - Fixed. stepif, carry and mismatch drive their controls through kit buffers on the sequencer's ticks. stepif runs an idle frame before the measured one, in place of an extra sig sample.
-     - step_min_55, pedestal_55, mismatch_decode.
+     - stepif, carry and mismatch drive their controls through kit buffers on the sequencer's ticks. stepif and carry run an idle frame before the measured one.
+     - step_min_55, pedestal_55, the carry rows, mismatch_decode.
    * - C7
-     - The mixer's output noise is twice its budget.
+     - The mixer's output noise is 100 nV/rtHz against its 55 nV/rtHz budget.
      - minor
-     - Measured at 100 nV/rtHz with each contributor printed. The sensitivity row holds.
-     - noise bench; pending as mixer_noise.
+     - The noise bench prints each contributor. The budget as built and its reason are in the noise budget note.
+     - sensitivity at every corner.
    * - C8
      - The IF amplifier's step falls with IF.
      - minor
-     - The smallest step at -55 dBm is 97 mV, at ff_hot and 40 MHz.
-     - step_min_55.
+     - The smallest step at -55 dBm over 1, 20 and 40 MHz and four phases is held to at least 40 mV.
+     - step_min_55 at every corner.
    * - C9
      - S11 at 400 MHz varies over corners.
      - minor
-     - Printed per corner (-8.1, -12.3 and -2.3 dB).
+     - Printed per corner by the noise bench, and given in the README.
      - noise bench.
 
 Second review

@@ -93,7 +93,7 @@ The first-cut blocks were read and their benches run at all three corners. Each 
    * - C1
      - The ring spans only 210 to 337 MHz at ss_cold, so no code places the IF in band.
      - serious
-     - lvt pull-downs in the stages and a DAC of 16 fixed and 31 trimmed 80 nA units. Every corner and temperature end has at least 6 codes in band, with steps of at most 12.5 MHz (trim runs of the ring change).
+     - lvt pull-downs in the stages and a DAC of 16 fixed and 31 trimmed 80 nA units. Every corner and temperature end has at least 6 codes in band, with steps of at most 12.5 MHz.
      - trim_range, trim_codes and trim_step at six points. drift_if_low and drift_if_high at each corner.
    * - C2
      - The detector carries a level from one bit to the next, so the second '1' of 0110 loses a third to a half and a '0' after a '1' reads far negative.

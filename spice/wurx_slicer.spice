@@ -11,19 +11,28 @@ xic2 clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd
 * and p2 carry the same drain area. The threshold then follows the current ratio and not a
 * capacitance ratio. The long tail limits the current, which keeps the threshold flat over input
 * level.
+* Offset is set by gate area. The lvt PMOS matches to 10.9 mV um, and the pair refers its own
+* mismatch to the input one to one, so it takes 14 um2 a finger (1.3 mV for the pair). A finger
+* of 2 um by 0.5 um gave 4.9 mV. The fingers stay at length 1 because length 2 raises the lvt
+* threshold enough that the pair starves at 0.75 V input and ss_cold.
 xtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ current-limited tail
-xin1 p1 sig tail vdd sky130_fd_pr__pfet_01v8_lvt w=22 l=0.5 nf=11 ad=6.38 as=6.38 pd=50.38 ps=50.38 $ 11 fingers
-xin2 p2 base tail vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 nf=9 ad=5.22 as=5.22 pd=41.22 ps=41.22 $ 9 fingers
-xdum1 p2 vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ end dummy, drain area for p2
-xdum2 p2 vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ end dummy, drain area for p2
+xin1 p1 sig tail vdd sky130_fd_pr__pfet_01v8_lvt w=154 l=1 nf=11 ad=44.66 as=44.66 pd=314.38 ps=314.38 $ 11 fingers, 0.9 mV
+xin2 p2 base tail vdd sky130_fd_pr__pfet_01v8_lvt w=126 l=1 nf=9 ad=36.54 as=36.54 pd=257.22 ps=257.22 $ 9 fingers, 1.0 mV
+xdum1 p2 vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ end dummy, drain area for p2
+xdum2 p2 vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ end dummy, drain area for p2
 
 * LATCH
-xlp1 outa outb p1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlp2 outb outa p2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xln1 outa outb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xln2 outb outa vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* A latch PMOS threshold step reaches the input at about a tenth, and a latch NMOS or reset step
+* at under 0.01, because the NMOS turn on only after the PMOS have decided. The PMOS pair takes
+* 6 um2 each (0.45 mV each at the input, 2 mV at 1 um by 0.35 um), and its length stays short
+* because a longer lvt device starves p1 and p2 at 0.75 V input. The NMOS stay minimum.
+xlp1 outa outb p1 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 0.45 mV
+xlp2 outb outa p2 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 0.45 mV
+xln1 outa outb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.06 mV
+xln2 outb outa vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.06 mV
 
 * RESET
+* Reset steps reach the input at under 0.1 mV, so the devices stay minimum.
 xr1 outa clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xr2 outb clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xr3 p1 clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

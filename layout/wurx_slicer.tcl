@@ -108,14 +108,15 @@ set yN    [expr {$topC + 0.8}]
 set topBl [channel Bl [expr {$yN + 1.5}] 0.6 {clk q outa clkb outb qb}]
 set topBu [channel Bu [expr {$topBl + 0.6}] 0.6 {vdd clkb qx q outa p1 tail p2 outb qb qbx}]
 set yP    [expr {$topBu + 0.9}]
-channel A [expr {$yP + 3.1}] 0.6 {clk q outa sig clkb base outb qb vdd}
+set wpair 14
+channel A [expr {$yP + $wpair + 1.1}] 0.6 {clk q outa sig clkb base outb qb vdd}
 
 # INPUT PAIR
 # Eleven sig fingers and nine base fingers, mirrored about the centre except for the middle pair,
-# which puts the two centroids 0.14 um apart. Dummies close both ends, and their drains sit on p2
+# which puts the two centroids 0.2 um apart. Dummies close both ends, and their drains sit on p2
 # so that p1 and p2 carry eleven drains each.
 set order {D A B A B A B A B A A B A B A B A B A B A D}
-set pitch 1.5
+set pitch 2.0
 set x [expr {-10.5 * $pitch}]
 set i 0
 foreach finger $order {
@@ -124,29 +125,29 @@ foreach finger $order {
         B {set nets {base p2 tail}}
         D {set nets {vdd p2 vdd}}
     }
-    dev xpair[incr i] pfet_01v8_lvt 2 0.5 $x $yP {*}$nets A Bu
+    dev xpair[incr i] pfet_01v8_lvt $wpair 1 $x $yP {*}$nets A Bu
     set x [expr {$x + $pitch}]
 }
 
 # PMOS ROW
 # The latch pair sits symmetrically at both ends of the array.
-dev xlp1 pfet_01v8_lvt 1 0.35 -17.175 $yP outb outa p1 A Bu
-dev xlp2 pfet_01v8_lvt 1 0.35  17.175 $yP outa p2 outb A Bu
-dev xna4 pfet_01v8 0.84 0.15 -18.425 $yP qb q qx A Bu
-dev xnb4 pfet_01v8 0.84 0.15  18.425 $yP q qbx qb A Bu
-dev xna3 pfet_01v8 0.84 0.15 -19.575 $yP outa qx vdd A Bu
-dev xnb3 pfet_01v8 0.84 0.15  19.575 $yP outb vdd qbx A Bu
-dev xic2 pfet_01v8 0.84 0.15 -20.725 $yP clk clkb vdd A Bu
-dev xtail pfet_01v8_lvt 2 1 21.15 $yP clkb vdd tail A Bu
-tap n -21.925 $yP 2.92 Bu vdd
-tap n  22.45 $yP 2.92 Bu vdd
-rect nwell -22.6 [expr {$yP - 0.45}] 23.1 [expr {$yP + 3.3}]
+dev xlp1 pfet_01v8_lvt 12 0.5 -22.75 $yP outb outa p1 A Bu
+dev xlp2 pfet_01v8_lvt 12 0.5  22.75 $yP outa p2 outb A Bu
+dev xna4 pfet_01v8 0.84 0.15 -24.075 $yP qb q qx A Bu
+dev xnb4 pfet_01v8 0.84 0.15  24.075 $yP q qbx qb A Bu
+dev xna3 pfet_01v8 0.84 0.15 -25.225 $yP outa qx vdd A Bu
+dev xnb3 pfet_01v8 0.84 0.15  25.225 $yP outb vdd qbx A Bu
+dev xic2 pfet_01v8 0.84 0.15 -26.375 $yP clk clkb vdd A Bu
+dev xtail pfet_01v8_lvt 4 1 26.8 $yP clkb vdd tail A Bu
+tap n -27.575 $yP [expr {$wpair + 0.92}] Bu vdd
+tap n  28.1 $yP [expr {$wpair + 0.92}] Bu vdd
+rect nwell -28.25 [expr {$yP - 0.45}] 28.75 [expr {$yP + $wpair + 1.3}]
 
 # The pair is longer than the latch-up distance from the end taps, so a tap strip in li runs above
 # the gates and meets both tap columns.
-rect nsc -22.01 [expr {$yP + 2.75}] 22.535 [expr {$yP + 2.92}]
-rect li -22.01 [expr {$yP + 2.75}] 22.535 [expr {$yP + 2.92}]
-rect nsd -22.05 [expr {$yP + 2.63}] 22.575 [expr {$yP + 3.04}]
+rect nsc -27.66 [expr {$yP + $wpair + 0.75}] 28.185 [expr {$yP + $wpair + 0.92}]
+rect li -27.66 [expr {$yP + $wpair + 0.75}] 28.185 [expr {$yP + $wpair + 0.92}]
+rect nsd -27.7 [expr {$yP + $wpair + 0.63}] 28.225 [expr {$yP + $wpair + 1.04}]
 
 # NMOS ROW
 dev xln1 nfet_01v8 0.5 0.15 -0.7 $yN outb outa vss Bl C
@@ -168,7 +169,7 @@ tap p  6.5 $yN 0.5 C vss
 # same track length. clkb runs up the centre line because its coupling into outa or outb moves the
 # threshold by some 7 mV a femtofarad.
 set spines {}
-set x 23.7
+set x 29.35
 foreach {left right} {outa outb p1 p2 q qb} {
     dict set spines $left [expr {-$x}]
     dict set spines $right $x
@@ -179,15 +180,6 @@ foreach net {vdd clk} {
     dict set spines $net $x
     set x [expr {$x + 0.8}]
 }
-
-# THRESHOLD TRIM
-# A vss strip in m3 beside the p2 spine adds about 1 fF to p2. The drawn outputs carry some 23 fF
-# each, which pulls the threshold about 2 mV under its schematic value, and this brings it back.
-set xtrim [expr {[dict get $spines p2] + 0.7}]
-set ytrim [track C vss]
-via2 $xtrim $ytrim
-lappend spans(C,vss) $xtrim
-rect metal3 [expr {$xtrim - 0.15}] [expr {$ytrim - 0.15}] [expr {$xtrim + 0.15}] [track Bu p2]
 
 finish $spines 0
 

@@ -15,7 +15,7 @@ xic2 clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd
 * mismatch to the input one to one, so it takes 14 um2 a finger (1.3 mV for the pair). A finger
 * of 2 um by 0.5 um gave 4.9 mV. The fingers stay at length 1 because length 2 raises the lvt
 * threshold enough that the pair starves at 0.75 V input and ss_cold.
-xtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ current-limited tail
+xtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ current-limited tail, 4 um wide for speed at 0.75 V input
 xin1 p1 sig tail vdd sky130_fd_pr__pfet_01v8_lvt w=154 l=1 nf=11 ad=44.66 as=44.66 pd=314.38 ps=314.38 $ 11 fingers, 0.9 mV
 xin2 p2 base tail vdd sky130_fd_pr__pfet_01v8_lvt w=126 l=1 nf=9 ad=36.54 as=36.54 pd=257.22 ps=257.22 $ 9 fingers, 1.0 mV
 xdum1 p2 vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ end dummy, drain area for p2

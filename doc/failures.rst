@@ -132,6 +132,24 @@ Schematic slicer with the drawn drain areas
 
 With the drain areas of the drawn pair (6.38 um2 on p1 and on p2, against 3.48 um2 for a shared diffusion) and no wiring, the schematic reads 11.8 to 13.9 mV at ss_cold, 14.5 to 16.2 mV at tt and 16.8 to 18.1 mV at ff_hot, over the 16 mV bound at tt and ff_hot. The drawn outputs carry about 23 fF each, which the schematic lacks, and the extracted slicer reads 10.8 to 11.3 mV. The chain benches simulate the extraction, so the schematic's figure is kept only as a record.
 
+Slicer offset too large for the mismatch row
+--------------------------------------------
+
+A Monte Carlo of the drawn slicer's threshold (decision bench, 24 samples, extraction) gave a sigma of 6.15 mV at ss_cold, with thresholds from -3.9 to 22.8 mV, and 6.69 mV at tt. The plan allows 2.5 mV for the sample-and-hold and the slicer together, and the mismatch row failed in 1 of 4 samples, which read the '0' after a '1' (2 to 3 mV of sig - base) as a '1'.
+
+We stepped the gate of one device at a time by 20 mV on the extraction at ss_cold and read the threshold's shift. The input pair refers its mismatch to the input one to one, and its 20 fingers of 1 um2 (lvt PMOS, 10.9 mV um) gave 4.5 mV. A latch PMOS step reached the input at about a tenth, so that pair (1 um by 0.35 um) gave 2.9 mV. The latch NMOS and the reset devices reached it at under 0.01, because they conduct only after the PMOS have decided, and they stay minimum.
+
+The pair fingers are now 14 um by 1 um and the latch PMOS 12 um by 0.5 um. Pair fingers 2 um long, and latch PMOS 1.5 um long, raised the lvt threshold so far that the schematic did not decide at 0.75 V input and ss_cold. With the new pair the extracted slicer still did not decide there, so the tail was widened from 2 um to 4 um, and it now decides in 62 ns. The metal 3 trim on p2 is removed. The extracted threshold stays within 10.7 to 13.8 mV over 0.35 to 0.75 V input at every corner, and reads 11.4 mV at 0.15 V and ss_cold.
+
+=========  ============  ===========
+Corner     Sigma before  Sigma after
+=========  ============  ===========
+tt         6.69 mV       1.10 mV
+ss_cold    6.15 mV       1.12 mV
+=========  ============  ===========
+
+The mismatch row now passes 4 of 4 samples at ss_cold and 0 C, with margins of 8.4 to 9.8 mV, and 8 of 8 at 70 C, with margins of 6.1 to 8.0 mV. The slicer grew from 1359.6 to 2425.5 um2.
+
 Detector carried a level from one bit to the next
 -------------------------------------------------
 

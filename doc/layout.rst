@@ -10,13 +10,14 @@ Both blocks use the same plan. Every transistor is one finger from the generator
 
 .. image:: wurx_slicer.png
 
-In the slicer, the input pair is one row of 22 fingers (pfet_01v8_lvt, 2 um by 0.5 um): a dummy at each end and sig and base fingers in the order A B A B A B A B A A B A B A B A B A B A, mirrored about the centre except for the middle pair. Both centroids lie within 0.14 um of the centre. The latch PMOS pair sits at both ends of the array, and the latch NMOS, reset and SR latch devices are mirrored about the same centre line in the NMOS row. A tap strip in local interconnect runs above the pair, because its middle is farther than 15 um from the end taps.
+In the slicer, the input pair is one row of 22 fingers (pfet_01v8_lvt, 14 um by 1 um): a dummy at each end and sig and base fingers in the order A B A B A B A B A A B A B A B A B A B A, mirrored about the centre except for the middle pair. The two centroids lie 0.2 um apart. The latch PMOS pair (12 um by 0.5 um) sits at both ends of the array, and the latch NMOS, reset and SR latch devices are mirrored about the same centre line in the NMOS row. A tap strip in local interconnect runs above the pair, because its middle is farther than 15 um from the end taps.
 
-We noted three layout choices that hold the threshold (see the design failures):
+The pair and the latch PMOS are sized for offset. The threshold's sigma under mismatch, on the extraction with 24 samples, is 1.12 mV at ss_cold and 1.10 mV at tt. Two layout choices hold the threshold (see the design failures):
 
 - The end dummies have their drains on p2, so p1 and p2 carry eleven drains each.
-- clkb runs up the centre line, so its coupling into outa and outb stays within 0.2 fF.
-- A vss strip in metal 3 beside the p2 spine adds about 1 fF to p2, which makes up for the 23 fF that the drawn wiring puts on each output.
+- clkb runs up the centre line, and every differential net has a mirrored spine, so p1 and p2 carry 60.8 and 59.9 fF of wiring at ss_cold.
+
+The earlier metal 3 trim on p2 is gone. With the larger devices the wiring no longer pulls the threshold out of its range.
 
 .. image:: wurx_sh.png
 
@@ -35,11 +36,11 @@ Results
      - ss_cold
      - ff_hot
    * - wurx_slicer
-     - 1359.6
+     - 2425.5
      - decision time at Vth + 5 mV, 0.55 V (at most 100 ns)
-     - 6.38 ns
-     - 11.72 ns
-     - 4.47 ns
+     - 8.86 ns
+     - 19.51 ns
+     - 5.83 ns
    * - wurx_sh
      - 2079.7
      - sig - base after sampling the same 0.55 V (at most 1 mV)
@@ -57,14 +58,14 @@ The chain's slicer bench on the extracted slicer gives the threshold over input 
      - vth_max_mv
      - decide_ns_max
    * - tt
-     - 10.82
-     - 11.29
-     - 7.74
+     - 11.77
+     - 12.39
+     - 12.95
    * - ss_cold
-     - 8.70
-     - 9.52
-     - 25.69
-   * - ff_hot
+     - 10.68
      - 11.02
-     - 13.07
-     - 4.73
+     - 62.03
+   * - ff_hot
+     - 13.28
+     - 13.75
+     - 6.93

@@ -1,7 +1,7 @@
 Drawn baseband blocks
 =====================
 
-The slicer and the sample-and-hold are drawn by Magic Tcl scripts in layout/, which place the kit's device generators and wire them by hand-placed paint. `make layout` writes build/layout/wurx_slicer.gds and build/layout/wurx_sh.gds, and `make layout-png` renews the pictures below. Each block has its own configuration of kind analog (signoff/wurx_slicer.toml and signoff/wurx_sh.toml), and the chain configuration simulates both extractions, capacitance only.
+The envelope detector, the sample-and-hold and the slicer are drawn by Magic Tcl scripts in layout/, which place the kit's device generators and wire them by hand-placed paint. `make layout` writes build/layout/wurx_envdet.gds, wurx_sh.gds and wurx_slicer.gds, and `make layout-png` renews the pictures below. Each block has its own configuration of kind analog (signoff/wurx_envdet.toml, signoff/wurx_sh.toml and signoff/wurx_slicer.toml), and the chain configuration simulates the three extractions, capacitance only.
 
 Floorplan
 ---------
@@ -22,6 +22,10 @@ The earlier metal 3 trim on p2 is gone. With the larger devices the wiring no lo
 .. image:: wurx_sh.png
 
 In the sample-and-hold, the base half and the sig half are mirror images about the centre line, each with its switch, half-size dummies and clock inverter, and with its 1 pF MIM capacitor (22 um by 22 um) below. The switches sit innermost, so the in track is short and shared. The top plates come down through a via stack 1.8 um above the bottom plate.
+
+The detector follows the same plan around its hold capacitor. The two followers (nfet_01v8_lvt, 4 um by 0.5 um, two 2 um fingers each) sit in one row as dummy, p, n, n, p, dummy, so each follower has one finger in each orientation and both share a centroid. The 15 pF hold capacitor is sixteen MIM units of 21.4 um in a 4 x 4 array, bottom plates joined by one metal 3 sheet and top plates by a metal 4 bar. Each top plate is contacted over a fifth of its width, because Magic counts metal 4 over metal 3 as wiring even under the plate that shields it (see the design failures). The block is 96.6 um by 113.8 um, and the capacitor takes most of it.
+
+.. image:: wurx_envdet.png
 
 Results
 -------

@@ -93,9 +93,10 @@ CROSSING_BENCHES := startup trim slicer stepif carry noise
 CROSSING_RUN := signoff sim crossings/wurx_crossings.toml $(CROSSING_BENCHES) -j 4 --out build/crossings
 
 crossings: layout
-	$(CROSSING_RUN)
+	-$(CROSSING_RUN)
 	$(PYTHON) measure/crossings.py crossings/wurx_crossings.toml build/crossings/spec/values.csv \
-		--command "make crossings  # $(CROSSING_RUN)" --out doc/crossings.rst
+		--command "make crossings  # $(CROSSING_RUN)" --out doc/crossings.rst \
+		--commit $$(git rev-parse --short HEAD)
 
 clean:
 	rm -rf build

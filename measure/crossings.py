@@ -10,16 +10,25 @@ HEADING = """Crossings
 
 Each block's shortest bench was run once at four crossings of process, supply, temperature and
 parasitics that the three corners of the specification leave out. The table below is written by
-``measure/crossings.py`` from the values of the run, which ``make crossings`` makes with
+``measure/crossings.py`` from the values of the run at commit {commit}, which ``make crossings`` makes with
 
 .. code-block:: sh
 
    {command}
 
+The crossings are:
+
+{crossings}
+
 .. list-table::
    :header-rows: 1
 
 """
+
+
+def crossing_lines(config):
+    return "\n".join(f"- {corner['name']}: {corner['process']} devices, {corner['vdd']} V, {corner['temp']} C, "
+                     f"{corner['res']} resistance and capacitance" for corner in config["corner"])
 
 
 def read_values(path):
@@ -66,10 +75,11 @@ def main(argv=None):
     parser.add_argument("values")
     parser.add_argument("--command", required=True)
     parser.add_argument("--out", required=True)
+    parser.add_argument("--commit", required=True)
     args = parser.parse_args(argv)
     config = tomllib.loads(pathlib.Path(args.config).read_text())
     lines, misses = table(config, read_values(args.values))
-    text = HEADING.format(command=args.command) + "\n".join(lines) + "\n"
+    text = HEADING.format(command=args.command, crossings=crossing_lines(config), commit=args.commit) + "\n".join(lines) + "\n"
     text += "\nMissed at a crossing: " + (", ".join(misses) if misses else "none") + ".\n"
     pathlib.Path(args.out).write_text(text)
     print(f"{len(misses)} rows missed at a crossing")

@@ -1,0 +1,125 @@
+Crossings
+=========
+
+Each block's shortest bench was run once at four crossings of process, supply, temperature and
+parasitics that the three corners of the specification leave out. The table below is written by
+``measure/crossings.py`` from the values of the run at commit 9fd6eef, which ``make crossings`` makes with
+
+.. code-block:: sh
+
+   make crossings  # signoff sim crossings/wurx_crossings.toml startup trim slicer stepif carry noise -j 4 --out build/crossings
+
+The crossings are:
+
+- ss_1v5_0c: ss devices, 1.5 V, 0 C, high resistance and capacitance
+- ff_1v3_70c: ff devices, 1.3 V, 70 C, low resistance and capacitance
+- ss_low_rc: ss devices, 1.3 V, 0 C, low resistance and capacitance
+- ff_high_rc: ff devices, 1.5 V, 70 C, high resistance and capacitance
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_1v5_0c
+     - ff_1v3_70c
+     - ss_low_rc
+     - ff_high_rc
+   * - lo_startup
+     - <= 100 ns
+     - 2.395
+     - 2.494
+     - 5.682
+     - 1.574
+   * - trim_range
+     - >= 1 codes
+     - 14
+     - 10
+     - 9
+     - 6
+   * - slicer_decision
+     - <= 100 ns
+     - 15.39
+     - 10.9
+     - 62.03
+     - 6.925
+   * - slicer_vth_low
+     - >= 8 mV
+     - 11.16
+     - 12.32
+     - 10.68
+     - 13.28
+   * - slicer_vth_high
+     - <= 16 mV
+     - 11.77
+     - 12.8
+     - 11.02
+     - 13.75
+   * - step_min_55
+     - >= 40 mV
+     - 260.4
+     - 90.9
+     - 212
+     - 100.9
+   * - pedestal_55
+     - <= 3 mV
+     - 2.654
+     - 2.086
+     - 1.086
+     - 4.315 (missed)
+   * - step_decisions
+     - <= 0 cases
+     - 0
+     - 0
+     - 0
+     - 0
+   * - carry_idle_low
+     - >= -3 mV
+     - 2.629
+     - 2.054
+     - 1.075
+     - 4.276
+   * - carry_idle_high
+     - <= 3 mV
+     - 2.629
+     - 2.054
+     - 1.075
+     - 4.276 (missed)
+   * - carry_zero_after_low
+     - >= -3 mV
+     - 2.594
+     - 2.055
+     - 1.006
+     - 4.276
+   * - carry_zero_after_high
+     - <= 3 mV
+     - 2.594
+     - 2.055
+     - 1.006
+     - 4.276 (missed)
+   * - carry_second_one
+     - >= 0.9 ratio
+     - 0.9999
+     - 1
+     - 0.9995
+     - 0.9999
+   * - sensitivity
+     - <= -55 dBm
+     - -70.72
+     - -68.72
+     - -69.47
+     - -69.1
+   * - baw_tran_gain_low
+     - >= -0.2 dB
+     - -0.03561
+     - 0.05142
+     - 0.05098
+     - -0.03487
+   * - baw_tran_gain_high
+     - <= 0.2 dB
+     - -0.03561
+     - 0.05142
+     - 0.05098
+     - -0.03487
+
+Missed at a crossing: pedestal_55 at ff_high_rc, carry_idle_high at ff_high_rc, carry_zero_after_high at ff_high_rc.

@@ -191,3 +191,8 @@ Drawn hold capacitor extracted 0.7 pF high
 ------------------------------------------
 
 The first detector layout extracted 709 fF of wiring between out and vss on top of the sixteen 21.4 um MIM units (14.88 pF), so the chain benches saw the hold capacitor 4.8% high. Magic counts metal 4 over metal 3 as wiring (84 aF/um2) also where the capacitor's top plate lies between them and shields the two, and the generator covered each top plate with metal 4 over its whole width, which gave 594 fF of the total. Each unit's top plate is now contacted over a fifth of its width (ccov 20), and out carries 198 fF of wiring, of which some 120 fF is still metal 4 over a shielded plate.
+
+Pedestal over its row at ff with high R and C
+---------------------------------------------
+
+The crossing runs (``make crossings`` at commit 9fd6eef) read a no-input pedestal of 4.31 mV at ff devices with high resistance and capacitance, 1.5 V and 70 C, against the 3 mV of pedestal_55. The carry bench's idle bit and '0' after the '1's read 4.28 mV there, so it is the same pedestal. The three corners hold, at most 2.58 mV at ss_cold. The IF amplifier's gain is highest at this crossing, and the slicer's larger input pair now loads the two hold capacitors unequally (about 1.3 pF of gate on sig against 1.1 pF on base). Neither cause has been separated by a run yet, and the case stays open in the pending list.

@@ -30,6 +30,8 @@ The detector follows the same plan around its hold capacitor. The two followers 
 Results
 -------
 
+From the CI run of commit 8eaa224 (`signoff run` on each block's configuration, extracted view).
+
 .. list-table::
    :header-rows: 1
 
@@ -39,6 +41,12 @@ Results
      - tt
      - ss_cold
      - ff_hot
+   * - wurx_envdet
+     - 10996.7
+     - output step for 100 mV peak at 20 MHz, 0.94 V common mode (at least 10 mV)
+     - 11.97 mV
+     - 12.65 mV
+     - 11.17 mV
    * - wurx_slicer
      - 2425.5
      - decision time at Vth + 5 mV, 0.55 V (at most 100 ns)

@@ -195,4 +195,4 @@ The first detector layout extracted 709 fF of wiring between out and vss on top 
 Pedestal over its row at ff with high R and C
 ---------------------------------------------
 
-The crossing runs (``make crossings`` at commit 9fd6eef) read a no-input pedestal of 4.31 mV at ff devices with high resistance and capacitance, 1.5 V and 70 C, against the 3 mV of pedestal_55. The carry bench's idle bit and '0' after the '1's read 4.28 mV there, so it is the same pedestal. The three corners hold, at most 2.58 mV at ss_cold. The IF amplifier's gain is highest at this crossing, and the slicer's larger input pair now loads the two hold capacitors unequally (about 1.3 pF of gate on sig against 1.1 pF on base). A probe run of the no-input case (a copy of stepif with det printed, not kept) shows the cause. The detector output still rises between the baseline sample at tick 52 and the signal sample at tick 64, by 4.71 mV at ff with high R and C and by 2.46 mV at ff_hot, and the pedestal follows it (4.31 and 1.96 mV). Since the detector is emptied before every window, the followers bring out up from ground, and the last millivolts settle with a time constant of about C nVt / I, near 0.3 us with 15 pF and 2 uA. Higher capacitance and 70 C stretch it. The likely mends are to enable the detector with the front end at tick 40, which gives it 0.2 us more before the baseline, or to add a tail unit that is on only at the start of the window. Either changes the sequencer or the drawn detector and needs the chain rerun, so the case stays open in the pending list.
+The crossing runs (``make crossings`` at commit 9fd6eef) read a no-input pedestal of 4.31 mV at ff devices with high resistance and capacitance, 1.5 V and 70 C, against the 3 mV of pedestal_55. The carry bench's idle bit and '0' after the '1's read 4.28 mV there, so it is the same pedestal. The three corners hold, at most 2.58 mV at ss_cold. A probe run of the no-input case (a copy of stepif with det printed, not kept) shows the cause. The detector output still rises between the baseline sample at tick 52 and the signal sample at tick 64, by 4.71 mV at ff with high R and C and by 2.46 mV at ff_hot, and the pedestal follows it (4.31 and 1.96 mV). Since the detector is emptied before every window, the followers bring out up from ground, and the last millivolts settle with a time constant of about C nVt / I, near 0.3 us with 15 pF and 2 uA. Higher capacitance and 70 C stretch it. The likely mends are to enable the detector with the front end at tick 40, which gives it 0.2 us more before the baseline, or to add a tail unit that is on only at the start of the window. Either changes the sequencer or the drawn detector and needs the chain rerun, so the case stays open in the pending list.

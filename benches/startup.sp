@@ -61,6 +61,10 @@ echo "lo_start_ns = $&lo_start_ns"
 * SUPPLY CURRENT
 * i_ring is the ring alone, i_total adds the reference and the mixer.
 let t_off_end = t_en - 2n
+let i_ring_off = 1
+let i_ring_on = 1
+let i_total_off = -1
+let i_total_on = -1
 meas tran i_ring_off avg i(vmeter) from=5n to=$&t_off_end
 meas tran i_ring_on avg i(vmeter) from=100n to=150n
 meas tran i_total_off avg i(vsup) from=5n to=$&t_off_end

@@ -9,6 +9,10 @@ wurx IF-fed baseband chain, level carried by the detector from bit to bit, idle 
 .param amp=8.71m
 .param fif=20e6
 
+* Test mode holds en_fe and en_ed high and the tester keys whole bits, at 15 dB more than -55 dBm.
+.param test=0
+.param boost='1 + 4.62*test'
+
 * Tick 40 of frame 0 is placed 0.2 us after the start rather than 4 us, because nothing
 * in the chain moves between the reset and the first window. Every later off-time is whole.
 .param tick=100n
@@ -22,18 +26,19 @@ iref vdd ibias 1u
 xbias ibias vbn vdd 0 wurx_bias
 
 * SEQUENCER OUTPUTS
-* Window ticks of the sequencer RTL: en_fe 40 to 65, en_ed 42 to 65, smp_base 42 to 52,
+* Window ticks of the sequencer RTL: en_fe and en_ed 40 to 65, smp_base 42 to 52,
 * rst_if 52, 53 and 54 to 65, smp_sig 42 to 52 and 58 to 64, clk_slice 66.
 vrst seq_rst_n 0 pwl(0 0 50n 0 '50n+edge' {vdd})
-vfe seq_en_fe 0 pulse(0 {vdd} 't40' {edge} {edge} '25*tick-edge' {frame})
-ved seq_en_ed 0 pulse(0 {vdd} 't40+2*tick' {edge} {edge} '23*tick-edge' {frame})
+vfe seq_en_fe 0 pulse({test*vdd} {vdd} 't40' {edge} {edge} '25*tick-edge' {frame})
+ved seq_en_ed 0 pulse({test*vdd} {vdd} 't40' {edge} {edge} '25*tick-edge' {frame})
 vsb seq_smp_base 0 pulse(0 {vdd} 't40+2*tick' {edge} {edge} '10*tick-edge' {frame})
 vr1 seq_rst_if1 0 pulse({vdd} 0 't40+12*tick' {edge} {edge} '13*tick-edge' {frame})
 vr2 seq_rst_if2 0 pulse({vdd} 0 't40+13*tick' {edge} {edge} '12*tick-edge' {frame})
 vr3 seq_rst_if3 0 pulse({vdd} 0 't40+14*tick' {edge} {edge} '11*tick-edge' {frame})
-* smp_sig tracks with smp_base and again from tick 58, as two pulse sources in series.
+* smp_sig tracks with smp_base and again from tick 58, as two pulse sources in series. In test mode
+* it tracks from tick 30, so the level that its capacitor held settles before the baseline.
 vss_ seq_smp_sig sig_pre pulse(0 {vdd} 't40+18*tick' {edge} {edge} '6*tick-edge' {frame})
-vsp_ sig_pre 0 pulse(0 {vdd} 't40+2*tick' {edge} {edge} '10*tick-edge' {frame})
+vsp_ sig_pre 0 pulse(0 {vdd} 't40+(2-12*test)*tick' {edge} {edge} '(10+12*test)*tick-edge' {frame})
 vsl seq_clk_slice 0 pulse(0 {vdd} 't40+26*tick' {edge} {edge} '1*tick-edge' {frame})
 
 * CONTROL BUFFERS AND WIRES
@@ -58,11 +63,11 @@ cw_sl clk_slice 0 10f
 cw_q q 0 10f
 
 * IF SOURCE
-* The IF is keyed to en_fe in frames 2 and 3, the two '1' bits.
+* The IF is keyed to en_fe in frames 2 and 3, the two '1' bits, and over both whole bits in test mode.
 vkey key 0 pwl(0 0 '2*frame+t40' 0 '2*frame+t40+2n' 1 '2*frame+t40+25*tick' 1 '2*frame+t40+25*tick+2n' 0
 + '3*frame+t40' 0 '3*frame+t40+2n' 1 '3*frame+t40+25*tick' 1 '3*frame+t40+25*tick+2n' 0)
-bsp sp_src 0 v = 0.9 + amp/2*v(key)*sin(2*pi*fif*(time - t40))
-bsn sn_src 0 v = 0.9 - amp/2*v(key)*sin(2*pi*fif*(time - t40))
+bsp sp_src 0 v = 0.9 + boost*amp/2*v(key)*sin(2*pi*fif*(time - t40))
+bsn sn_src 0 v = 0.9 - boost*amp/2*v(key)*sin(2*pi*fif*(time - t40))
 rsp sp_src if_sig 30k $ mixer output resistance
 rsn sn_src if_ref 30k
 
@@ -85,12 +90,15 @@ let t_stop = 4*frame + t40 + 27*tick
 * holds the step under about 1 ns there, while it grows to 20 ns elsewhere. Against a fixed 1 ns step
 * the frames agree within 0.05 mV and 0.1%, at less than half the CPU time.
 let spacing = 2n
-let points = floor(25*tick/spacing)
-let key = 0*vector(4*points + 10)
+let test = @vfe[pulse][0]/@vfe[pulse][1]
+* In test mode one span covers both whole bits.
+let spans = 2 - test
+let points = floor((25 + 175*test)*tick/spacing)
+let key = 0*vector(2 + 2*spans*(points + 2))
 let k = 2
 let n = 2
-while n < 4
-  let start = n*frame + t40
+while n < 2 + spans
+  let start = n*frame + t40 - 40*test*tick
   let key[k] = start
   let k = k + 2
   let i = 1

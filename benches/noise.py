@@ -75,7 +75,7 @@ cw_lo lo 0 10f
 * Sequencer timing with the edges and drive of a kit buffer. DC values hold en high and the
 * IF resets released for .ac and .noise.
 vfe fe_src 0 dc {vdd} {pulse(0, vdd, tick(40), 25 * TICK)}
-ved ed_src 0 dc {vdd} {pulse(0, vdd, tick(42), 23 * TICK)}
+ved ed_src 0 dc {vdd} {pulse(0, vdd, tick(40), 25 * TICK)}
 vr1 r1_src 0 dc 0 {pulse(vdd, 0, tick(52), 13 * TICK)}
 vr2 r2_src 0 dc 0 {pulse(vdd, 0, tick(53), 12 * TICK)}
 vr3 r3_src 0 dc 0 {pulse(vdd, 0, tick(54), 11 * TICK)}

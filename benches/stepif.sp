@@ -27,7 +27,7 @@ xbias ibias vbn vdd 0 wurx_bias
 * SEQUENCER OUTPUTS
 vrst seq_rst_n 0 pwl(0 0 50n 0 '50n+edge' {vdd})
 vfe seq_en_fe 0 pulse(0 {vdd} 't40' {edge} {edge} '25*tick-edge' {frame})
-ved seq_en_ed 0 pulse(0 {vdd} 't40+2*tick' {edge} {edge} '23*tick-edge' {frame})
+ved seq_en_ed 0 pulse(0 {vdd} 't40' {edge} {edge} '25*tick-edge' {frame})
 vsb seq_smp_base 0 pulse(0 {vdd} 't40+2*tick' {edge} {edge} '10*tick-edge' {frame})
 vr1 seq_rst_if1 0 pulse({vdd} 0 't40+12*tick' {edge} {edge} '13*tick-edge' {frame})
 vr2 seq_rst_if2 0 pulse({vdd} 0 't40+13*tick' {edge} {edge} '12*tick-edge' {frame})

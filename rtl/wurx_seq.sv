@@ -22,7 +22,9 @@ module wurx_seq (
   // WINDOW TICKS
   localparam int TICKS       = 100;
   localparam int FE_ON       = 40;
-  localparam int ED_ON       = 42;
+  localparam int ED_ON       = 40;
+  localparam int BASE_ON     = 42;
+  localparam int TEST_SIG_ON = 30;  // test mode: the sig capacitor's old level settles before the baseline
   localparam int BASE_OFF    = 52;
   localparam int RST1_OFF    = 52;
   localparam int RST2_OFF    = 53;
@@ -63,8 +65,8 @@ module wurx_seq (
       rst_if[1]   <= !(next_tick >= RST1_OFF && next_tick < WINDOW_OFF);
       rst_if[2]   <= !(next_tick >= RST2_OFF && next_tick < WINDOW_OFF);
       rst_if[3]   <= !(next_tick >= RST3_OFF && next_tick < WINDOW_OFF);
-      smp_base    <= next_tick >= ED_ON && next_tick < BASE_OFF;
-      smp_sig     <= (next_tick >= ED_ON && next_tick < BASE_OFF)
+      smp_base    <= next_tick >= BASE_ON && next_tick < BASE_OFF;
+      smp_sig     <= (next_tick >= (test ? TEST_SIG_ON : BASE_ON) && next_tick < BASE_OFF)
                   || (next_tick >= SIG_ON && next_tick < SIG_OFF);
       clk_slice   <= next_tick == SLICE;
       data_strobe <= next_tick == UPDATE;

@@ -22,6 +22,7 @@ xr1p g1p vcm vss sky130_fd_pr__res_high_po w=0.35 l=400 $ about 400 kohm, keeps 
 xr1n g1n vcm vss sky130_fd_pr__res_high_po w=0.35 l=400
 xs1p g1p rst1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ PMOS, vcm sits 0.9 to 1.4 V
 xs1n g1n rst1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs1d g1p rst1b g1n vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ differential short, blocks the IF during the baseline
 xi1a rst1b rst1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ reset inverter
 xi1b rst1b rst1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xt1a t1 vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ 8 units, 8 uA
@@ -42,6 +43,7 @@ xr2p g2p vcm vss sky130_fd_pr__res_high_po w=0.35 l=400 $ about 400 kohm, keeps 
 xr2n g2n vcm vss sky130_fd_pr__res_high_po w=0.35 l=400
 xs2p g2p rst2b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ PMOS, vcm sits 0.9 to 1.4 V
 xs2n g2n rst2b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs2d g2p rst2b g2n vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ differential short, blocks the IF during the baseline
 xi2a rst2b rst2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ reset inverter
 xi2b rst2b rst2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xt2a t2 vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ 8 units, 8 uA
@@ -62,6 +64,7 @@ xr3p g3p vcm vss sky130_fd_pr__res_high_po w=0.35 l=400 $ about 400 kohm, keeps 
 xr3n g3n vcm vss sky130_fd_pr__res_high_po w=0.35 l=400
 xs3p g3p rst3b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ PMOS, vcm sits 0.9 to 1.4 V
 xs3n g3n rst3b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs3d g3p rst3b g3n vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ differential short, blocks the IF during the baseline
 xi3a rst3b rst3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ reset inverter
 xi3b rst3b rst3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xt3a t3 vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ 8 units, 8 uA

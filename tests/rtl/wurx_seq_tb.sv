@@ -8,7 +8,7 @@ module wurx_seq_tb;
   function automatic logic [11:0] expected(input int t);
     logic fe, ed, r1, r2, r3, base, sig, slice, strobe;
     fe     = t >= 40 && t <= 64;
-    ed     = t >= 42 && t <= 64;
+    ed     = t >= 40 && t <= 64;
     r1     = !(t >= 52 && t <= 64);
     r2     = !(t >= 53 && t <= 64);
     r3     = !(t >= 54 && t <= 64);

@@ -8,7 +8,7 @@ IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test deps build layout layout-png unit signoff table sequencer-bench chain-transistors full-bit crossings clean
+.PHONY: all test deps build layout layout-png unit signoff table sequencer-bench chain-transistors full-bit tick60 crossings clean
 
 all: deps build signoff table
 
@@ -88,6 +88,11 @@ full-bit: build $(OUTSIDE)/header_tt.spice $(OUTSIDE)/cells.spice
 	mkdir -p $(OUTSIDE)/full_bit
 	SIGNOFF_VDD=1.4 SIGNOFF_HEADER=$(abspath $(OUTSIDE)/header_tt.spice) SIGNOFF_NETLIST=$(abspath $(OUTSIDE)/cells.spice) \
 	$(PYTHON) benches/full_bit.py --out $(OUTSIDE)/full_bit --code $(TT_CODE) | tee $(OUTSIDE)/full_bit/result.txt
+
+tick60: build $(OUTSIDE)/header_tt.spice $(OUTSIDE)/cells.spice
+	mkdir -p $(OUTSIDE)/tick60
+	SIGNOFF_VDD=1.4 SIGNOFF_HEADER=$(abspath $(OUTSIDE)/header_tt.spice) SIGNOFF_NETLIST=$(abspath $(OUTSIDE)/cells.spice) \
+	$(PYTHON) benches/tick60.py --out $(OUTSIDE)/tick60 --code $(TT_CODE) | tee $(OUTSIDE)/tick60/result.txt
 
 CROSSING_BENCHES := startup trim slicer stepif carry noise
 CROSSING_RUN := signoff sim crossings/wurx_crossings.toml $(CROSSING_BENCHES) -j 4 --out build/crossings

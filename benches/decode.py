@@ -27,8 +27,26 @@ def tick_time(frame, tick):
 
 
 def carrier_spans(pattern, on=CARRIER_ON, off=CARRIER_OFF):
-    """Start and stop times of the carrier, one span for each '1', ticks counted from its own frame."""
-    return [(tick_time(frame, on), tick_time(frame, off)) for frame, bit in enumerate(pattern) if bit]
+    """Start and stop times of the carrier for each '1', ticks counted from its own frame.
+
+    Spans that touch or overlap, as whole bits in a row do, are joined into one.
+    """
+    spans = []
+    for frame, bit in enumerate(pattern):
+        if not bit:
+            continue
+        start, stop = tick_time(frame, on), tick_time(frame, off)
+        if spans and start <= spans[-1][1]:
+            spans[-1] = (spans[-1][0], max(stop, spans[-1][1]))
+        else:
+            spans.append((start, stop))
+    return spans
+
+
+def fine_until(start, stop, frames):
+    """End of the fine step for one carrier span: the last clk_slice that the span reaches, or its ring-down."""
+    slices = [tick_time(frame, 68) for frame in range(frames) if start < tick_time(frame, 58) < stop]
+    return min([stop + 2 * TICK] + [max(slices)] if slices else [stop + 2 * TICK])
 
 
 def carrier_key(spans, edge=2e-9):
@@ -251,9 +269,7 @@ def main(argv=None):
 
     # The BAW's resonance needs the fine step wherever the carrier is on or ringing down.
     # A carrier that runs past the bit's sampling (full-bit keying) needs the fine step only up to clk_slice.
-    ends = [tick_time(frame, bits.TICKS_PER_BIT) for frame, bit in enumerate(pattern) if bit]
-    windows = [(start - 5e-9, min(stop + 2 * TICK, end - 32 * TICK), args.step_ps * 1e-12)
-               for (start, stop), end in zip(spans, ends)]
+    windows = [(start - 5e-9, fine_until(start, stop, len(pattern)), args.step_ps * 1e-12) for start, stop in spans]
     cpu_chain, log = run_shared(deck, windows)
     cpu += cpu_chain
     (folder / "chain.log").write_text(log)

@@ -196,3 +196,16 @@ Pedestal over its row at ff with high R and C
 ---------------------------------------------
 
 The crossing runs (``make crossings`` at commit 9fd6eef) read a no-input pedestal of 4.31 mV at ff devices with high resistance and capacitance, 1.5 V and 70 C, against the 3 mV of pedestal_55. The carry bench's idle bit and '0' after the '1's read 4.28 mV there, so it is the same pedestal. The three corners hold, at most 2.58 mV at ss_cold. A probe run of the no-input case (a copy of stepif with det printed, not kept) shows the cause. The detector output still rises between the baseline sample at tick 52 and the signal sample at tick 64, by 4.71 mV at ff with high R and C and by 2.46 mV at ff_hot, and the pedestal follows it (4.31 and 1.96 mV). Since the detector is emptied before every window, the followers bring out up from ground, and the last millivolts settle with a time constant of about C nVt / I, near 0.3 us with 15 pF and 2 uA. Higher capacitance and 70 C stretch it. The likely mends are to enable the detector with the front end at tick 40, which gives it 0.2 us more before the baseline, or to add a tail unit that is on only at the start of the window. Either changes the sequencer or the drawn detector and needs the chain rerun, so the case stays open in the pending list.
+
+The mend is to enable the detector with the front end at tick 40, two ticks before its baseline sample starts. The carry bench with that timing (a scratch copy, `signoff sim` at every corner and crossing) read at most 2.57 mV at ff with high R and C and at most 1.50 mV elsewhere, where tick 42 gave 4.28 mV. The IF coupling is held in reset from tick 40 to 52, so the detector sees no signal before the baseline either way. The sequencer, the stepif, carry and noise benches now use tick 40.
+
+IF reset passed the IF at strong inputs
+---------------------------------------
+
+The test-mode carry case keys whole bits 15 dB above the -55 dBm level, so the IF is present while the IF amplifier is in reset. At ss_cold its step fell to 42.6 mV, and a normal-mode copy of the carry bench with a 49 mV IF gave 45.6 mV against 366 mV at 8.71 mV. A probe of the detector input showed 277, 550 and 690 mV of IF at the amplifier output during the baseline for 15.5, 27.5 and 49 mV at its input. Each coupled gate was reset to vcm through a minimum PMOS of about 28 kOhm, against 8 kOhm for the 1 pF coupling at 20 MHz, and vcm itself is a filtered node, so the reset barely attenuated the differential IF and the baseline rose with the signal. A strong carrier would have made the part deaf. Each stage now also has an 8 um by 0.35 um PMOS between its two coupled gates while its reset is high. With it the 49 mV case gives 459 mV at ss_cold, and stepif's smallest step at -55 dBm is 180, 228 and 84 mV at tt, ss_cold and ff_hot with pedestals of 1.2, 1.5 and 0.9 mV.
+
+Test mode: the sig capacitor kicked the baseline
+------------------------------------------------
+
+In test mode the detector is not emptied between bits. After two whole '1' bits at ss_cold the '0' read -3.63 mV, because the sig hold capacitor, still at the last '1' level, was connected at tick 42 and lifted the detector by about 28 mV, which the tail pulls down at only 0.13 V/us. In test mode smp_sig now tracks from tick 30, and the same case reads -0.38 mV.
+

@@ -5,6 +5,8 @@ KIT_LIB  := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 PYTHON   ?= python3
 PYTHON_EXE ?= $(PYTHON)
 IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0
+SEQ_MODEL  ?= model/wurx_model.sv
+SEQ_PARAMS ?= build/model/wurx_params.txt
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -24,7 +26,7 @@ build/rtl/wurx_seq_cosim.vvp: rtl/wurx_seq.sv benches/cosim/wurx_seq_cosim.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -s wurx_seq_cosim -o $@ $(KIT_V) $^
 
-build/rtl/wurx_seq_tb.vvp: rtl/wurx_seq.sv tests/rtl/wurx_seq_tb.sv
+build/rtl/wurx_seq_tb.vvp: rtl/wurx_seq.sv tests/rtl/wurx_seq_tb.sv $(SEQ_MODEL)
 	mkdir -p $(@D)
 	$(IVERILOG) -s wurx_seq_tb -o $@ $(KIT_V) $^
 
@@ -36,7 +38,7 @@ build/gates/wurx_seq_gates.spice: build/gates/wurx_seq.json syn/json2spice.py
 	$(PYTHON) syn/json2spice.py $< $(KIT_HD)/spice/sky130_fd_sc_hd.spice --top wurx_seq --out $@
 
 sequencer-bench: build/rtl/wurx_seq_tb.vvp
-	vvp -n $<
+	vvp -n $< +wurx_params=$(SEQ_PARAMS)
 
 # LAYOUT
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -2,7 +2,11 @@
 `timescale 1ns/1ps
 `default_nettype none
 
-module wurx_seq (
+module wurx_seq #(
+  // Both 01 and 10 occur, so a window that merges neighbouring bits never reads the word. The
+  // aperiodic sidelobes peak at 2, so every shift of the word differs from it in 8 bits or more.
+  parameter logic [15:0] WAKE_WORD = 16'b1111_1001_1001_0100
+) (
   input  wire       ref_clk,
   input  wire       rst_n,
   input  wire       test,
@@ -13,7 +17,7 @@ module wurx_seq (
   output reg        smp_base,
   output reg        smp_sig,
   output reg        clk_slice,
-  output reg        data,
+  output wire       data,
   output reg        data_strobe,
   output wire       wake,
   output wire [7:0] error_count
@@ -32,15 +36,18 @@ module wurx_seq (
   localparam int WINDOW_OFF  = 65;
   localparam int SLICE       = 66;
   localparam int UPDATE      = 67;
+  localparam int SHIFT       = 50;  // ticks added to one frame
 
-  logic [6:0] tick;
-  logic [6:0] next_tick;
+  logic [7:0] tick;
+  logic [7:0] next_tick;
+  logic       shift_frame;
 
-  assign next_tick = (tick == TICKS - 1) ? 7'd0 : tick + 7'd1;
+  assign next_tick = (tick == TICKS + SHIFT - 1 || (tick == TICKS - 1 && !shift_frame))
+                   ? 8'd0 : tick + 8'd1;
 
   // TICK COUNTER
   always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n) tick <= 7'd0;
+    if (!rst_n) tick <= 8'd0;
     else        tick <= next_tick;
   end
 
@@ -58,8 +65,8 @@ module wurx_seq (
       clk_slice   <= 1'b0;
       data_strobe <= 1'b0;
     end else begin
-      en_fe       <= next_tick >= FE_ON && next_tick < WINDOW_OFF;
-      en_ed       <= next_tick >= ED_ON && next_tick < WINDOW_OFF;
+      en_fe       <= test || (next_tick >= FE_ON && next_tick < WINDOW_OFF);
+      en_ed       <= test || (next_tick >= ED_ON && next_tick < WINDOW_OFF);
       rst_if[1]   <= !(next_tick >= RST1_OFF && next_tick < WINDOW_OFF);
       rst_if[2]   <= !(next_tick >= RST2_OFF && next_tick < WINDOW_OFF);
       rst_if[3]   <= !(next_tick >= RST3_OFF && next_tick < WINDOW_OFF);
@@ -83,18 +90,92 @@ module wurx_seq (
     .GCLK (bit_clk)
   );
 
+  // RECEIVED BITS AND WAKE
+  logic [15:0] received;  // newest in bit 0
+  logic [15:0] next_received;
+  logic        wake_flag;
+
+  assign next_received = {received[14:0], q};
+  assign data          = received[0];
+  assign wake          = wake_flag;
+
   always_ff @(posedge bit_clk or negedge rst_n) begin
-    if (!rst_n) data <= 1'b0;
-    else        data <= q;
+    if (!rst_n) begin
+      received  <= '0;
+      wake_flag <= 1'b0;
+    end else begin
+      received  <= next_received;
+      wake_flag <= wake_flag || next_received == WAKE_WORD;
+    end
   end
 
-  // TEST AND WAKE
-  // Not built yet: held low.
-  assign wake        = 1'b0;
-  assign error_count = 8'd0;
+  // FRAME SHIFT
+  // A transmitter edge near tick 60 merges two bits in one window. After 32 bits without the
+  // wake word one frame runs on to tick 149, which moves that edge out of the window. shift_due
+  // is set at the update and holds until the next one, so it is steady from tick 68 to the wrap.
+  logic [4:0] bit_count;
+  logic       shift_due;
 
-  logic unused_test;
-  assign unused_test = test;
+  always_ff @(posedge bit_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      bit_count <= '0;
+      shift_due <= 1'b0;
+    end else begin
+      bit_count <= bit_count + 5'd1;
+      shift_due <= bit_count == 5'd31;
+    end
+  end
+
+  assign shift_frame = shift_due && !wake_flag && !test;
+
+  // PRBS7 CHECKER
+  // While unlocked, every mismatch reloads the generator from the last seven received bits, so
+  // the checker finds the stream at any phase and after a bad bit. An all-zero generator never
+  // counts towards lock, because idle bits would match it.
+  logic [6:0] generator;       // newest in bit 0
+  logic [3:0] match_count;
+  logic       locked;
+  logic [6:0] search_count;    // bits without lock, stops at 127
+  logic [7:0] errors;
+  logic       predicted;
+  logic       mismatch;
+  logic       gave_up;
+  logic       count_error;
+
+  assign predicted   = generator[6] ^ generator[5];
+  assign mismatch    = q != predicted;
+  assign gave_up     = search_count == 7'd127;
+  assign count_error = locked ? mismatch : gave_up;
+  assign error_count = test ? errors : 8'd0;
+
+  always_ff @(posedge bit_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      generator    <= '0;
+      match_count  <= '0;
+      locked       <= 1'b0;
+      search_count <= '0;
+      errors       <= '0;
+    end else if (!test) begin
+      generator    <= '0;
+      match_count  <= '0;
+      locked       <= 1'b0;
+      search_count <= '0;
+      errors       <= '0;
+    end else begin
+      if (locked || !mismatch) generator <= {generator[5:0], predicted};
+      else                     generator <= next_received[6:0];
+
+      if (locked || gave_up || mismatch || generator == 7'd0) match_count <= '0;
+      else                                                     match_count <= match_count + 4'd1;
+
+      if (!locked && !gave_up && !mismatch && generator != 7'd0 && match_count == 4'd15)
+        locked <= 1'b1;
+
+      if (!locked && !gave_up) search_count <= search_count + 7'd1;
+
+      if (count_error && errors != 8'd255) errors <= errors + 8'd1;
+    end
+  end
 
 endmodule
 

@@ -275,7 +275,6 @@ module wurx_seq_tb;
     for (int i = 15; i > 0; i--) send(WAKE_WORD[i]);
     check(wake === 1'b0, "wake_early");
     send(WAKE_WORD[0]);
-    idle(1);
     check(wake === 1'b1, "wake_word");
     idle(40);
     check(wake === 1'b1 && shifts == 0 && bad_frames == 0, "wake_held");

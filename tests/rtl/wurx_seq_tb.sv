@@ -364,7 +364,6 @@ module wurx_seq_tb;
     // TRIM SWEEP
     // Every code gets a fresh checker and the same number of bits, more than the lock search, so
     // a code that never locks shows errors. The code is the middle of the longest error-free run.
-    chosen = trim;
     for (int code = 0; code < 32; code++) begin
       trim = 5'(code);
       restart(1'b1);

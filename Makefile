@@ -8,7 +8,7 @@ IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test deps build layout layout-png unit signoff table sequencer-bench chain-transistors full-bit crossings clean
+.PHONY: all test deps build layout layout-png unit signoff table sequencer-bench model-tb chain-transistors full-bit crossings clean
 
 all: deps build signoff table
 
@@ -37,6 +37,18 @@ build/gates/wurx_seq_gates.spice: build/gates/wurx_seq.json syn/json2spice.py
 
 sequencer-bench: build/rtl/wurx_seq_tb.vvp
 	vvp -n $<
+
+# CHAIN MODEL
+# The model bench compiles its own copy into its run folder (MODEL_OUT). A sequencer with a wake
+# word gets it sent ahead of the counted bits.
+MODEL_OUT ?= build/model
+MODEL_WAKE = $(if $(shell grep -l WAKE_WORD rtl/wurx_seq.sv),-DWURX_WAKE_WORD)
+
+model-tb: $(MODEL_OUT)/wurx_model_tb.vvp
+
+$(MODEL_OUT)/wurx_model_tb.vvp: rtl/wurx_seq.sv model/wurx_model.sv model/wurx_model_tb.sv
+	mkdir -p $(@D)
+	$(IVERILOG) $(MODEL_WAKE) -s wurx_model_tb -o $@ $(KIT_V) $^
 
 # LAYOUT
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

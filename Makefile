@@ -5,6 +5,7 @@ KIT_LIB  := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 PYTHON   ?= python3
 PYTHON_EXE ?= $(PYTHON)
 IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0
+# The sequencer bench reads a parameter file written by the fit
 SEQ_MODEL  ?= model/wurx_model.sv
 SEQ_PARAMS ?= build/model/wurx_params.txt
 CONFIGS  := $(wildcard signoff/*.toml)

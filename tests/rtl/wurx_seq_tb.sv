@@ -7,7 +7,8 @@ module wurx_seq_tb;
   localparam real BIT_NS   = 100 * TICK_NS;
   localparam real TX_DELAY = 30.0;   // keeps transmitter edges off the clock edges
   localparam logic [15:0] WAKE_WORD = 16'b1111_1001_1001_0100;
-  localparam real PIN_TEST = -50.0;  // dBm
+  localparam real PIN_TEST  = -50.0;  // dBm
+  localparam real PIN_SWEEP = -50.0;  // dBm, trim sweep
 
   // EXPECTED WINDOW
   // Written out from the timing table, apart from the RTL's own constants.
@@ -72,30 +73,33 @@ module wurx_seq_tb;
 
   // PARAMETER FILE
   // The bench reads the model's fitted LO table to judge the code that the trim sweep picks.
+  localparam real RF_HZ = 400.0e6;
+
   real lo_hz [0:31];
-  real rf_hz = 0.0;
   logic [31:0] lo_found = '0;
 
   task automatic read_parameters();
     string path, name;
     real value;
-    int fd, code;
+    int fd, fields, code;
     if (!$value$plusargs("wurx_params=%s", path)) $fatal(1, "no +wurx_params=FILE");
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "cannot open %s", path);
-    while ($fscanf(fd, "%s %f\n", name, value) == 2) begin
-      if (name == "rf_hz") rf_hz = value;
-      else if ($sscanf(name, "lo_hz_%d", code) == 1 && code >= 0 && code < 32) begin
+    while (!$feof(fd)) begin
+      fields = $fscanf(fd, "%s %f\n", name, value);
+      if (fields != 2) begin
+        if (fields > 0 || !$feof(fd)) $fatal(1, "unreadable line in %s", path);
+      end else if ($sscanf(name, "lo_hz_%d", code) == 1 && code >= 0 && code < 32) begin
         lo_hz[code] = value;
         lo_found[code] = 1'b1;
       end
     end
     $fclose(fd);
-    if (lo_found !== '1 || rf_hz <= 0.0) $fatal(1, "LO table or carrier missing in %s", path);
+    if (lo_found !== '1) $fatal(1, "%s lacks part of the LO table", path);
   endtask
 
   function automatic real if_hz(input int code);
-    real f = lo_hz[code] - rf_hz;
+    real f = lo_hz[code] - RF_HZ;
     return f < 0.0 ? -f : f;
   endfunction
 
@@ -367,6 +371,7 @@ module wurx_seq_tb;
     for (int code = 0; code < 32; code++) begin
       trim = 5'(code);
       restart(1'b1);
+      pin_dbm = PIN_SWEEP;
       start_at(0, 0);
       idle(2);
       prbs = 7'h7f;

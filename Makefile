@@ -5,10 +5,13 @@ KIT_LIB  := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 PYTHON   ?= python3
 PYTHON_EXE ?= $(PYTHON)
 IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0
+# The sequencer bench reads a parameter file written by the fit
+SEQ_MODEL  ?= model/wurx_model.sv
+SEQ_PARAMS ?= build/model/wurx_params.txt
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test deps build layout layout-png unit signoff table sequencer-bench chain-transistors full-bit tick60 crossings clean
+.PHONY: all test deps build layout layout-png unit signoff table sequencer-bench model-tb chain-transistors full-bit tick60 crossings clean
 
 all: deps build signoff table
 
@@ -24,7 +27,7 @@ build/rtl/wurx_seq_cosim.vvp: rtl/wurx_seq.sv benches/cosim/wurx_seq_cosim.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -s wurx_seq_cosim -o $@ $(KIT_V) $^
 
-build/rtl/wurx_seq_tb.vvp: rtl/wurx_seq.sv tests/rtl/wurx_seq_tb.sv
+build/rtl/wurx_seq_tb.vvp: rtl/wurx_seq.sv tests/rtl/wurx_seq_tb.sv $(SEQ_MODEL)
 	mkdir -p $(@D)
 	$(IVERILOG) -s wurx_seq_tb -o $@ $(KIT_V) $^
 
@@ -36,7 +39,19 @@ build/gates/wurx_seq_gates.spice: build/gates/wurx_seq.json syn/json2spice.py
 	$(PYTHON) syn/json2spice.py $< $(KIT_HD)/spice/sky130_fd_sc_hd.spice --top wurx_seq --out $@
 
 sequencer-bench: build/rtl/wurx_seq_tb.vvp
-	vvp -n $<
+	vvp -n $< +wurx_params=$(SEQ_PARAMS)
+
+# CHAIN MODEL
+# The model bench compiles its own copy into its run folder (MODEL_OUT). A sequencer with a wake
+# word gets it sent ahead of the counted bits.
+MODEL_OUT ?= build/model
+MODEL_WAKE = $(if $(shell grep -l WAKE_WORD rtl/wurx_seq.sv),-DWURX_WAKE_WORD)
+
+model-tb: $(MODEL_OUT)/wurx_model_tb.vvp
+
+$(MODEL_OUT)/wurx_model_tb.vvp: rtl/wurx_seq.sv model/wurx_model.sv model/wurx_model_tb.sv
+	mkdir -p $(@D)
+	$(IVERILOG) $(MODEL_WAKE) -s wurx_model_tb -o $@ $(KIT_V) $^
 
 # LAYOUT
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -3,7 +3,7 @@ Crossings
 
 Each block's shortest bench was run once at four crossings of process, supply, temperature and
 parasitics that the three corners of the specification leave out. The table below is written by
-``measure/crossings.py`` from the values of the run at commit 9fd6eef, which ``make crossings`` makes with
+``measure/crossings.py`` from the values of the run at commit cfa03e5, which ``make crossings`` makes with
 
 .. code-block:: sh
 
@@ -57,16 +57,16 @@ The crossings are:
      - 13.75
    * - step_min_55
      - >= 40 mV
-     - 260.4
-     - 90.9
-     - 212
-     - 100.9
+     - 247.6
+     - 80.25
+     - 215.5
+     - 89
    * - pedestal_55
      - <= 3 mV
-     - 2.654
-     - 2.086
-     - 1.086
-     - 4.315 (missed)
+     - 1.444
+     - 1.043
+     - 0.4408
+     - 2.578
    * - step_decisions
      - <= 0 cases
      - 0
@@ -75,40 +75,40 @@ The crossings are:
      - 0
    * - carry_idle_low
      - >= -3 mV
-     - 2.629
-     - 2.054
-     - 1.075
-     - 4.276
+     - 1.432
+     - 1.027
+     - 0.4347
+     - 2.556
    * - carry_idle_high
      - <= 3 mV
-     - 2.629
-     - 2.054
-     - 1.075
-     - 4.276 (missed)
+     - 1.432
+     - 1.027
+     - 0.4347
+     - 2.556
    * - carry_zero_after_low
      - >= -3 mV
-     - 2.594
-     - 2.055
-     - 1.006
-     - 4.276
+     - 0.4919
+     - 0.8863
+     - -0.214
+     - 2.33
    * - carry_zero_after_high
      - <= 3 mV
-     - 2.594
-     - 2.055
-     - 1.006
-     - 4.276 (missed)
+     - 0.4919
+     - 0.8863
+     - -0.214
+     - 2.33
    * - carry_second_one
      - >= 0.9 ratio
-     - 0.9999
-     - 1
-     - 0.9995
-     - 0.9999
+     - 0.9978
+     - 0.9987
+     - 0.9983
+     - 0.9982
    * - sensitivity
      - <= -55 dBm
-     - -70.72
-     - -68.72
-     - -69.47
-     - -69.1
+     - -70.77
+     - -68.54
+     - -69.7
+     - -68.92
    * - baw_tran_gain_low
      - >= -0.2 dB
      - -0.03561
@@ -122,4 +122,4 @@ The crossings are:
      - 0.05098
      - -0.03487
 
-Missed at a crossing: pedestal_55 at ff_high_rc, carry_idle_high at ff_high_rc, carry_zero_after_high at ff_high_rc.
+Missed at a crossing: none.

@@ -151,15 +151,15 @@ A second reading of the plan, with no simulation, gave four more cases.
    * - 1
      - A self-synchronising PRBS7 checker counts no errors when the slicer is stuck at 0, so a dead part passes.
      - Seed a local generator from seven received bits, let it run free, count every bit as an error while the seed is all zero.
-     - Not built yet (test mode is pending); the rule is kept in signoff/pending.
+     - Built with the re-acquiring checker of D1. The stuck-at-0 and stuck-at-1 cases of the sequencer bench saturate the count.
    * - 2
      - A transmitter whose bit edge falls near tick 60 loses every isolated 0.
-     - Send the wake word twice, the copy half a bit later.
-     - Still open, listed in signoff/pending.
+     - The frame shift of D5 in place of a second copy of the wake word.
+     - Sequencer bench cases of D5.
    * - 3
      - The tester cannot see which trim code puts the IF near 20 MHz, and a code at the edge of the band goes deaf after drift.
      - Bring out a divided LO in test mode, or find the null with a swept strong carrier.
-     - Not built yet (test mode is pending), listed in signoff/pending.
+     - A level and code sweep in test mode (X4). Drift at the chosen code is held by drift_if_low and drift_if_high.
    * - 4
      - smp_sig fell on the same edge as en_fe and en_ed, so skew could let the IF path collapse while the signal sample was still tracking.
      - smp_sig now falls at tick 64, one tick ahead of the enables.
@@ -167,10 +167,6 @@ A second reading of the plan, with no simulation, gave four more cases.
 
 Review of the plan for corners, layout, model and logic
 -------------------------------------------------------
-
-Two findings of this review bear on the corners and the drawn core. The others (checker, model fit,
-transmitter alignment, row count and the sequencer bench's fit) belong to the model and the
-sequencer and are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -180,13 +176,70 @@ sequencer and are not built yet.
      - Severity
      - Fix
      - Covered by
+   * - D1
+     - A PRBS7 checker that seeds once from seven received bits counts a good part as failing after idle bits or one wrong seed bit, and an all-zero seed never locks.
+     - serious
+     - While unlocked the checker reloads from the last seven received bits after each mismatch, locks after 16 matches in a row and never on an all-zero generator, counts only while locked, and counts every bit after 127 bits without lock.
+     - Sequencer bench cases prbs_after_2_idle, prbs_after_9_idle, prbs_after_24_idle, prbs_error_in_seed, prbs_slip, prbs_injected_errors, stuck_at_0_counting, stuck_at_0_saturates, stuck_at_1 and counter_saturation. The planted fault seq_checker_zero_lock.
+   * - D2
+     - The circuit fault that must move a model figure cannot fail model_agreement, because the model bench refits the faulty circuit.
+     - serious
+     - The fit bench prints the fitted parameters, with project rows on the IF amplifier's fitted gain and band edges, and the IF amplifier fault is aimed at one of them. No fault names a chain or model bench.
+     - The [[fault]] entries in signoff/wurx.toml.
    * - D3
      - CI would pass 200 CPU-minutes once the chain benches, trim, drift, DRC, LVS and the faults are added.
      - serious
-     - Every chain bench is estimated as transistors times time steps times 10 us before it is registered, the carrier is keyed only from tick 30 to 66 of a '1', the step grows outside the burst, and both faults aim at benches under a minute.
+     - Every chain bench is estimated as transistors times time steps times 10 us before it is registered, the carrier is keyed only from tick 30 to 66 of a '1', the step grows outside the burst, and every fault aims at a short bench. The model's three transistor steps come from one carrier staircase of front end and detector.
      - The CPU table in the README, with each estimate beside the measured time, and CI's wall time.
    * - D4
      - A drawn block's configuration of kind analog cannot include the chain's limits file of kind models.
      - serious
      - Each drawn block has signoff/wurx_envdet.toml, signoff/wurx_sh.toml or signoff/wurx_slicer.toml, which includes the locked limits file of its own name and adds one row on that block alone.
      - signoff run on each of the three configurations.
+   * - D5
+     - A transmitter whose bit edges fall near tick 60 merges two bits in one window, so a wake word with both 01 and 10 is never found.
+     - serious
+     - Outside test mode the sequencer shifts its frame by 50 ticks after 32 bits without a wake match, and stops shifting once wake is set.
+     - Sequencer bench cases shift_every_32_bits, wake_merged_before_shift, wake_after_shift and no_shift_after_wake, around the model. ``make tick60`` runs the wake word with its edges at tick 60 on the transistor chain (doc/outside_ci.rst).
+   * - D6
+     - The lock holds 14 binding rows and 2 stretch rows, not 13.
+     - minor
+     - We count 14.
+     - The lock, and the datasheet's table.
+   * - D7
+     - A sequencer bench around the model with no corner has no fitted parameters, because benches share no results.
+     - minor
+     - The sequencer bench runs its own block runs and fit at tt, where its rows are held.
+     - sequencer_bench and sequencer_reset.
+
+Findings of the crossings and the test-mode cases
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - At ff devices with high resistance and capacitance, 1.5 V and 70 C, the no-input pedestal read 4.31 mV, because the detector was still settling from its reset at the baseline sample.
+     - minor
+     - The detector is enabled with the front end at tick 40.
+     - pedestal_55 and the carry rows at every corner. The crossing table (doc/crossings.rst).
+   * - X2
+     - The IF reset passed most of the IF, so at strong inputs the baseline rose with the signal and the step fell (46 mV at ss_cold for a 49 mV IF).
+     - serious
+     - A PMOS between the two coupled gates of each IF stage while its reset is high.
+     - The carry rows in test mode, whose whole bits are keyed 15 dB above the -55 dBm level, at every corner.
+   * - X3
+     - In test mode the detector is not emptied, and the sig hold capacitor kicked the baseline of the bit after a '1' by -3.6 mV at ss_cold.
+     - minor
+     - In test mode smp_sig tracks from tick 30.
+     - carry_zero_after_low in test mode.
+   * - X4
+     - The tester cannot see the LO, and at -50 dBm every code decodes, so a trim sweep at one level cannot find the band.
+     - minor
+     - The tester lowers the level in 3 dB steps until no code is error-free, and takes the code a quarter of the way from the upper end of the last error-free run of codes, which has the null at its middle.
+     - Sequencer bench case trim_sweep_if.

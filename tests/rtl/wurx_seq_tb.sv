@@ -8,7 +8,8 @@ module wurx_seq_tb;
   localparam real TX_DELAY = 30.0;   // keeps transmitter edges off the clock edges
   localparam logic [15:0] WAKE_WORD = 16'b1111_1001_1001_0100;
   localparam real PIN_TEST  = -50.0;  // dBm
-  localparam real PIN_SWEEP = -50.0;  // dBm, trim sweep
+  localparam real PIN_SWEEP = -50.0;  // dBm, first level of the trim sweep
+  localparam int  SWEEP_STEPS = 12;    // 3 dB each
 
   // EXPECTED WINDOW
   // Written out from the timing table, apart from the RTL's own constants.
@@ -247,8 +248,10 @@ module wurx_seq_tb;
   initial begin
     logic [7:0] count;
     logic [7:0] sweep [0:31];
+    logic [0:31] passing, tried;
+    real level, sweep_dbm;
     int best_start, best_length, run_start, chosen;
-    int injected [0:6] = '{60, 61, 100, 177, 178, 179, 240};
+    static int injected [0:6] = '{60, 61, 100, 177, 178, 179, 240};
 
     read_parameters();
     trim = 5'd0;
@@ -366,23 +369,37 @@ module wurx_seq_tb;
     pin_dbm = PIN_TEST;
 
     // TRIM SWEEP
-    // Every code gets a fresh checker and the same number of bits, more than the lock search, so
-    // a code that never locks shows errors. The code is the middle of the longest error-free run.
-    for (int code = 0; code < 32; code++) begin
-      trim = 5'(code);
-      restart(1'b1);
-      pin_dbm = PIN_SWEEP;
-      start_at(0, 0);
-      idle(2);
-      prbs = 7'h7f;
-      send_prbs(160);
-      sweep[code] = error_count;
+    // The tester sees no LO, so it finds the most sensitive codes. The level falls in 3 dB steps from
+    // PIN_SWEEP, each level trying the codes that were error-free at the one before, until none is.
+    // Those codes form a run with the null at its middle and the IF band's edge at its ends, so the
+    // code a quarter of the run from its upper end puts the IF near half the band edge. Every try
+    // gets a fresh checker and more bits than the lock search, so a code that never locks shows errors.
+    for (int code = 0; code < 32; code++) passing[code] = 1'b1;
+    for (int step = 0; step < SWEEP_STEPS; step++) begin
+      level = PIN_SWEEP - 3.0 * step;
+      for (int code = 0; code < 32; code++) begin
+        tried[code] = passing[code];
+        if (passing[code]) begin
+          trim = 5'(code);
+          restart(1'b1);
+          pin_dbm = level;
+          start_at(0, 0);
+          idle(2);
+          prbs = 7'h7f;
+          send_prbs(160);
+          sweep[code] = error_count;
+          tried[code] = error_count === 8'd0;
+        end
+      end
+      if (tried == '0) break;
+      passing = tried;
+      sweep_dbm = level;
     end
     best_start = 0;
     best_length = 0;
     run_start = 0;
     for (int code = 0; code <= 32; code++) begin
-      if (code == 32 || sweep[code] !== 8'd0) begin
+      if (code == 32 || !passing[code]) begin
         if (code - run_start > best_length) begin
           best_start = run_start;
           best_length = code - run_start;
@@ -390,10 +407,8 @@ module wurx_seq_tb;
         run_start = code + 1;
       end
     end
-    chosen = best_start + (best_length - 1) / 2;
-    $write("trim sweep errors:");
-    for (int code = 0; code < 32; code++) $write(" %0d", sweep[code]);
-    $display("");
+    chosen = best_start + (3 * (best_length - 1) + 2) / 4;
+    $display("trim sweep: lowest error-free level %.0f dBm, codes %b", sweep_dbm, passing);
     $display("trim sweep picks code %0d, IF %.2f MHz", chosen, if_hz(chosen) / 1e6);
     check(best_length > 0 && if_hz(chosen) > 1e6 && if_hz(chosen) < 40e6, "trim_sweep_if");
 

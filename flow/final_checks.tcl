@@ -1,9 +1,8 @@
 # Sign-off timing of the routed sequencer at both libraries, and the nets left unrouted.
 set results $::env(RESULTS_DIR)
 
-define_corners slow fast
-read_liberty -corner slow $::env(SLOW_LIB)
-read_liberty -corner fast $::env(FAST_LIB)
+source $::env(SCRIPTS_DIR)/util.tcl
+source $::env(SCRIPTS_DIR)/read_liberty.tcl
 read_db $results/6_final.odb
 read_spef $results/6_final.spef
 
@@ -11,12 +10,13 @@ set ::clock_tree_built 1
 read_sdc $::env(WURX_SDC)
 
 # SLACK
-foreach corner {slow fast} {
+foreach corner $::env(CORNERS) {
   puts "setup_slack $corner [worst_slack -corner $corner -max]"
   puts "hold_slack $corner [worst_slack -corner $corner -min]"
 }
-report_checks -path_delay min_max -corner slow -format full_clock_expanded -digits 3
-report_checks -path_delay min_max -corner fast -format full_clock_expanded -digits 3
+foreach corner $::env(CORNERS) {
+  report_checks -path_delay min_max -corner $corner -format full_clock_expanded -digits 3
+}
 report_check_types -max_slew -max_capacitance -max_fanout -violators
 
 # ROUTING

@@ -1,4 +1,6 @@
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT FLOW_HOME
 KIT_HD   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 KIT_V    := $(KIT_HD)/verilog/primitives.v $(KIT_HD)/verilog/sky130_fd_sc_hd.v
 KIT_LIB  := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
@@ -8,7 +10,7 @@ IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test deps build layout layout-png unit signoff table sequencer-bench chain-transistors full-bit crossings clean
+.PHONY: all test deps build flow layout layout-png unit signoff table sequencer-bench chain-transistors full-bit crossings clean
 
 all: deps build signoff table
 
@@ -28,9 +30,27 @@ build/rtl/wurx_seq_tb.vvp: rtl/wurx_seq.sv tests/rtl/wurx_seq_tb.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -s wurx_seq_tb -o $@ $(KIT_V) $^
 
-build/gates/wurx_seq.json: rtl/wurx_seq.sv syn/wurx_seq.tcl
+# SEQUENCER FLOW
+# The power run simulates the flow's final netlist. Tap and fill cells are not in it, because
+# the flow writes only cells with logic into 6_final.v.
+FLOW_OUT     := build/flow
+FLOW_FINAL   := $(FLOW_OUT)/results/sky130hd/wurx_seq/base/6_final.v
+FLOW_SOURCES := rtl/wurx_seq.sv $(wildcard flow/*) measure/flow.py
+
+flow: $(FLOW_OUT)/figures.txt
+
+$(FLOW_OUT)/figures.txt: $(FLOW_SOURCES)
 	mkdir -p $(@D)
-	LIB=$(KIT_LIB) OUT=$@ TMPDIR=/tmp yosys -q -c syn/wurx_seq.tcl
+	$(PYTHON) measure/flow.py $(FLOW_OUT) > $@.part || { cat $@.part; exit 1; }
+	mv $@.part $@
+	cat $@
+
+$(FLOW_FINAL): $(FLOW_OUT)/figures.txt
+	test -s $@
+
+build/gates/wurx_seq.json: $(FLOW_FINAL)
+	mkdir -p $(@D)
+	yosys -q -p "read_liberty -lib $(KIT_LIB); read_verilog $<; hierarchy -check -top wurx_seq; tee -o $@.stat stat; write_json $@"
 
 build/gates/wurx_seq_gates.spice: build/gates/wurx_seq.json syn/json2spice.py
 	$(PYTHON) syn/json2spice.py $< $(KIT_HD)/spice/sky130_fd_sc_hd.spice --top wurx_seq --out $@

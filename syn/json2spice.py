@@ -36,6 +36,8 @@ def convert(netlist, top, ports):
         net_of.setdefault(bit, name)
     for name, net in module["netnames"].items():
         clean = re.sub(r"[^\w]", "_", name).strip("_") or "n"
+        if clean[0].isdigit():
+            clean = "n" + clean  # ngspice reads v(012) as a number, so a flow net (_012_) gets a letter
         for index, bit in enumerate(net["bits"]):
             if isinstance(bit, int) and bit not in net_of:
                 net_of[bit] = clean if len(net["bits"]) == 1 else f"{clean}_{index}"

@@ -13,7 +13,7 @@ ilmen-wurx is a duty-cycled 400 MHz on-off-keying wake-up receiver for a wearabl
 
 ## Status
 
-The whole chain decodes 110 at -55 dBm at tt and at -50 dBm at every corner with the trim code that each corner's own search picks. Every trim code range now holds the band at every corner and temperature end, the detector starts every window from the same level, and 80 of 80 mismatch samples decode at ss_cold. The baseband core (envelope detector, sample-and-hold, slicer) is drawn in Magic Tcl, clean in DRC and LVS, and the chain benches simulate its extraction. The ring, mixer, IF amplifier and bias are simulated from their schematics. Test mode, wake, the chain model and the sequencer's flow are not built yet, and `signoff/pending` lists them with every other open item.
+The whole chain decodes 110 at -55 dBm at tt and at -50 dBm at every corner with the trim code that each corner's own search picks. Every trim code range now holds the band at every corner and temperature end, the detector starts every window from the same level, and 80 of 80 mismatch samples decode at ss_cold. The baseband core (envelope detector, sample-and-hold, slicer) is drawn in Magic Tcl, clean in DRC and LVS, and the chain benches simulate its extraction. The ring, mixer, IF amplifier and bias are simulated from their schematics. The sequencer goes through the kit's stock OpenROAD flow, and decode55's power run simulates that flow's final netlist. Test mode, wake and the chain model are not built yet, and `signoff/pending` lists them with every other open item.
 
 ## Results
 
@@ -29,7 +29,17 @@ The figures below come from one whole CI run, `.ci/run` on a clean clone of comm
 | mismatch_decode (mismatch.bits_correct), 40 samples | 2 bits | | 40 of 40 at 0 C and at 70 C, margin at least 6.0 and 7.3 mV | | met |
 | lo_startup (startup.lo_start_ns) | at most 100 ns | 2.4 | 4.3 | 1.6 | met |
 | sequencer_bench, sequencer_reset | 0 | 0, 0 | | | met (RTL, Icarus) |
-| model_ber, model_agreement, sequencer_setup, _hold, _route | | | | | not built, pending |
+| model_ber, model_agreement | | | | | not built, pending |
+
+The sequencer's flow came later than that run. It was run alone with `signoff sim signoff/wurx.toml flow --corner tt` and is not yet part of a whole CI run. The bench has no corners of its own, because the flow times the routed sequencer at the slow (ss, 1.28 V, -40 C) and fast (ff, 1.56 V, -40 C) libraries in one run, with a 5% derate and the extracted parasitics.
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| sequencer_setup (flow.setup_slack_ns) | at least 0 ns | 4.116 (slow library, an analog control output) | met |
+| sequencer_hold (flow.hold_slack_ns) | at least 0 ns | 0.303 (fast library, the data output) | met |
+| sequencer_route (flow.route_violations) | 0 | 0 | met |
+
+The routed sequencer has 110 cells (tap and fill cells left out) with 1060 um2 of cell area in a core of 2233 um2.
 
 The mismatch margin is sig - base against the slicer's 12 mV design threshold, for the weaker of the two decisions. Over the 80 samples the '1' reads 94 to 380 mV and the '0' after it -0.7 to 6.0 mV, so the '0' sets the margin.
 
@@ -98,6 +108,7 @@ Each bench prints the CPU time of its simulations (cpu_s). The estimate is trans
 | startup | 71 transistors x 30k steps = 21 s | 11 s | 11 s | 12 s |
 | envdet, sh_hold, decide (drawn blocks) | under 10 s | under 10 s each | | |
 | planted faults | slicer bench at three corners | 42 s of wall time | | |
+| flow (stock OpenROAD flow and final checks, one thread) | about 1.5 min at 110 cells | 87 s, no corners | | |
 
 ## Runs outside CI
 
@@ -109,9 +120,10 @@ Each bench prints the CPU time of its simulations (cpu_s). The estimate is trans
 make            # installs the Python packages, builds the sequencer, its gate netlist and the layouts, runs signoff and prints the tables
 make test       # unit tests of the measurement code, then the same sign-off
 make layout     # the drawn core's GDS files in build/layout
+make flow       # the sequencer's stock OpenROAD flow in build/flow, with its slack and route violations
 make crossings  # the crossing runs, outside CI, which rewrite doc/crossings.rst
 ```
 
 The project needs the `signoff` command, which is installed on the development and CI machines. It judges every row of the specification, and only a last line of SIGNOFF PASS is signed off. While rows stand in `signoff/pending` its verdict is SIGNOFF OPEN.
 
-Tools: ngspice 45 with libngspice and its d_cosim Icarus bridge, Icarus Verilog, Yosys with read_slang, Magic with the kit's sky130A technology, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy (KLayout's Python module for the layout pictures). CI runs `.ci/run`, which installs what it uses and calls `make test`.
+Tools: ngspice 45 with libngspice and its d_cosim Icarus bridge, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic with the kit's sky130A technology, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy (KLayout's Python module for the layout pictures). CI runs `.ci/run`, which installs what it uses and calls `make test`.

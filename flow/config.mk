@@ -26,6 +26,10 @@ export PLACE_DENSITY = 0.60
 # Left to itself, buffer_ports picks the delay cell clkdlybuf4s50_1, which takes 4 ns at the slow library.
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 
+# CLOCK TREE
+# Small clock buffers, because the tree toggles at every tick and its power counts in the chain's budget.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
+
 # TIMING REPAIR
 # Port delays count from the mean clock arrival, which exists only once the tree is built, so
 # timing is repaired after the tree from the SDC read again.

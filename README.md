@@ -35,11 +35,13 @@ The sequencer's flow came later than that run. It was run alone with `signoff si
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| sequencer_setup (flow.setup_slack_ns) | at least 0 ns | 4.116 (slow library, an analog control output) | met |
-| sequencer_hold (flow.hold_slack_ns) | at least 0 ns | 0.303 (fast library, the data output) | met |
+| sequencer_setup (flow.setup_slack_ns) | at least 0 ns | 4.036 (slow library, the rst_if1 output) | met |
+| sequencer_hold (flow.hold_slack_ns) | at least 0 ns | 0.291 (fast library, the data output) | met |
 | sequencer_route (flow.route_violations) | 0 | 0 | met |
 
-The routed sequencer has 110 cells (tap and fill cells left out) with 1060 um2 of cell area in a core of 2233 um2.
+The routed sequencer has 110 cells (tap and fill cells left out) with 1022 um2 of cell area in a core of 2233 um2. Its clock tree is built of clkbuf_2 and clkbuf_4 cells, because it toggles at every tick.
+
+decode55's power run now simulates the flow's final netlist, which has the clock tree, port buffers and a hold buffer that the netlist from Yosys alone lacked. It has not been rerun whole. One frame from reset, run alone at tt with the power run's deck, gave the right bit and drew 4.58 uW of logic power in 124 s of CPU, where the Yosys netlist drew 2.48 uW in 70 s. The power run's five frames should therefore take about 10 CPU-minutes.
 
 The mismatch margin is sig - base against the slicer's 12 mV design threshold, for the weaker of the two decisions. Over the 80 samples the '1' reads 94 to 380 mV and the '0' after it -0.7 to 6.0 mV, so the '0' sets the margin.
 
@@ -84,7 +86,7 @@ Each drawn block has a Magic Tcl script in `layout/` that places the kit's devic
 | wurx_sh | 2080 | 124 | clean, match | held_difference, at most 1 mV | 0.365 | 0.296 | 0.435 |
 | wurx_slicer | 2426 | 392 | clean, match | decide_at_overdrive, at most 100 ns | 8.86 | 19.51 | 5.83 |
 
-Two faults are planted as patches in `tests/faults/`. A slicer input pair with its drains crossed, in the schematic and the layout alike, fails slicer_vth_high in the chain configuration. A missing via3 on the sample-and-hold's sig capacitor fails LVS. Both were caught in the same CI run.
+Three faults are planted as patches in `tests/faults/`. A slicer input pair with its drains crossed, in the schematic and the layout alike, fails slicer_vth_high in the chain configuration. A missing via3 on the sample-and-hold's sig capacitor fails LVS. Both were caught in the same CI run. The third stops the sequencer's detailed router after its second iteration, which leaves 6 violations and fails sequencer_route. It was caught by `signoff run signoff/wurx.toml --only faults`, outside a whole CI run.
 
 ## Crossings
 
@@ -108,7 +110,7 @@ Each bench prints the CPU time of its simulations (cpu_s). The estimate is trans
 | startup | 71 transistors x 30k steps = 21 s | 11 s | 11 s | 12 s |
 | envdet, sh_hold, decide (drawn blocks) | under 10 s | under 10 s each | | |
 | planted faults | slicer bench at three corners | 42 s of wall time | | |
-| flow (stock OpenROAD flow and final checks, one thread) | about 1.5 min at 110 cells | 87 s, no corners | | |
+| flow (stock OpenROAD flow and final checks, one thread) | about 1.5 min at 110 cells | 77 s, no corners | | |
 
 ## Runs outside CI
 

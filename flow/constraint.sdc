@@ -11,7 +11,8 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # DRIVERS AND LOADS
-# Every port meets a kit buf_2 in the macro, on the pin side or the block side, and a short wire.
+# A kit buf_2 and 10 fF stand for the buffers that the macro places on ref_clk and on each analog
+# control, and for the short wires to the tester's pins.
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 

@@ -120,18 +120,18 @@ def step_plot(signoff, out):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    pattern = re.compile(r"^step_(tran|model)_mv_(\d+)\s*=\s*(\S+)\s*$", re.M)
+    pattern = re.compile(r"^step_mv_(\d+)_(transistors|model)\s*=\s*(\S+)\s*$", re.M)
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     found = 0
-    for log in sorted((signoff / "wurx" / "spec" / "model").glob("*/run.log")):
+    for log in sorted((signoff / "wurx" / "spec" / "model").glob("*/command.log")):
         points = {}
-        for kind, dbm, value in pattern.findall(log.read_text()):
+        for dbm, kind, value in pattern.findall(log.read_text()):
             points.setdefault(kind, []).append((-int(dbm), float(value)))
-        if set(points) != {"tran", "model"}:
+        if set(points) != {"transistors", "model"}:
             raise SystemExit(f"{log}: no transistor and model steps")
-        for kind, style in (("tran", "o-"), ("model", "x--")):
+        for kind, style in (("transistors", "o-"), ("model", "x--")):
             power, step = zip(*sorted(points[kind]))
-            axes.plot(power, step, style, label=f"{log.parent.name} {'transistors' if kind == 'tran' else 'model'}")
+            axes.plot(power, step, style, label=f"{log.parent.name} {kind}")
         found += 1
     if found == 0:
         raise SystemExit("no model logs")

@@ -157,8 +157,8 @@ def model_bench(folder, parameters, header, netlist, vdd):
         raise SystemExit(f"the stream run sent {figures['bits_sent']:g} bits, not {STREAM_BITS}")
 
     # STAIRCASE
-    # Estimate: 120 transistors x about 240k steps (the ring from tick 40, the carrier at 20 ps from
-    # its first level to the last read) x 10 us = 290 s.
+    # Estimate: 120 transistors x 200k steps (20 ps from the first level to the last read, about
+    # 4 us at tt) x 10 us = 240 s.
     carrier_tick, read_ticks = staircase_ticks(parameters["baw_tau_s"])
     figures["carrier_tick"] = carrier_tick
     for index, tick in enumerate(read_ticks):

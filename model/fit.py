@@ -23,6 +23,7 @@ NOISE_BAND = (10e6, 30e6)
 LAW_MIN_STEP = 0.5e-3  # steps below this are too close to the detector's residual drift
 FALL_SPAN = 0.4e-6  # of the fall, read while the detector is far above its target
 EMPTY_SPAN = 0.3e-6
+SETTLE_SKIP = 0.1e-6  # of the first level, before its approach turns exponential
 
 
 class FitError(ValueError):
@@ -227,6 +228,27 @@ def slope_of(t, wave, start, stop):
     return float(np.polyfit(t[inside], wave[inside], 1)[0])
 
 
+def settle_time_constant(t, wave, start, stop, skip=SETTLE_SKIP):
+    """Time constant of the approach to a level after an input step at start, level and size fitted with it."""
+    inside = (t >= start + skip) & (t <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise FitError(f"too few points from {start + skip:g} to {stop:g} s")
+    time, level = t[inside] - start, wave[inside]
+    rise = level[-1] - level[0]
+    if not rise > 0:
+        raise FitError(f"the detector does not rise after the step at {start:g} s")
+
+    def residual(p):
+        final, size, tau = p[0], p[1], math.exp(p[2])
+        return (final - size * np.exp(-time / tau) - level) / rise
+
+    guess = [level[-1], rise * 2, math.log((stop - start) / 5)]
+    result = optimize.least_squares(residual, guess, method="lm")
+    if not result.success or not result.x[1] > 0:
+        raise FitError(f"the detector's approach after the step at {start:g} s is not an exponential rise")
+    return math.exp(result.x[2])
+
+
 def fit_ifamp(folder, temperature):
     path = folder / "ifamp/ifamp_ac.raw"
     try:
@@ -271,7 +293,12 @@ def fit_ifamp(folder, temperature):
     rate = -slope_of(t, np.log(emptying), empty_start + 0.02e-6, empty_start + EMPTY_SPAN)
     if not rate > 0:
         raise FitError(f"{tran_path}: the detector does not empty while en is low")
+    # The approach to a level is read on the first, small-signal step. Its time constant sets the
+    # slope of the detector's dynamics, which differs from the n that fits the large-signal law.
+    hold = need(timing, "level_hold_s", timing_path)
+    settle = settle_time_constant(t, wave["v(det)"], hold, 2 * hold - 0.02e-6)
     parameters.update({"det_n": n, "det_gain": law_gain, "det_law_error": law_error, "det_thermal_v": thermal,
+                       "det_settle_tau_s": settle,
                        "det_quiescent_v": quiescent, "det_slew_v_per_s": slew, "det_empty_tau_s": 1 / rate})
     return parameters
 

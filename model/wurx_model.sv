@@ -28,7 +28,7 @@ module wurx_model (
   real transfer_in [1:MAX_POINTS];
   real transfer_out [1:MAX_POINTS];
   int  transfer_points;
-  real det_n, det_gain, det_thermal_v, det_quiescent_v, det_slew_v_per_s, det_empty_tau_s;
+  real det_n, det_gain, det_thermal_v, det_quiescent_v, det_slew_v_per_s, det_empty_tau_s, det_settle_tau_s;
   real slicer_vth_v, slicer_offset_v;
   real noise_n0_v2_hz, noise_if_bandwidth_hz, noise_det_bandwidth_hz, noise_det_v2;
 
@@ -46,12 +46,12 @@ module wurx_model (
   real held_pin_dbm;
 
   // PARAMETER FILE
-  localparam int SCALARS = 21;
+  localparam int SCALARS = 22;
   string scalar_name [0:SCALARS-1] = '{
     "baw_gain", "baw_tau_s", "mixer_gain", "if_gain", "if_low_hz", "if_high_hz", "if_order", "if_test_hz",
     "if_transfer_points", "det_n", "det_gain", "det_thermal_v", "det_quiescent_v", "det_slew_v_per_s",
     "det_empty_tau_s", "slicer_vth_v", "slicer_offset_v", "noise_n0_v2_hz", "noise_if_bandwidth_hz",
-    "noise_det_bandwidth_hz", "noise_det_v2"};
+    "noise_det_bandwidth_hz", "noise_det_v2", "det_settle_tau_s"};
   real scalar_value [0:SCALARS-1];
   bit  seen_scalar [0:SCALARS-1];
   bit  seen_lo [0:31];
@@ -123,12 +123,14 @@ module wurx_model (
     noise_if_bandwidth_hz = scalar_value[18];
     noise_det_bandwidth_hz = scalar_value[19];
     noise_det_v2 = scalar_value[20];
+    det_settle_tau_s = scalar_value[21];
 
     if (transfer_points < 2 || transfer_points > MAX_POINTS)
       $fatal(1, "wurx_model: %0d points of the IF transfer", transfer_points);
     for (int k = 1; k <= transfer_points; k++)
       if (!seen_in[k] || !seen_out[k]) $fatal(1, "wurx_model: %s gives no IF transfer point %0d", path, k);
-    if (baw_tau_s <= 0 || det_slew_v_per_s <= 0 || det_empty_tau_s <= 0 || det_n <= 0 || if_order < 1)
+    if (baw_tau_s <= 0 || det_slew_v_per_s <= 0 || det_empty_tau_s <= 0 || det_settle_tau_s <= 0 || det_n <= 0
+        || if_order < 1)
       $fatal(1, "wurx_model: a time constant, slew, slope or order is not positive");
   endtask
 
@@ -214,12 +216,12 @@ module wurx_model (
     if_in_v = held_en_fe ? mixer_gain * gate_v : 0.0;
     if_out_v = (held_en_fe && held_rst == 3'b000) ? if_amplifier(if_in_v, if_hz) : 0.0;
 
-    // Detector: dv/dt = S (exp((T - v)/m) - 1), so it rises fast and falls at the tail's slew S.
-    // With y = exp((v - T)/m), dy/dt = (S/m)(1 - y).
+    // Detector: dv/dt = S (exp((T - v)/m) - 1), so it rises fast and falls at the tail's slew S,
+    // and settles with m/S, the fitted time constant. With y = exp((v - T)/m), dy/dt = (S/m)(1 - y).
     if (held_en_ed) begin
       target = det_quiescent_v + detector_step(if_out_v);
-      slope = det_n * det_thermal_v;
-      rate = det_slew_v_per_s / slope;
+      slope = det_slew_v_per_s * det_settle_tau_s;
+      rate = 1.0 / det_settle_tau_s;
       y = (det_v - target) / slope;
       if (y < -600.0) y = -600.0;
       if (y > 600.0) y = 600.0;

@@ -87,6 +87,20 @@ def test_detector_law_fit_refuses_a_falling_step():
         fit.fit_detector_law(amplitudes, np.array([0.02, 0.01, 0.005, 0.002]), THERMAL)
 
 
+@pytest.mark.parametrize("tau", [0.28e-6, 0.56e-6])
+def test_settle_time_constant(tau):
+    t = np.linspace(0, 3e-6, 3001)
+    wave = 0.4 + 5e-3 * (1 - np.exp(-np.clip(t - 1.5e-6, 0, None) / tau))
+    assert fit.settle_time_constant(t, wave, 1.5e-6, 2.98e-6) == pytest.approx(tau, rel=0.01)
+
+
+def test_settle_of_a_falling_detector_fails():
+    t = np.linspace(0, 3e-6, 3001)
+    wave = 0.4 - 5e-3 * (1 - np.exp(-np.clip(t - 1.5e-6, 0, None) / 0.3e-6))
+    with pytest.raises(fit.FitError):
+        fit.settle_time_constant(t, wave, 1.5e-6, 2.98e-6)
+
+
 # SLICER
 def write_slicer(folder, nominal, detector):
     (folder / "slicer").mkdir(parents=True, exist_ok=True)

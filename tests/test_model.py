@@ -14,7 +14,7 @@ PARAMETERS = {
     "if_transfer_points": 2, "if_transfer_in_1": 1e-4, "if_transfer_out_1": 1e-2, "if_transfer_in_2": 1.0,
     "if_transfer_out_2": 100.0,
     "det_n": 1.5, "det_gain": 1.2, "det_thermal_v": 0.0259, "det_quiescent_v": 0.4, "det_slew_v_per_s": 1.3e5,
-    "det_empty_tau_s": 3e-7, "slicer_vth_v": 0.012, "slicer_offset_v": 0.0,
+    "det_empty_tau_s": 3e-7, "det_settle_tau_s": 0.3e-6, "slicer_vth_v": 0.012, "slicer_offset_v": 0.0,
     "noise_n0_v2_hz": 1e-30, "noise_if_bandwidth_hz": 1e6, "noise_det_bandwidth_hz": 1e6, "noise_det_v2": 0.0,
 }
 STAIRCASE = ["+trim=0", "+staircase", "+carrier_tick=46", "+read0_tick=64", "+read1_tick=78", "+read2_tick=92"]

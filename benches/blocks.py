@@ -9,6 +9,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import noise  # noqa: E402
 from measure import ngshared, trim  # noqa: E402
+from measure.waves import read_wrdata, value_at  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 F_RF = 400e6
@@ -241,7 +242,6 @@ def small_signal(folder, header, netlist, vdd):
 
 def detector_quiescent(folder):
     """Detector output with no input, from the last point of the first level of the IF run."""
-    from measure.waves import read_wrdata, value_at
     t, wave = read_wrdata(folder / "ifamp_tran.txt", ["v(det)"])
     level = value_at(t, wave["v(det)"], LEVEL_HOLD * 0.98)
     if not 0.02 < level < 1.5:

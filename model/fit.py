@@ -12,6 +12,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import blocks  # noqa: E402
+import noise  # noqa: E402
 from measure import spectra, trim  # noqa: E402
 from measure.waves import WaveError, read_wrdata, value_at  # noqa: E402
 
@@ -339,7 +341,6 @@ def fit_baw(folder):
 
 
 def fit_noise(folder, gate_to_detector):
-    import noise
     base = folder / "noise"
     try:
         mixer_out = spectra.read_noise(base / "noise_mix.raw")
@@ -404,7 +405,6 @@ def main(argv=None):
     parser.add_argument("folder", help="the block runs of one corner")
     parser.add_argument("--out", required=True, help="parameter file to write")
     args = parser.parse_args(argv)
-    import blocks
     try:
         parameters = fit(args.folder, (blocks.CONVERSION_START, blocks.CONVERSION_STOP))
     except FitError as error:

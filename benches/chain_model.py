@@ -24,7 +24,10 @@ BASELINE_TICK = 52
 SIGNAL_TICK = 64
 LEVELS_DBM = (-55.0, -50.0, -45.0)
 SETTLED_DB = 0.2
-CARRIER_STEP = 20e-12
+# At 20 ps trapezoidal integration pulls the BAW's resonance down by 84 kHz. At ff_hot, where the
+# network peaks 0.4 MHz above the carrier, that raised the transient's gate amplitude by 1 dB over
+# .ac. At 14 ps the shift is 41 kHz.
+CARRIER_STEP = 14e-12
 STREAM_DBM = -52.0
 STREAM_BITS = 10000
 FAILED = 99.0  # read as the figure of a step that cannot be compared
@@ -157,8 +160,8 @@ def model_bench(folder, parameters, header, netlist, vdd):
         raise SystemExit(f"the stream run sent {figures['bits_sent']:g} bits, not {STREAM_BITS}")
 
     # STAIRCASE
-    # Estimate: 120 transistors x 200k steps (20 ps from the first level to the last read, about
-    # 4 us at tt) x 10 us = 240 s.
+    # Estimate: 120 transistors x 290k steps (14 ps from the first level to the last read, about
+    # 4 us at tt) x 10 us = 350 s.
     carrier_tick, read_ticks = staircase_ticks(parameters["baw_tau_s"])
     figures["carrier_tick"] = carrier_tick
     for index, tick in enumerate(read_ticks):

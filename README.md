@@ -98,6 +98,8 @@ Each bench prints the CPU time of its simulations (cpu_s). The estimate is trans
 | startup | 71 transistors x 30k steps = 21 s | 11 s | 11 s | 12 s |
 | envdet, sh_hold, decide (drawn blocks) | under 10 s | under 10 s each | | |
 | planted faults | slicer bench at three corners | 42 s of wall time | | |
+| fit (block runs: ring, mixer conversion, IF amplifier with detector, slicer, .noise; fit) | trim 39 s and two drift codes, conversion 107 transistors x 18k steps = 19 s, IF amplifier and detector 55 x 32k = 18 s, slicer 25 x 77k = 19 s: 97 s | 88 s | 72 s | 86 s |
+| model (the fit's block runs, 10,000 bits in Icarus, carrier staircase) | block runs 97 s, staircase 120 transistors x 290k steps = 350 s, Icarus 10 s: 7.6 min | 333 s | 297 s | 342 s |
 
 ## Runs outside CI
 

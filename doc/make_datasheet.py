@@ -7,6 +7,10 @@ import sys
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure.crossings import limit_text  # noqa: E402
+
 CONFIGS = ["wurx", "wurx_envdet", "wurx_sh", "wurx_slicer"]
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 VIEWS = {"schematic": "schematic", "extracted": "extracted", "layout": "extracted"}
@@ -31,15 +35,6 @@ def load_values(folder):
     if not values or set(values[0]) < {"row", "where", "value", "unit", "netlist"}:
         raise SystemExit(f"unreadable values in {path}")
     return values
-
-
-def limit_text(row):
-    parts = []
-    if "min" in row:
-        parts.append(f">= {row['min']:g}")
-    if "max" in row:
-        parts.append(f"<= {row['max']:g}")
-    return " and ".join(parts) + f" {row.get('unit', '')}".rstrip()
 
 
 def corner_of(where):

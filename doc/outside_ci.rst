@@ -61,3 +61,50 @@ All-transistor chain
 - The run took 6,454 s of CPU, against 1,482 s for both runs of decode55.
 
 An earlier run with the kit's other model library gave 33.4 uW. It is not used.
+
+Wake word with its bit edges at tick 60
+---------------------------------------
+
+``make tick60`` sends the sequencer's wake word, 1111 1001 1001 0100, at -55 dBm on the whole chain at
+tt (schematic view, trim code 9, IF 18.4 MHz), with the transmitter's bit edges at tick 60 of the
+frame. The word is run in four chunks of four bits in parallel. Each chunk starts from reset and
+sends the bit before it first, so the resonator and the detector start as the whole word would leave
+them, and one idle bit after it. The run was made at commit 1658063, whose sequencer and circuits
+are those of the commit that lands. It took 11,791 s of CPU.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bits
+     - Sent
+     - Read
+     - sig - base (mV)
+   * - 0 to 3
+     - 1111
+     - 1111
+     - 314.4, 313.9, 313.9, 273.0
+   * - 4 to 7
+     - 1001
+     - 1011
+     - 273.0, 1.0, 162.3, 273.5
+   * - 8 to 11
+     - 1001
+     - 1011
+     - 273.0, 1.0, 162.3, 273.5
+   * - 12 to 15
+     - 0100
+     - 1100
+     - 165.2, 274.0, 1.1, 1.4
+
+- Each window reads bit k from tick 40 to 60 and bit k + 1 from tick 60 to 65. A '1' that ends at
+  tick 60 leaves the detector high (273 mV), and a '1' that starts there rings the resonator up to
+  about 160 mV by the signal sample, well above the slicer's threshold. Each window therefore reads
+  the OR of two bits, and three of the sixteen bits read wrong, so the word is not found in this
+  phase.
+- Bit 3 reads 273 mV where the whole word would give about 314 mV, because its chunk ends with an idle
+  bit. It reads 1 either way.
+- The frame shift that finds the word after 32 bits is not run on transistors, since 48 or more
+  chain bits would take about ten CPU-hours. The sequencer bench runs the same word at tick 60
+  around the chain model and finds it after one shift (cases wake_merged_before_shift and
+  wake_after_shift).
+

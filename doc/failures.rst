@@ -209,3 +209,19 @@ Test mode: the sig capacitor kicked the baseline
 
 In test mode the detector is not emptied between bits. After two whole '1' bits at ss_cold the '0' read -3.63 mV, because the sig hold capacitor, still at the last '1' level, was connected at tick 42 and lifted the detector by about 28 mV, which the tail pulls down at only 0.13 V/us. In test mode smp_sig now tracks from tick 30, and the same case reads -0.38 mV.
 
+
+Power run of the routed sequencer over the CPU budget
+-----------------------------------------------------
+
+With test mode, the checker, the wake correlator and the frame shift, the routed sequencer has 281 cells and about 3,000 transistors, where the first sequencer had 65 cells. decode55's gate-level power run then took about 50 CPU-minutes over its five frames instead of 6, and decode55 passed its 60-minute limit on a loaded machine. The steps are set by the clock edges, about 85 a tick, and each step costs about 70 ms. Three attempts were timed on the first 5 us of the run's own deck:
+
+- A 20 ns step limit in place of 2 ns changed nothing that could be seen, because the edges set the step.
+- reltol 1e-2 gave 24% less CPU but moved the logic power from 5.37 to 6.16 uW, and trtol 40 moved it to 8.62 uW. Both were rejected.
+- KLU in place of the default solver took 313 s against 475 s on the same 4,291 points, with the same power to 1 nW. It is kept.
+
+decode55 now has a 120-minute limit. The whole CI still passes the 200 CPU-minute aim, by the amount given in the README's CPU table.
+
+IF reset short loaded the mixer
+-------------------------------
+
+The CI run of 8f00d54 read mixer_if_50 at 17.39 mV at ss_cold, against the 17.4 mV that the mismatch bench feeds, where the run before the reset shorts gave 17.44 mV. The 8 um PMOS across stage 1's coupled gates adds its junction capacitance to the mixer's load. Stage 1's short is now 4 um wide, and the noise bench at ss_cold reads 17.41 mV. Stages 2 and 3 keep 8 um, so the baseline still holds no IF at strong inputs (carry in test mode at ss_cold, -0.38 mV).

@@ -22,7 +22,7 @@ xr1p g1p vcm vss sky130_fd_pr__res_high_po w=0.35 l=400 $ about 400 kohm, keeps 
 xr1n g1n vcm vss sky130_fd_pr__res_high_po w=0.35 l=400
 xs1p g1p rst1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ PMOS, vcm sits 0.9 to 1.4 V
 xs1n g1n rst1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xs1d g1p rst1b g1n vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ differential short, blocks the IF during the baseline
+xs1d g1p rst1b g1n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ differential short, blocks the IF during the baseline; narrow, as it loads the mixer
 xi1a rst1b rst1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ reset inverter
 xi1b rst1b rst1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xt1a t1 vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ 8 units, 8 uA

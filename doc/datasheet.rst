@@ -1,0 +1,137 @@
+ilmen-wurx datasheet
+====================
+
+ilmen-wurx is a duty-cycled 400 MHz on-off-keying wake-up receiver, delivered as a hard macro on
+SKY130 1.8 V devices from one 1.3 to 1.5 V rail. It receives 100 kb/s through an off-core bulk
+acoustic resonator and decodes -55 dBm at 35.0 uW average at tt.
+
+The receiver uses uncertain-IF detection. A free-running current-starved ring, set by a 5-bit trim
+code, mixes the carrier down to an IF anywhere between 1 and 40 MHz. A three-stage capacitively
+coupled IF amplifier raises it, a subthreshold envelope detector turns it into a level on 15 pF,
+and a sample-and-hold and a StrongARM slicer compare that level at the end of each bit's window
+with the baseline sampled at its start. Every analog block draws bias only during a 2.5 us window
+of each 10 us bit. A sequencer, clocked by the 10 MHz reference, makes the window, retimes the
+data and holds the wake correlator and the production test checker.
+
+Ports
+-----
+
+=================  =========  ===========================================================
+Port               Direction  Function
+=================  =========  ===========================================================
+vdd, vss           supply     1.3 to 1.5 V
+rf_in              analog in  from the off-core resonator, DC-blocked on chip
+ibias              analog in  1 uA sourced into the pin, always on
+ref_clk            in         10 MHz reference, CMOS levels
+rst_n              in         asynchronous reset, active low; every block is off while low
+trim[4:0]          in         ring code, static
+test               in         production test mode
+data               out        retimed data bit
+data_strobe        out        high for one ref_clk period when data updates, once a bit
+wake               out        set when the last 16 bits equal the wake word, cleared by rst_n
+error_count[7:0]   out        PRBS7 errors in test mode, saturating at 255; zero otherwise
+=================  =========  ===========================================================
+
+Operating conditions
+--------------------
+
+==================================  =====================================
+Supply                              1.3 to 1.5 V
+Temperature                         0 to 70 C
+Carrier                             400 MHz, on-off keyed at 100 kb/s
+Reference clock                     10 MHz
+Bias current                        1 uA
+Resonator                           series resonance near 400 MHz, Cm 47 fF, Q 1,000, C0 0.89 pF
+Corners judged                      tt (1.4 V, 27 C), ss with high R and C (1.3 V, 0 C),
+                                    ff with low R and C (1.5 V, 70 C)
+==================================  =====================================
+
+Bit timing
+----------
+
+The sequencer counts 100 ticks of 100 ns a bit.
+
+=======  =============================================================
+Tick     Event
+=======  =============================================================
+40       en_fe and en_ed rise, the IF stages are held in reset
+42       smp_base tracks (and smp_sig with it)
+52       smp_base falls, baseline held; IF stage 1 leaves reset
+53, 54   IF stages 2 and 3 leave reset
+58       smp_sig tracks
+64       smp_sig falls, signal held
+65       en_fe and en_ed fall
+66       clk_slice, one tick
+67       data and data_strobe update
+=======  =============================================================
+
+Outside test mode the sequencer looks for the wake word 1111 1001 1001 0100. A transmitter is not
+aligned to the frame, and when its bit edges fall near tick 60 a window sees two bits. After 32 bits
+without a match the frame therefore moves by 50 ticks, and it keeps moving every 32 bits until wake
+is set.
+
+Test mode
+---------
+
+With test high, en_fe and en_ed stay on and the reset and sampling sequence goes on every bit. The
+tester sends PRBS7 (x^7 + x^6 + 1). The checker reloads its generator from the last seven received
+bits after each mismatch until 16 bits in a row match, and never locks on an all-zero generator.
+Once locked it counts every mismatch in error_count, saturating at 255. If it has not locked after
+127 bits it counts every bit, so a slicer stuck at either level saturates the count.
+
+The trim code is chosen in test mode, since no output shows the LO. The tester sends PRBS7 to every
+code, lowering the level in 3 dB steps from -50 dBm and dropping codes that show errors, until no code
+is error-free. The codes left at the last level form a run with the IF null near its middle, and the
+code a quarter of the run from its upper end is programmed. At tt the sequencer bench of the CI run
+of 8f00d54 found codes 1 to 12 error-free down to -68 dBm and picked code 9, an IF of 18.4 MHz.
+
+Figures
+-------
+
+Every row of the specification and every project row, with its value at each corner and the view
+that the value comes from: schematic, extracted (the drawn detector, sample-and-hold and slicer
+from their layout, the rest from the schematic), model (the real-number model fitted at that
+corner), or routed gates. Rows at temperature ends or test mode give each value with its condition.
+
+.. include:: datasheet_figures.rst
+
+The drawn blocks' own rows (envdet_step, held_difference, decide_at_overdrive), with their DRC and LVS,
+are in the README's drawn-core table, from the CI run of 8eaa224. The run of 8f00d54 stopped at the
+chain configuration, whose mixer_if_50 read 17.39 mV at ss_cold; the README gives the fix and its
+check.
+
+The sensitivity is an estimate from .noise of the resonator, mixer and IF amplifier with the LO
+device held on, scaled by the conversion gain from a transient, with square-law detection computed
+analytically. ngspice has no periodic noise analysis and its devices are silent in transient.
+
+.. figure:: datasheet_lo.png
+
+   LO frequency against trim code at each corner and temperature end (trim bench). The shaded bands
+   put the IF between 1 and 40 MHz.
+
+.. figure:: datasheet_step.png
+
+   Detector step against input power, transistors and model, at each corner (model bench).
+
+Area
+----
+
+The drawn baseband core is the detector, the sample-and-hold and the slicer. The areas are the bounding boxes of ``make layout``'s GDS files and of the flow's core.
+
+=================================  =================  ==========================================
+Part                               Area (um2)         Source
+=================================  =================  ==========================================
+wurx_envdet                        10,997             drawn, 96.6 um by 113.8 um
+wurx_sh                            2,080              drawn, 49.1 um by 42.4 um
+wurx_slicer                        2,426              drawn, 65.1 um by 37.3 um
+mixer, ring, IF amplifier, bias    17,400             estimate from the schematics
+wurx_seq                           6,869              routed core of the flow
+total                              39,772             about 0.040 mm2 before top-level wiring
+=================================  =================  ==========================================
+
+The estimate takes the MIM area of the schematics at 1.2 times, their poly resistors at 1.5 times
+and their transistors at 4 times the device area, for spacing and wiring.
+
+.. figure:: wurx_envdet.png
+
+   Drawn envelope detector: 16 unit MIM cells of the 15 pF load and the common-centroid followers.

@@ -41,7 +41,7 @@ The table below is written by `doc/make_datasheet.py` from the run of `.ci/run` 
 | sequencer_route | flow.route_violations | <= 0 violations | 0 | not judged | not judged | routed gates |
 <!-- results end -->
 
-The one failed row of that run was mixer_if_50 at ss_cold, 17.39 mV against the 17.4 mV that the mismatch bench feeds: the 8 um reset short across stage 1's coupled gates loads the mixer. The commit after it narrows that device to 4 um. `signoff sim signoff/wurx.toml noise --corner ss_cold` then gave 17.41 mV, and the stepif and carry benches at ss_cold still met every row (smallest step 229.7 mV, carry in test mode -0.38 mV). The other corners and benches were not rerun with the narrower device before this commit, so the CI run of the final commit is the first whole run of it.
+The one failed row of that run was mixer_if_50 at ss_cold, 17.39 mV against the 17.4 mV that the mismatch bench feeds: the 8 um reset short across stage 1's coupled gates loads the mixer. The commit after it narrows that device to 4 um. `signoff sim signoff/wurx.toml noise --corner ss_cold` then gave 17.41 mV, and the stepif and carry benches at ss_cold still met every row (smallest step 229.7 mV, carry in test mode -0.38 mV). With it, stepif and carry at tt and ff_hot, four mismatch samples at ss_cold and 70 C, and the model bench at ff_hot (step_error_db 1.56 dB) also met their rows, each run alone with `signoff sim`. decode55, decode50 and the rest were not rerun with the narrower device before this commit, so the CI run of the final commit is the first whole run of it.
 
 The sensitivity is an estimate from .noise with the LO device held on, scaled by the conversion gain from a transient, with square-law detection computed. The mismatch margin is sig - base against the slicer's 12 mV design threshold, for the weaker of the two decisions.
 

@@ -46,7 +46,7 @@ def carrier_spans(pattern, on=CARRIER_ON, off=CARRIER_OFF):
 def fine_until(start, stop, frames):
     """End of the fine step for one carrier span: the last clk_slice that the span reaches, or its ring-down."""
     slices = [tick_time(frame, 68) for frame in range(frames) if start < tick_time(frame, 58) < stop]
-    return min([stop + 2 * TICK] + [max(slices)] if slices else [stop + 2 * TICK])
+    return min(stop + 2 * TICK, max(slices, default=stop + 2 * TICK))
 
 
 def carrier_key(spans, edge=2e-9):

@@ -92,8 +92,10 @@ layout-png: layout
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs, so one failed row hides no other verdict
 signoff: layout
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@failed=""; for config in $(CONFIGS); do signoff run $$config || failed="$$failed $$config"; done; \
+	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
 
 table:
 	@for config in $(CONFIGS); do name=$$(basename $$config .toml); cat build/signoff/$$name/spec/table.md 2>/dev/null || echo "no table for $$name"; done

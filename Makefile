@@ -78,12 +78,19 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 LAYOUT_CELLS := wurx_envdet wurx_sh wurx_slicer
 
-layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds) $(LAYOUT_CELLS:%=build/merged/%.spice)
 
 build/layout/%.gds: layout/%.tcl
 	mkdir -p $(@D)
 	cd $(@D) && OUT=. $(MAGIC) $(abspath $<) > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	test -s $@
+
+# The chain benches simulate Magic's extraction with each transistor's fingers merged into one
+# device, because ngspice's time grows with every device and Magic writes one a finger.
+build/merged/%.spice: build/layout/%.gds layout/merge_fingers.py
+	mkdir -p $(@D)
+	signoff extract signoff/wurx.toml $* > build/merged/$*.log 2>&1 || { cat build/merged/$*.log; exit 1; }
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice --out $@
 
 layout-png: layout
 	for cell in $(LAYOUT_CELLS); do $(PYTHON_EXE) layout/snapshot.py build/layout/$$cell.gds doc/$$cell.png || exit 1; done

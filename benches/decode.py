@@ -19,7 +19,9 @@ FIRST_TICK = -50e-9  # ref_clk rises at 50 ns, and that edge starts tick 1
 CARRIER_ON, CARRIER_OFF = 30, 66
 READ_TICK = 65.5  # both samples held, before clk_slice
 F_RF = 400e6
-IDLE_BITS = [0, 0]
+# Power is averaged over the first bit, a '1', for the chain and the gate-level sequencer alike.
+# The gate-level run costs about 9 CPU-minutes a bit, so it covers that bit and no more.
+POWER_FRAMES = 1
 
 
 def tick_time(frame, tick):
@@ -231,6 +233,7 @@ def main(argv=None):
     choice.add_argument("--code", type=int)
     choice.add_argument("--search", action="store_true", help="trim search at this corner first")
     parser.add_argument("--pattern", default="110")
+    parser.add_argument("--idle-bits", type=int, default=0, help="idle bits sent ahead of the pattern")
     parser.add_argument("--step-ps", type=float, default=20.0)
     parser.add_argument("--carrier-on", type=int, default=CARRIER_ON, help="tick of each '1' frame")
     parser.add_argument("--carrier-off", type=int, default=CARRIER_OFF, help="tick of each '1' frame")
@@ -245,7 +248,7 @@ def main(argv=None):
     netlist = ngshared.environment("SIGNOFF_NETLIST")
     vdd = float(ngshared.environment("SIGNOFF_VDD"))
     sent = [int(bit) for bit in args.pattern]
-    pattern = IDLE_BITS + sent
+    pattern = [0] * args.idle_bits + sent
     os.chdir(folder)
     ngshared.write_spiceinit(folder)
     cpu = 0.0
@@ -283,22 +286,21 @@ def main(argv=None):
     print(f"received = {''.join(map(str, got))}")
     for frame in range(len(pattern)):
         print(f"frame{frame}_sig_base_mv = {1e3 * bits_value(t, waves, frame):.3f}")
-    print(f"bits_correct = {bits.bits_correct(sent, got[len(IDLE_BITS):])}")
-    chain_uw = 1e6 * power.average_power(t, -waves["i(vsup)"], vdd, 1e-6, tick_time(0, 0) + 50e-9,
-                                         tick_time(len(pattern), 0))
+    print(f"bits_correct = {bits.bits_correct(sent, got[args.idle_bits:])}")
+    span = (tick_time(0, 0) + 50e-9, tick_time(POWER_FRAMES, 0))
+    chain_uw = 1e6 * power.average_power(t, -waves["i(vsup)"], vdd, 1e-6, *span)
     print(f"chain_power_uw = {chain_uw:.3f}")
     if gates:
-        logic_uw = 1e6 * power.average_power(t, -waves["i(vlogic)"], vdd, 0.0, tick_time(0, 0) + 50e-9,
-                                             tick_time(len(pattern), 0))
+        logic_uw = 1e6 * power.average_power(t, -waves["i(vlogic)"], vdd, 0.0, *span)
         print(f"logic_power_uw = {logic_uw:.3f}")
         print(f"power_uw = {chain_uw + logic_uw:.3f}")
 
     # GATE-LEVEL SEQUENCER
     if args.power and not gates:
-        logic_uw, gate_bits, cpu_gates = gate_power(folder, header, vdd, got, len(pattern))
+        logic_uw, gate_bits, cpu_gates = gate_power(folder, header, vdd, got[:POWER_FRAMES], POWER_FRAMES)
         cpu += cpu_gates
         print(f"logic_power_uw = {logic_uw:.3f}")
-        print(f"gates_match_rtl = {int(gate_bits == got)}")
+        print(f"gates_match_rtl = {int(gate_bits == got[:POWER_FRAMES])}")
         print(f"power_uw = {chain_uw + logic_uw:.3f}")
     print(f"cpu_s = {cpu:.1f}")
     return 0

@@ -24,7 +24,7 @@ def cases():
 def run_case(out, environment, code, pin_dbm, name, on, off, phase):
     folder = out / name
     folder.mkdir(parents=True, exist_ok=True)
-    command = [sys.executable, str(ROOT / "benches/decode.py"), "--pin-dbm", str(pin_dbm), "--code", str(code),
+    command = [sys.executable, str(ROOT / "benches/decode.py"), "--pin-dbm", str(pin_dbm), "--code", str(code), "--idle-bits", "2",
                "--pattern", "1", "--carrier-on", str(on), "--carrier-off", str(off), "--phase-deg", str(phase)]
     result = subprocess.run(command, capture_output=True, text=True, env={**environment, "SIGNOFF_DIR": str(folder)})
     (folder / "result.txt").write_text(result.stdout + result.stderr)

@@ -1,4 +1,4 @@
-wurx IF-fed chain from reset with the sequencer RTL, two idle bits then 10
+wurx IF-fed chain from reset with the sequencer RTL, the bits 10
 .include ../spice/wurx_bias.spice
 .include ../spice/wurx_ifamp.spice
 .include ../spice/wurx_envdet.spice
@@ -11,9 +11,9 @@ wurx IF-fed chain from reset with the sequencer RTL, two idle bits then 10
 .param tick=100n
 
 * Tick k of frame n starts at (100 n + k) ticks less 50 ns, because the first ref_clk edge
-* comes at 50 ns and starts tick 1. The IF is keyed to the window of frame 2, the '1'.
-.param ton='(240 - 0.5)*tick'
-.param toff='(265 - 0.5)*tick'
+* comes at 50 ns and starts tick 1. The IF is keyed to the window of frame 0, the '1'.
+.param ton='(40 - 0.5)*tick'
+.param toff='(65 - 0.5)*tick'
 
 * SUPPLY, BIAS AND INPUTS
 vdd vdd 0 {vdd}
@@ -77,71 +77,71 @@ xslicer sig base clk_slice q vdd 0 wurx_slicer
 set num_threads=1
 save v(sig) v(base) v(data) v(data_strobe) v(vdd)
 let tick = 100n
-let t_held2 = (265.9 - 0.5)*tick
-let t_held3 = (365.9 - 0.5)*tick
-let t_read2 = (267.5 - 0.5)*tick
-let t_read3 = (367.5 - 0.5)*tick
-let t_stop = (368 - 0.5)*tick
+let t_held_one = (65.9 - 0.5)*tick
+let t_held_zero = (165.9 - 0.5)*tick
+let t_read_one = (67.5 - 0.5)*tick
+let t_read_zero = (167.5 - 0.5)*tick
+let t_stop = (168 - 0.5)*tick
 tran 1n $&t_stop 0 2n
 
 * SAMPLES AND DECISIONS
 * The slicer threshold is taken at its design value of 12 mV for the margin.
 let diff = v(sig) - v(base)
 let vdd_level = 1e3
-let held2 = -1
-let held3 = 1
-let data2 = -1
-let data3 = 1e3
-let strobe2 = -1
-let strobe3 = -1
+let held_one = -1
+let held_zero = 1
+let data_one = -1
+let data_zero = 1e3
+let strobe_one = -1
+let strobe_zero = -1
 meas tran vdd_level find v(vdd) at=10n
-meas tran held2 find diff at=$&t_held2
-meas tran held3 find diff at=$&t_held3
-meas tran data2 find v(data) at=$&t_read2
-meas tran data3 find v(data) at=$&t_read3
-meas tran strobe2 find v(data_strobe) at=$&t_read2
-meas tran strobe3 find v(data_strobe) at=$&t_read3
+meas tran held_one find diff at=$&t_held_one
+meas tran held_zero find diff at=$&t_held_zero
+meas tran data_one find v(data) at=$&t_read_one
+meas tran data_zero find v(data) at=$&t_read_zero
+meas tran strobe_one find v(data_strobe) at=$&t_read_one
+meas tran strobe_zero find v(data_strobe) at=$&t_read_zero
 
 * A value still at its preset was not measured, and no decision is counted then.
 let missed = 0
 if vdd_level = 1e3
   let missed = missed + 1
 end
-if held2 = -1
+if held_one = -1
   let missed = missed + 1
 end
-if held3 = 1
+if held_zero = 1
   let missed = missed + 1
 end
-if data2 = -1
+if data_one = -1
   let missed = missed + 1
 end
-if data3 = 1e3
+if data_zero = 1e3
   let missed = missed + 1
 end
-if strobe2 = -1
+if strobe_one = -1
   let missed = missed + 1
 end
-if strobe3 = -1
+if strobe_zero = -1
   let missed = missed + 1
 end
 let half = vdd_level/2
 let correct = 0
-if strobe2 > half
-  if data2 > half
+if strobe_one > half
+  if data_one > half
     let correct = correct + 1
   end
 end
-if strobe3 > half
-  if data3 < half
+if strobe_zero > half
+  if data_zero < half
     let correct = correct + 1
   end
 end
 if missed > 0
   let correct = 0
 end
-let one_mv = 1000*held2
-let zero_mv = 1000*held3
+let one_mv = 1000*held_one
+let zero_mv = 1000*held_zero
 let margin_one = one_mv - 12
 let margin_zero = 12 - zero_mv
 let margin_mv = margin_one

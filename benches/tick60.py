@@ -35,7 +35,7 @@ def chunks(word):
 def run_chunk(out, environment, code, pin_dbm, first, pattern):
     folder = out / f"bits{first:02d}"
     folder.mkdir(parents=True, exist_ok=True)
-    command = [sys.executable, str(ROOT / "benches/decode.py"), "--pin-dbm", str(pin_dbm), "--code", str(code),
+    command = [sys.executable, str(ROOT / "benches/decode.py"), "--pin-dbm", str(pin_dbm), "--code", str(code), "--idle-bits", "2",
                "--pattern", "".join(map(str, pattern)), "--carrier-on", str(EDGE_TICK),
                "--carrier-off", str(EDGE_TICK + 100)]
     result = subprocess.run(command, capture_output=True, text=True, env={**environment, "SIGNOFF_DIR": str(folder)})

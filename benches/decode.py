@@ -16,7 +16,11 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 TICK = bits.TICK
 FIRST_TICK = -50e-9  # ref_clk rises at 50 ns, and that edge starts tick 1
-CARRIER_ON, CARRIER_OFF = 30, 66
+# The carrier is keyed from tick 30, which settles the BAW (0.8 us) to 1.4% by the end of the signal
+# sample at tick 64, and goes off there, because nothing after that tick reads the RF.
+CARRIER_ON, CARRIER_OFF = 30, 64
+SAMPLE_END = 64.5  # smp_sig low, with its buffer, and the signal held
+LAST_READ = 70  # data updated at tick 67, read half a tick later
 READ_TICK = 65.5  # both samples held, before clk_slice
 F_RF = 400e6
 # Power is averaged over the first bit, a '1', for the chain and the gate-level sequencer alike.
@@ -46,9 +50,14 @@ def carrier_spans(pattern, on=CARRIER_ON, off=CARRIER_OFF):
 
 
 def fine_until(start, stop, frames):
-    """End of the fine step for one carrier span: the last clk_slice that the span reaches, or its ring-down."""
-    slices = [tick_time(frame, 68) for frame in range(frames) if start < tick_time(frame, 58) < stop]
-    return min(stop + 2 * TICK, max(slices, default=stop + 2 * TICK))
+    """End of the fine step for one carrier span: the last signal sample that the span reaches, or its ring-down."""
+    samples = [tick_time(frame, SAMPLE_END) for frame in range(frames) if start < tick_time(frame, 58) < stop]
+    return min(stop + 2 * TICK, max(samples, default=stop + 2 * TICK))
+
+
+def stop_time(frames):
+    """After the last frame's data is read, and never inside the span that power averages over."""
+    return max(tick_time(frames - 1, LAST_READ), tick_time(POWER_FRAMES, 0))
 
 
 def carrier_key(spans, edge=2e-9):
@@ -90,7 +99,7 @@ xseq {nodes} wurx_seq_gates
 
 
 def chain_deck(header, netlist, vvp, vdd, p_dbm, code, pattern, table, spans, phase_deg=0.0, gates=None):
-    stop = tick_time(len(pattern), 0)
+    stop = stop_time(len(pattern))
     trims = "\n".join(f"v{name} {name}_src 0 {level * vdd}\nr{name} {name}_src {name} 1k"
                       for name, level in trim_levels(code).items())
     emf = 2 * (100 * 1e-3 * 10 ** (p_dbm / 10)) ** 0.5
@@ -145,7 +154,7 @@ wrdata {table} v(data) v(data_strobe) {supplies} v(xtop.det) v(xtop.sig) v(xtop.
 
 
 def gates_deck(header, gates, vdd, pattern, table):
-    stop = tick_time(len(pattern), 0)
+    stop = stop_time(len(pattern))
     ports = re.search(r"(?im)^\.subckt\s+wurx_seq_gates\s+(.*)$", gates.read_text())[1].split()
     q_points = ["0 0"]
     for frame, bit in enumerate(pattern):

@@ -19,25 +19,26 @@ xm_t4n trim4_b trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 xm_ref0 ref_d vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror unit, 1 uA
 xm_ref1 ref_d vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; second unit for a faster start
 xm_refsw vpr en ref_d vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; drain-side switch, vbn stays put
-xm_refd vpr vpr vdd vdd sky130_fd_pr__pfet_01v8 w=12.5 l=0.25 nf=25 ad=3.63 as=3.63 pd=32 ps=32 ; 25 DAC units at 80 nA
+xm_refd vpr vpr vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=2 nf=25 ad=3.77 as=3.77 pd=33.54 ps=33.54 ; 25 DAC units at 80 nA
 xm_refoff vpr en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; DAC off while disabled
 
 * TRIM DAC, 80 NA UNITS INTO THE STARVING DIODE
-* Every DAC device is built from 0.5 um fingers. Whole widths from 0.5 to 8 um differ by up to 5x in
-* current per um at this subthreshold bias, which made the code non-monotonic.
-xm_fix vn vpr vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=16 ad=2.32 as=2.32 pd=20.6 ps=20.6 ; 16 fixed units put code 0 near 380 MHz at ff
+* Every DAC device is a whole number of 1 x 2 um fingers, so the legs can be interleaved about one centre.
+* A 0.5 x 0.25 um finger has about 37% current sigma at this bias and reversed the 15 to 16 carry on
+* about a third of dies. The 2 um2 finger brings the carry's sigma to about a fifth of an LSB.
+xm_fix vn vpr vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=24 ad=3.625 as=3.625 pd=32.25 ps=32.25 ; 24 fixed units set the span of the code
 xm_sw0 s0 trim0_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_leg0 vn vpr s0 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xm_leg0 vn vpr s0 vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_sw1 s1 trim1_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_leg1 vn vpr s1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_leg1 vn vpr s1 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2 ad=0.435 as=0.435 pd=3.87 ps=3.87
 xm_sw2 s2 trim2_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_leg2 vn vpr s2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=4 ad=0.58 as=0.58 pd=5.2 ps=5.2
+xm_leg2 vn vpr s2 vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=4 ad=0.725 as=0.725 pd=6.45 ps=6.45
 xm_sw3 s3 trim3_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_leg3 vn vpr s3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 nf=8 ad=1.16 as=1.16 pd=10.3 ps=10.3
+xm_leg3 vn vpr s3 vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=8 ad=1.305 as=1.305 pd=11.61 ps=11.61
 xm_sw4 s4 trim4_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm_leg4 vn vpr s4 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=16 ad=2.32 as=2.32 pd=20.6 ps=20.6
+xm_leg4 vn vpr s4 vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=16 ad=2.465 as=2.465 pd=21.93 ps=21.93
 
-* STARVING BIAS, STAGES RUN AT 4X THE DIODES
+* STARVING BIAS, STAGES RUN AT 8.4X (NMOS) AND 14X (PMOS) THE DIODES
 xm_nd vn vn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xm_noff vn en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_nc vp vn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
@@ -46,29 +47,34 @@ xm_poff vp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 
 * START-UP KICK
 * The falling en_b edge pulls vpr and vp down and the en edge pushes vn up, close to their final levels.
-* Without it vp, which carries only about 1 uA, needs some 60 ns to reach bias at the lowest code.
+* Without it vpr, which carries 2 uA into 1.3 pF of DAC gates, would need well over 100 ns to reach bias.
 * An overshoot clears within a few ns because the diodes are then strongly on.
-xc_kr vpr en_b sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; about 1 V step on vpr
-xc_kp vp en_b sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about 0.9 V step on 120 fF of starving gates
-xc_kn vn en sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; about 0.8 V step on vn
+xc_kr vpr en_b sky130_fd_pr__cap_mim_m3_1 w=24 l=24 ; 1.3 pF of DAC gates on vpr
+xc_kp vp en_b sky130_fd_pr__cap_mim_m3_1 w=18 l=18 ; 0.4 pF of starving gates on vp
+xc_kn vn en sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+
+* RING STAGES
+* Sized for drawn wiring of 1.5 fF on n1 and n2 and 2 fF on n3, which also runs to the LO buffer, on top of
+* about 9 fF of gates and junctions a node. The trim rows still hold with that wiring doubled. A ring with
+* 5 fF of devices a node loses a quarter of its frequency to 1 fF of wiring, and ss_cold leaves the band.
 
 * RING STAGE 1
-xm_1ps p1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; wide so ss at 1.3 V keeps headroom
-xm_1p n1 n3 p1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long lvt input cancels the drift over temperature
-xm_1n n1 n3 q1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; lvt gains more speed at ss and 1.3 V than at ff, which narrows the spread
-xm_1ns q1 vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_1ps p1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.5 nf=2 ad=6.09 as=6.09 pd=42.87 ps=42.87 ; wide so ss at 1.3 V keeps headroom
+xm_1p n1 n3 p1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.8 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; long lvt input cancels the drift over temperature
+xm_1n n1 n3 q1 vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; lvt gains more speed at ss and 1.3 V than at ff, which narrows the spread
+xm_1ns q1 vn vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.5 ad=1.218 as=1.218 pd=8.98 ps=8.98 ; n1 sized for 1.5 fF of wiring
 
 * RING STAGE 2
-xm_2ps p2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm_2p n2 n1 p2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_2n n2 n1 q2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_2ns q2 vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_2ps p2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.5 nf=2 ad=6.09 as=6.09 pd=42.87 ps=42.87
+xm_2p n2 n1 p2 vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.8 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xm_2n n2 n1 q2 vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xm_2ns q2 vn vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.5 ad=1.218 as=1.218 pd=8.98 ps=8.98 ; n2 sized for 1.5 fF of wiring
 
 * RING STAGE 3
-xm_3ps p3 vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm_3p n3 n2 p3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_3n n3 n2 q3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_3ns q3 vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_3ps p3 vp vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.5 nf=2 ad=6.09 as=6.09 pd=42.87 ps=42.87
+xm_3p n3 n2 p3 vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.8 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xm_3n n3 n2 q3 vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xm_3ns q3 vn vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.5 ad=1.218 as=1.218 pd=8.98 ps=8.98 ; n3 sized for 2 fF of wiring, to the LO buffer too
 
 * PRESET WHILE DISABLED
 * n1 and n3 are held low and n2 high, so stage 1 sees a conflict and starts the ring on the first edge of en.

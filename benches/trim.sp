@@ -44,6 +44,14 @@ crf rf_in 0 1p
 rrf rf_in 0 100meg ; DC path for the operating point
 cw_lo lo 0 10f ; wire from ring to the two mixer LO gates
 
+* STAGE WIRING
+* Drawn wiring that the ring's schematic lacks, 1.5 fF on n1 and n2 and 2 fF on n3, which also runs to the
+* LO buffer. wire=2 checks the margin. Remove these once the ring's layout is extracted.
+.param wire=1
+cw_n1 xring.n1 0 {1.5e-15*wire}
+cw_n2 xring.n2 0 {1.5e-15*wire}
+cw_n3 xring.n3 0 {2e-15*wire}
+
 * STEP GRID
 * The starving bias settles at the simulator's own step, which reads the fastest codes up to 3% slow.
 * From t_meas on, breakpoints every 40 ps hold the step below 40 ps, which reads within 0.02% of a 5 ps run.
@@ -57,6 +65,7 @@ save v(lo)
 let vmid = 0.5*supply
 let full_swing = 0.9*supply
 let in_band = 0
+let lo_360_385 = 0
 let lo_min = 1e6
 let lo_max = 0
 let step_max = 0
@@ -119,6 +128,11 @@ while code < 32
       let in_band = in_band + 1
     end
   end
+  if f_code >= 360
+    if f_code <= 385
+      let lo_360_385 = lo_360_385 + 1
+    end
+  end
   if f_code < lo_min
     let lo_min = f_code
   end
@@ -145,6 +159,7 @@ while code < 32
 end
 
 echo "codes_in_band = $&in_band"
+echo "codes_lo_360_385 = $&lo_360_385"
 echo "lo_min_mhz = $&lo_min"
 echo "lo_max_mhz = $&lo_max"
 echo "step_max_mhz = $&step_max"

@@ -4,8 +4,9 @@ wurx_ring trim sweep over all 32 codes with the mixer as LO load
 .include ../spice/wurx_mixer.spice
 
 * TIMING
-* The enable kicks vbn, and the starving bias then settles with a time constant near 40 ns.
-* At code 0, ss, 1.3 V and 0 C the frequency is within 0.5% of its final value 128 ns after the edge.
+* The enable kicks the DAC and starving bias close to their final levels.
+* 128 ns after the edge every corner reads within 0.6% of its final frequency, except the top codes
+* at ss, 1.3 V and 0 C, which read up to 1.5% low.
 * The 12 ns window holds two rising edges of any ring faster than 167 MHz; a slower one reads 0 MHz.
 .param t_on=2n
 .param t_meas=130n

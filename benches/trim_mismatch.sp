@@ -6,7 +6,8 @@ wurx_ring trim code over mismatch, DAC levels from operating points and the LO f
 * METHOD
 * The DAC sets vn, and the LO follows vn, so vn at every code is read from 32 operating points and the LO
 * at five knot codes from 24 ns transients that start from the settled bias; each code's LO is interpolated
-* linearly in vn between its knots. At nominal this reads the full 32-code sweep within 1 MHz a code.
+* linearly in vn between its knots. At nominal this reads every code within 1.2% of the full 32-code sweep
+* and its largest step within 0.3 MHz, for about a twelfth of the CPU time.
 .param t_meas=8n
 .param t_stop=24n
 .csparam supply={vdd}

@@ -4,8 +4,9 @@ wurx_ring drift over temperature at the code chosen at 27 C
 .include ../spice/wurx_mixer.spice
 
 * TIMING
-* The enable kicks vbn, and the starving bias then settles with a time constant near 40 ns.
-* At code 0, ss, 1.3 V and 0 C the frequency is within 0.5% of its final value 128 ns after the edge.
+* The enable kicks the DAC and starving bias close to their final levels.
+* 128 ns after the edge every corner reads within 0.6% of its final frequency, except the top codes
+* at ss, 1.3 V and 0 C, which read up to 1.5% low.
 * The 12 ns window holds two rising edges of any ring faster than 167 MHz; a slower one reads 0 MHz.
 .param t_on=2n
 .param t_meas=130n
@@ -43,6 +44,14 @@ xmix rf_in lo en vbn if_sig if_ref vdd 0 wurx_mixer
 crf rf_in 0 1p
 rrf rf_in 0 100meg ; DC path for the operating point
 cw_lo lo 0 10f ; wire from ring to the two mixer LO gates
+
+* STAGE WIRING
+* Drawn wiring that the ring's schematic lacks, 1.5 fF on n1 and n2 and 2 fF on n3, which also runs to the
+* LO buffer. wire=2 checks the margin. Remove these once the ring's layout is extracted.
+.param wire=1
+cw_n1 xring.n1 0 {1.5e-15*wire}
+cw_n2 xring.n2 0 {1.5e-15*wire}
+cw_n3 xring.n3 0 {2e-15*wire}
 
 * STEP GRID
 * The starving bias settles at the simulator's own step, which reads the fastest codes up to 3% slow.

@@ -243,3 +243,79 @@ Findings of the crossings and the test-mode cases
      - minor
      - The tester lowers the level in 3 dB steps until no code is error-free, and takes the code a quarter of the way from the upper end of the last error-free run of codes, which has the null at its middle.
      - Sequencer bench case trim_sweep_if.
+
+Review of the built receiver
+----------------------------
+
+The landed receiver was read in full and run in cases that its own benches do not make (late and early whole-bit carriers, strong and weak inputs, the wake word, the ring with wiring added, selectivity, supply steps and an interferer at 433.92 MHz).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The ring's stage nodes carried about 5 fF of gates and junctions and no wiring. With 0.5 fF more on each, ss_cold at 0 C fell from 272 to 377 MHz to 232 to 332 MHz, and with 1 fF to 202 to 296 MHz, so no code put the IF in band.
+     - serious
+     - The stages are three times as wide, sized for 1.5 fF of wiring on n1 and n2 and 2 fF on n3, and the schematic holds the trim, drift and start-up rows with that wiring doubled. The ring is then drawn with its stage core kept compact, and the chain benches simulate its extraction.
+     - trim_range, trim_codes, trim_step, drift_if_low, drift_if_high and lo_startup on the extracted ring at every corner, and the ring's own rows in its configuration.
+   * - E2
+     - The sensitivity estimate left out the slicer's threshold. Noise-free at ff_hot the chain gave 37.7 mV at -62 dBm and 15.6 mV at -66 dBm against a 12.6 mV threshold, where the estimate read -68.7 dBm.
+     - serious
+     - The model bench adds a bit-error curve at each corner with the fitted noise, threshold and offset, and reads the level where it crosses 1e-3, also with the slicer offset at three sigma. A noise-free transistor chain run at that level at ff_hot compares its step with the model's.
+     - sensitivity_ber at every corner, and ber_agreement at ff_hot. The datasheet gives both sensitivities.
+   * - E3
+     - CI took about 240 CPU-minutes, the gate-level power run alone about 50, and make stopped at the first failing configuration, which hid the drawn blocks' verdicts.
+     - serious
+     - The chain benches simulate the drawn blocks with each transistor's fingers merged, the patterns start in the first window after reset, the carrier is keyed and finely stepped only until the signal sample, and the gate-level power run covers the one bit over which both power shares are averaged. Every configuration runs before make fails.
+     - The CPU table in the README, from the CI run that it names.
+   * - E4
+     - A 433.92 MHz interferer lands inside the IF band when the LO sits above the carrier (tt's code 9 at 418.4 MHz), and the receiver goes deaf near -51 dBm of it.
+     - serious
+     - Not built yet. The trim bench prints how many codes put the LO between 360 and 385 MHz at each corner and temperature end, where 433.92 MHz falls outside the IF band, as the start of the LO placement.
+     - codes_lo_360_385 of the trim bench (printed, no row). No selectivity figure or interferer model yet.
+   * - E5
+     - The datasheet's generator imported matplotlib, which requirements.txt did not install, and the failure notes named runs by a folder of the machine that ran them.
+     - minor
+     - requirements.txt installs matplotlib, and every run in the documents is named by its command and commit.
+     - .ci/run on a clean clone with an empty HOME.
+
+Review of the plan for the drawn RF core and front end
+------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Magic extracts one device a drawn finger, so drawing every block would take the chain from about 215 devices to about 360 and CI to about 300 CPU-minutes.
+     - serious
+     - The chain configuration simulates each drawn block from Magic's extraction with the parallel fingers of each transistor merged into one device (layout/merge_fingers.py), with every capacitor kept. The slicer bench gives the same figures to 0.01% on it in half the CPU time.
+     - The CPU table in the README, with device counts of the extraction and of the merged netlist.
+   * - F2
+     - The IF amplifier's coupling capacitors' bottom plates and wiring take its upper edge from 46 MHz to about 37 to 40 MHz at ss_cold once it is drawn.
+     - serious
+     - Not built yet: the IF amplifier is not drawn.
+     - if_band_high, on the schematic today.
+   * - F3
+     - The trim DAC's 0.5 by 0.25 um unit fingers had about 37% current sigma, so the 15 to 16 carry reversed on about 31% of dies.
+     - serious
+     - Unit fingers of 0.5 by 2 um at 167 nA, and a bench of the trim code over 40 mismatch samples.
+     - trim_monotonic and trim_step_mismatch at ss_cold and ff_hot, 40 samples each.
+   * - F4
+     - The drawn divider and the IF amplifier's input plate take about 0.3 dB off mixer_if_50, which has no margin.
+     - serious
+     - Not built yet: the mixer and the IF amplifier are not drawn.
+     - mixer_if_50, on the schematic today.
+   * - F5
+     - A bias layout beside the mirror units would move units that sit in other blocks.
+     - serious
+     - Not built yet: the bias block is not drawn, and keeps its boundary when it is.
+     - The ring's and detector's LVS.

@@ -1,0 +1,69 @@
+wurx_ring LO frequency and swing at code 16, alone
+.include ../spice/wurx_bias.spice
+.include ../spice/wurx_ring.spice
+
+* TIMING
+* Same settling as the trim sweep: enable at 2 ns, two or more LO cycles read from 130 ns to 142 ns.
+.param t_on=2n
+.param t_meas=130n
+.param t_stop=142n
+.csparam supply={vdd}
+.csparam t_meas={t_meas}
+
+* SUPPLY AND BIAS
+vsup vdd 0 {vdd}
+iref vdd ibias 1u
+xbias ibias vbn vdd 0 wurx_bias
+
+* ENABLE AND CODE 16
+ven en_src 0 pwl(0 0 {t_on} 0 {t_on+200p} {vdd})
+ren en_src en 200
+vt4 trim4 0 {vdd}
+vt3 trim3 0 0
+vt2 trim2 0 0
+vt1 trim1 0 0
+vt0 trim0 0 0
+
+* RING AND LOAD
+* 15 fF stands for the mixer's two LO gates and the wire to them.
+xring en trim4 trim3 trim2 trim1 trim0 vbn lo vdd 0 wurx_ring
+cload lo 0 15f
+
+* STEP GRID
+* Breakpoints every 40 ps from t_meas on keep the step short where the period is read.
+vgrid grid 0 pwl(0 0 40p 1 80p 0) r=0 td={t_meas}
+rgrid grid 0 1k
+
+.control
+set num_threads=1
+save v(lo)
+tran 20p 142n 0 200p
+
+let vmid = 0.5*supply
+let t_first = -1
+let t_second = -1
+let t_last = -1
+let lo_high = 0
+let lo_low = supply
+meas tran t_first when v(lo)=$&vmid rise=1 td=$&t_meas
+meas tran t_second when v(lo)=$&vmid rise=2 td=$&t_meas
+meas tran t_last when v(lo)=$&vmid rise=last
+meas tran lo_high max v(lo) from=$&t_meas to=142n
+meas tran lo_low min v(lo) from=$&t_meas to=142n
+
+* A ring that has stopped, or runs slower than two cycles in the window, reads 0 MHz.
+let lo_mhz = 0
+if t_first > t_meas
+  if t_second > t_first
+    if t_last >= t_second
+      let cycles = floor((t_last - t_first)/(t_second - t_first) + 0.5)
+      let lo_mhz = cycles/(t_last - t_first)/1e6
+    end
+  end
+end
+let swing_v = lo_high - lo_low
+echo "lo_mhz = $&lo_mhz"
+echo "swing_v = $&swing_v"
+shell python3 $ROOT/measure/cputime.py
+.endc
+.end

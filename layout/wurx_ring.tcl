@@ -615,7 +615,7 @@ foreach k {1 2 3 4} {
     rect metal1 $xdrain($k) [expr {$ymid - 0.115}] [expr {$xcol($next) + 0.115}] [expr {$ymid + 0.115}]
 }
 set span [expr {$xdrain(3) - $xcol(1)}]
-foreach {k y} [list 1 [expr {$ymid + 0.6}] 2 [expr {$ymid - 0.6}]] {
+foreach {k y} [list 1 [expr {$ymid + 0.9}] 2 [expr {$ymid - 0.9}]] {
     via1 $xdrain($k) $y
     rect metal2 [expr {$xdrain($k) - 0.13}] [expr {$y - 0.07}] [expr {$xdrain($k) + $span + 0.13}] [expr {$y + 0.07}]
 }

@@ -610,18 +610,22 @@ foreach {group y} [list pre_p $yen_p pre_n $yen_n] {
 # n1, n2 and lo_b reach the next gate strap along metal 1, and n3 reaches both the buffer and
 # stage 1. n3's return runs in metal 2 over two pitches, so n1 and n2 carry metal 2 of the same
 # length, which keeps the three stage delays equal.
+# The jumpers sit in the lower half of the band and n3's return in the upper half, so the metal 2
+# does not lie over the metal 1.
+set yjump [expr {$ymid - 0.3}]
+set yback [expr {$ymid + 0.3}]
 foreach k {1 2 3 4} {
     set next [expr {$k + 1}]
-    rect metal1 $xdrain($k) [expr {$ymid - 0.115}] [expr {$xcol($next) + 0.115}] [expr {$ymid + 0.115}]
+    rect metal1 $xdrain($k) [expr {$yjump - 0.115}] [expr {$xcol($next) + 0.115}] [expr {$yjump + 0.115}]
 }
 set span [expr {$xdrain(3) - $xcol(1)}]
-foreach {k y} [list 1 [expr {$ymid + 0.9}] 2 [expr {$ymid - 0.9}]] {
+foreach {k y} [list 1 [expr {$ymid + 1.0}] 2 [expr {$ymid - 0.9}]] {
     via1 $xdrain($k) $y
     rect metal2 [expr {$xdrain($k) - 0.13}] [expr {$y - 0.07}] [expr {$xdrain($k) + $span + 0.13}] [expr {$y + 0.07}]
 }
-via1 $xdrain(3) $ymid
-via1 $xcol(1) $ymid
-rect metal2 [expr {$xcol(1) - 0.13}] [expr {$ymid - 0.07}] [expr {$xdrain(3) + 0.13}] [expr {$ymid + 0.07}]
+via1 $xdrain(3) $yback
+via1 $xcol(1) $yback
+rect metal2 [expr {$xcol(1) - 0.13}] [expr {$yback - 0.07}] [expr {$xdrain(3) + 0.13}] [expr {$yback + 0.07}]
 
 # LO OUTPUT
 set xedge [expr {$xlast + $p + 1.5}]

@@ -583,7 +583,6 @@ foreach {k top pin nin bot pre} $columns {
     set x [expr {$x + $p}]
 }
 set xlast [expr {$x - $p}]
-puts "CORE xc0=$xc0 p=$p d=$d yNtop=$yNtop yNpad=$yNpad yPpad=$yPpad yPd=$yPd ymid=$ymid yvdd=$yvdd yvss=$yvss yvp=$yvp yvn=$yvn yen_p=$yen_p yen_n=$yen_n yN=$yN yP=$yP yU=$yU xs=$xs"
 
 # GATE LINES
 # vp and vn in metal 1 across the starving gates, presets on metal 4 lines at their own height

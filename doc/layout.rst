@@ -81,3 +81,103 @@ The chain's slicer bench on the extracted slicer gives the threshold over input 
      - 13.28
      - 13.75
      - 6.93
+
+Ring
+----
+
+The ring oscillator, wurx_ring, is drawn by layout/wurx_ring.tcl. Every device's width, length and finger count sits in one table at the top of the script, so a new schematic size is a table edit. The block is 95.2 um by 57.4 um (5461.6 um2 bounding box).
+
+.. image:: wurx_ring.png
+
+The block is placed as follows:
+
+- The three kick capacitors (MIM, 7, 10 and 6 um) sit along the bottom edge, top plate up through via3 as in the sample-and-hold.
+- Above them are an NMOS row and a PMOS row in the baseline plan. They hold the enable and trim inverters, the five trim switches, the reference mirror units with their drain switch, the starving diodes and the off devices.
+- The DAC is one row of unit fingers (pfet_01v8, 0.5 um by 0.25 um) along the top edge. It holds the 25 reference diode units, the 16 fixed units and the legs of 1, 2, 4, 8 and 16 units, with a dummy at each end. Each group is spread evenly over one half of the row and mirrored into the other, so every centroid lies on the row's centre. Only leg 0 and one diode unit, whose counts are odd, sit side by side at the centre. A tap strip runs above the gates because the row is longer than the latch-up distance.
+- The ring core is on the right. It holds the three stages in ring order, then the NAND column of the LO buffer and its output inverter. lo leaves on metal 2 at the right (east) edge, which is the edge that faces the mixer.
+- Metal 3 spines between the rows and the core join the channels. The core's bias, supply and enable nets reach the spines on metal 4.
+
+Each core column is built like an inverter. The input pair (pfet_01v8_lvt above nfet_01v8_lvt) has its gate contacts facing each other across a 1 um band, joined by a metal 1 gate strap. The drain strap runs beside the pair, and the preset device sits next to it. The starving PMOS stands above the pair and the starving NMOS below, each on the pair's source strip, so every stage's starving mirror lies beside the others and the diodes' gates run along one metal 1 line (vp at the top, vn at the bottom).
+
+A stage node runs from its drain strap along metal 1 in the band to the next column's gate strap. n3 also goes back to stage 1 along 5.9 um of metal 2, so n1 and n2 each carry a metal 2 track of the same length from their own drain straps. That keeps the three stage delays equal. n3 carries the NAND's gates as well, as in the schematic.
+
+Wiring capacitance from Magic's extraction at commit d4fd540 (`signoff extract signoff/wurx_ring.toml wurx_ring`), summed over every capacitor that touches the net, coupling included:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring (fF)
+   * - n1
+     - 2.60
+   * - n2
+     - 2.56
+   * - n3
+     - 3.18
+   * - lo_b
+     - 1.61
+   * - lo
+     - 1.43
+
+About 1.6 fF of each stage node is the drain and gate straps, the jumper and the fingers' own contact metal. The rest is the equal-length metal 2. This is more than twice the 1 fF per node that the ring's redesign allows, and it costs the ring about half its frequency (see the design failures).
+
+The ring's own configuration, signoff/wurx_ring.toml, holds two rows on the block alone (benches/ring_lo.sp, code 16, lo loaded with 15 fF, bias from wurx_bias). Its fault leaves out the via that lands n3's return on stage 1, and LVS catches it. `signoff run signoff/wurx_ring.toml` at commit d4fd540 passes DRC, LVS, extraction, both rows and the fault. The bench takes 2.2 to 2.5 s of CPU at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_cold
+     - ff_hot
+   * - LO at code 16 (150 to 700 MHz)
+     - 247.2 MHz
+     - 177.2 MHz
+     - 289.9 MHz
+   * - LO swing at code 16 (at least 1.1 V)
+     - 1.437 V
+     - 1.356 V
+     - 1.521 V
+
+The chain's trim and start-up benches on the extracted ring at commit d4fd540 (`signoff sim signoff/wurx.toml trim --corner ss_cold`, the same at ff_hot, and `signoff sim signoff/wurx.toml startup --corner tt`), beside the schematic (`--schematic`), give the figures below. No code of the extracted ring reaches the band at either corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - Codes in band, extracted
+     - LO span, extracted (MHz)
+     - Largest step, extracted (MHz)
+     - Codes in band, schematic
+     - LO span, schematic (MHz)
+   * - ss_cold
+     - 0 C
+     - 0
+     - codes 0 to 3 below 167, up to 199.9
+     - 153.4 (from a stopped read)
+     - 9
+     - 272.1 to 377.3
+   * - ss_cold
+     - 70 C
+     - 0
+     - 147.7 to 214.3
+     - 4.6
+     - 14
+     - 288.6 to 385.8
+   * - ff_hot
+     - 0 C
+     - 0
+     - 189.7 to 342.2
+     - 6.2
+     - 6
+     - 381.8 to 628.4
+   * - ff_hot
+     - 70 C
+     - 0
+     - 187.9 to 357.5
+     - 8.0
+     - 6
+     - 376.0 to 634.4
+
+The trim bench reads 0 MHz for a ring slower than 167 MHz, so the 153.4 MHz step at ss_cold and 0 C is the edge of that window and not a true step. The LO's first full-swing cycle at tt comes 33.7 ns after en on the extraction, against 2.4 ns on the schematic, because the bias nodes carry their wiring (vn 87 fF, vpr 110 fF, vp 46 fF) and the kicks move them less.

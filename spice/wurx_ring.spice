@@ -19,56 +19,63 @@ xm_t4n trim4_b trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 xm_ref0 ref_d vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror unit, 1 uA
 xm_ref1 ref_d vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; second unit for a faster start
 xm_refsw vpr en ref_d vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; drain-side switch, vbn stays put
-xm_refd vpr vpr vdd vdd sky130_fd_pr__pfet_01v8 w=12.5 l=0.25 nf=25 ad=3.63 as=3.63 pd=32 ps=32 ; 25 DAC units at 80 nA
+xm_refd vpr vpr vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 nf=12 ad=0.942 as=0.942 pd=10.27 ps=10.27 ; 12 DAC units at 167 nA
 xm_refoff vpr en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; DAC off while disabled
 
-* TRIM DAC, 80 NA UNITS INTO THE STARVING DIODE
-* Every DAC device is built from 0.5 um fingers. Whole widths from 0.5 to 8 um differ by up to 5x in
-* current per um at this subthreshold bias, which made the code non-monotonic.
-xm_fix vn vpr vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=16 ad=2.32 as=2.32 pd=20.6 ps=20.6 ; 16 fixed units put code 0 near 380 MHz at ff
+* TRIM DAC, 167 NA UNITS INTO THE STARVING DIODE
+* Every DAC device is a whole number of 0.5 x 2 um fingers, so the legs can be interleaved about one centre.
+* A 0.5 x 0.25 um finger at 80 nA has about 37% current sigma and reversed the 15 to 16 carry on about a
+* third of dies. The longer finger at twice the current keeps that carry monotonic over 40 samples, while
+* the 67 fingers load vpr with only about 0.5 pF, so the 2 uA reference settles it within the trim search's 130 ns.
+xm_fix vn vpr vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=24 ad=1.812 as=1.812 pd=19.75 ps=19.75 ; 24 fixed units set the span of the code
 xm_sw0 s0 trim0_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_leg0 vn vpr s0 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xm_leg0 vn vpr s0 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm_sw1 s1 trim1_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_leg1 vn vpr s1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_leg1 vn vpr s1 vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=2 ad=0.217 as=0.217 pd=2.37 ps=2.37
 xm_sw2 s2 trim2_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_leg2 vn vpr s2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=4 ad=0.58 as=0.58 pd=5.2 ps=5.2
+xm_leg2 vn vpr s2 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=4 ad=0.362 as=0.362 pd=3.95 ps=3.95
 xm_sw3 s3 trim3_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_leg3 vn vpr s3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 nf=8 ad=1.16 as=1.16 pd=10.3 ps=10.3
+xm_leg3 vn vpr s3 vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=8 ad=0.652 as=0.652 pd=7.11 ps=7.11
 xm_sw4 s4 trim4_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm_leg4 vn vpr s4 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=16 ad=2.32 as=2.32 pd=20.6 ps=20.6
+xm_leg4 vn vpr s4 vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=16 ad=1.232 as=1.232 pd=13.43 ps=13.43
 
-* STARVING BIAS, STAGES RUN AT 4X THE DIODES
-xm_nd vn vn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* STARVING BIAS, STAGES RUN AT 3.4X THE NMOS DIODE AND 16X THE PMOS ONE
+xm_nd vn vn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_noff vn en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_nc vp vn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xm_nc vp vn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; half the diode's current
 xm_pd vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_poff vp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * START-UP KICK
 * The falling en_b edge pulls vpr and vp down and the en edge pushes vn up, close to their final levels.
-* Without it vp, which carries only about 1 uA, needs some 60 ns to reach bias at the lowest code.
+* Without it the lowest code at ss_cold has not started 130 ns after the edge.
 * An overshoot clears within a few ns because the diodes are then strongly on.
-xc_kr vpr en_b sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; about 1 V step on vpr
-xc_kp vp en_b sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about 0.9 V step on 120 fF of starving gates
-xc_kn vn en sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; about 0.8 V step on vn
+xc_kr vpr en_b sky130_fd_pr__cap_mim_m3_1 w=13 l=13 ; about 0.5 pF of DAC gates on vpr
+xc_kp vp en_b sky130_fd_pr__cap_mim_m3_1 w=18 l=18 ; about 0.4 pF of starving gates on vp
+xc_kn vn en sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+
+* RING STAGES
+* Sized for drawn wiring of 1.5 fF on n1 and n2 and 2 fF on n3, which also runs to the LO buffer, on top of
+* about 9 fF of gates and junctions a node. The trim rows still hold with that wiring doubled. A ring with
+* 5 fF of devices a node loses a quarter of its frequency to 1 fF of wiring, and ss_cold leaves the band.
 
 * RING STAGE 1
-xm_1ps p1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; wide so ss at 1.3 V keeps headroom
-xm_1p n1 n3 p1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long lvt input cancels the drift over temperature
-xm_1n n1 n3 q1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; lvt gains more speed at ss and 1.3 V than at ff, which narrows the spread
-xm_1ns q1 vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_1ps p1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=6.96 as=6.96 pd=48.87 ps=48.87 ; wide so ss at 1.3 V keeps headroom
+xm_1p n1 n3 p1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.75 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; long lvt input cancels the drift over temperature
+xm_1n n1 n3 q1 vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; lvt gains more speed at ss and 1.3 V than at ff, which narrows the spread
+xm_1ns q1 vn vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.5 ad=0.986 as=0.986 pd=7.38 ps=7.38 ; n1 sized for 1.5 fF of wiring
 
 * RING STAGE 2
-xm_2ps p2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm_2p n2 n1 p2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_2n n2 n1 q2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_2ns q2 vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_2ps p2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=6.96 as=6.96 pd=48.87 ps=48.87
+xm_2p n2 n1 p2 vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.75 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xm_2n n2 n1 q2 vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xm_2ns q2 vn vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.5 ad=0.986 as=0.986 pd=7.38 ps=7.38 ; n2 sized for 1.5 fF of wiring
 
 * RING STAGE 3
-xm_3ps p3 vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm_3p n3 n2 p3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_3n n3 n2 q3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_3ns q3 vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_3ps p3 vp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=6.96 as=6.96 pd=48.87 ps=48.87
+xm_3p n3 n2 p3 vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.75 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xm_3n n3 n2 q3 vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xm_3ns q3 vn vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.5 ad=0.986 as=0.986 pd=7.38 ps=7.38 ; n3 sized for 2 fF of wiring, to the LO buffer too
 
 * PRESET WHILE DISABLED
 * n1 and n3 are held low and n2 high, so stage 1 sees a conflict and starts the ring on the first edge of en.

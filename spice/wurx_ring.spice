@@ -51,7 +51,7 @@ xm_poff vp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 * Without it the lowest code at ss_cold has not started 130 ns after the edge.
 * An overshoot clears within a few ns because the diodes are then strongly on.
 xc_kr vpr en_b sky130_fd_pr__cap_mim_m3_1 w=13 l=13 ; about 0.5 pF of DAC gates on vpr
-xc_kp vp en_b sky130_fd_pr__cap_mim_m3_1 w=18 l=18 ; about 0.4 pF of starving gates on vp
+xc_kp vp en_b sky130_fd_pr__cap_mim_m3_1 w=18 l=18 ; about 0.3 pF of starving gates on vp
 xc_kn vn en sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * RING STAGES

@@ -16,36 +16,36 @@ set sizes {
     xm_ref0  nfet_01v8     2    2    1
     xm_ref1  nfet_01v8     2    2    1
     xm_refsw nfet_01v8     0.84 0.15 1
-    xm_refd  pfet_01v8     12.5 0.25 25
+    xm_refd  pfet_01v8     6    2    12
     xm_refoff pfet_01v8    0.42 0.15 1
-    xm_fix   pfet_01v8     8    0.25 16
+    xm_fix   pfet_01v8     12   2    24
     xm_sw0   pfet_01v8     1    0.15 1
-    xm_leg0  pfet_01v8     0.5  0.25 1
+    xm_leg0  pfet_01v8     0.5  2    1
     xm_sw1   pfet_01v8     1    0.15 1
-    xm_leg1  pfet_01v8     1    0.25 2
+    xm_leg1  pfet_01v8     1    2    2
     xm_sw2   pfet_01v8     2    0.15 1
-    xm_leg2  pfet_01v8     2    0.25 4
+    xm_leg2  pfet_01v8     2    2    4
     xm_sw3   pfet_01v8     2    0.15 1
-    xm_leg3  pfet_01v8     4    0.25 8
+    xm_leg3  pfet_01v8     4    2    8
     xm_sw4   pfet_01v8     4    0.15 1
-    xm_leg4  pfet_01v8     8    0.25 16
-    xm_nd    nfet_01v8     0.5  0.5  1
+    xm_leg4  pfet_01v8     8    2    16
+    xm_nd    nfet_01v8     1    0.5  1
     xm_noff  nfet_01v8     0.42 0.15 1
     xm_nc    nfet_01v8     0.5  0.5  1
     xm_pd    pfet_01v8     2    0.5  1
     xm_poff  pfet_01v8     0.42 0.15 1
-    xm_1ps   pfet_01v8     8    0.5  1
-    xm_1p    pfet_01v8_lvt 0.42 0.9  1
-    xm_1n    nfet_01v8_lvt 0.42 0.15 1
-    xm_1ns   nfet_01v8     2    0.5  1
-    xm_2ps   pfet_01v8     8    0.5  1
-    xm_2p    pfet_01v8_lvt 0.42 0.9  1
-    xm_2n    nfet_01v8_lvt 0.42 0.15 1
-    xm_2ns   nfet_01v8     2    0.5  1
-    xm_3ps   pfet_01v8     8    0.5  1
-    xm_3p    pfet_01v8_lvt 0.42 0.9  1
-    xm_3n    nfet_01v8_lvt 0.42 0.15 1
-    xm_3ns   nfet_01v8     2    0.5  1
+    xm_1ps   pfet_01v8     32   0.5  2
+    xm_1p    pfet_01v8_lvt 1.26 0.75 1
+    xm_1n    nfet_01v8_lvt 1.26 0.15 1
+    xm_1ns   nfet_01v8     3.4  0.5  1
+    xm_2ps   pfet_01v8     32   0.5  2
+    xm_2p    pfet_01v8_lvt 1.26 0.75 1
+    xm_2n    nfet_01v8_lvt 1.26 0.15 1
+    xm_2ns   nfet_01v8     3.4  0.5  1
+    xm_3ps   pfet_01v8     32   0.5  2
+    xm_3p    pfet_01v8_lvt 1.26 0.75 1
+    xm_3n    nfet_01v8_lvt 1.26 0.15 1
+    xm_3ns   nfet_01v8     3.4  0.5  1
     xm_r1    nfet_01v8     0.42 0.15 1
     xm_r2    pfet_01v8     0.42 0.15 1
     xm_r3    nfet_01v8     0.42 0.15 1
@@ -59,9 +59,9 @@ set sizes {
 
 # Kick capacitors: top plate, bottom plate, side in um
 set kicks {
-    xc_kr vpr en_b 7
-    xc_kp vp  en_b 10
-    xc_kn vn  en   6
+    xc_kr vpr en_b 13
+    xc_kp vp  en_b 18
+    xc_kn vn  en   8
 }
 
 foreach {name type w l nf} $sizes {
@@ -145,14 +145,21 @@ proc finger {name type w l x ybot {flip 0}} {
     select clear
 }
 
-# A finger wired to its channels
-proc dev {name type w l x ybot gate left right gch sch} {
-    finger $name $type $w $l $x $ybot
+# A finger wired to its channels; a flipped finger has its gate channel below and its source and
+# drain channel above
+proc dev {name type w l x ybot gate left right gch sch {flip 0}} {
+    finger $name $type $w $l $x $ybot $flip
     set s [strip $l]
-    set ygate [expr {$ybot + $w + [reach $type]}]
+    if {$flip} {
+        set ygate [expr {$ybot - [reach $type]}]
+        set yterm [expr {$ybot + $w}]
+    } else {
+        set ygate [expr {$ybot + $w + [reach $type]}]
+        set yterm $ybot
+    }
     drop $gch $gate $x $ygate 0
-    drop $sch $left [expr {$x - $s}] $ybot -1
-    drop $sch $right [expr {$x + $s}] $ybot 1
+    drop $sch $left [expr {$x - $s}] $yterm -1
+    drop $sch $right [expr {$x + $s}] $yterm 1
 }
 
 # A row of devices, each drawn as its fingers
@@ -259,48 +266,143 @@ proc kick {name x yc side top bottom} {
     lappend spans(C,$bottom) $xb
 }
 
+# Rectangle from two corners in any order
+proc area {layer x0 y0 x1 y1} {
+    rect $layer [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
+}
+
+proc mcon {x y {dir default}} {
+    box [um [expr {$x - 0.085}]] [um [expr {$y - 0.085}]] [um [expr {$x + 0.085}]] [um [expr {$y + 0.085}]]
+    sky130::mcon_draw $dir
+}
+
+# Poly contact with its poly and li pads
+proc pcont {x y} {
+    area poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    area pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    area li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+}
+
+# Diffusion contact column with its li, inside a strip from y0 to y1
+proc contact {type x y0 y1} {
+    set lo [expr {min($y0, $y1) + 0.06}]
+    set hi [expr {max($y0, $y1) - 0.06}]
+    area ${type}dc [expr {$x - 0.085}] $lo [expr {$x + 0.085}] $hi
+    area li [expr {$x - 0.085}] [expr {$lo - 0.08}] [expr {$x + 0.085}] [expr {$hi + 0.08}]
+}
+
+# A painted diffusion row on the base line y, growing up for PMOS (p) and down for NMOS (n). Elements run
+# west to east: {s width height net contact} is a strip, {g length height net type} a gate. Returns the
+# centre x of every element.
+proc diffrow {type y x elements} {
+    set sign [expr {$type eq "p" ? 1 : -1}]
+    set centres {}
+    foreach element $elements {
+        lassign $element what size h net extra
+        set x1 [expr {$x + $size}]
+        set yfar [expr {$y + $sign * $h}]
+        lappend centres [expr {($x + $x1) / 2.0}]
+        if {$what eq "s"} {
+            area ${type}diff $x $y $x1 $yfar
+            if {$extra} {contact $type [expr {($x + $x1) / 2.0}] $y $yfar}
+        } else {
+            area $extra $x $y $x1 $yfar
+            area poly $x [expr {$y - $sign * 0.13}] $x1 $y
+            area poly $x $yfar $x1 [expr {$yfar + $sign * 0.13}]
+        }
+        set x $x1
+    }
+    return $centres
+}
+
+# Distance from a row's west end to the centre of its element with the given net, and the row's length
+proc reachof {elements net} {
+    set x 0
+    foreach element $elements {
+        lassign $element what size
+        if {[lindex $element 3] eq $net} {return [expr {$x + $size / 2.0}]}
+        set x [expr {$x + $size}]
+    }
+    error "no element on $net"
+}
+
+proc lengthof {elements} {
+    set x 0
+    foreach element $elements {set x [expr {$x + [lindex $element 1]}]}
+    return $x
+}
+
+# Magic's device layer for a kit model
+proc fet {name} {
+    global kind
+    return [string map {_01v8_lvt lvt _01v8 ""} $kind($name)]
+}
+
 # SETUP
 snap internal
 load wurx_ring -force
 
 # DAC ORDER
-# The fixed units, the diode units and the five binary legs share one row of unit fingers. Each group
-# is spread evenly over one half of the row and mirrored into the other, so every group's centroid
-# sits on the row's centre. A group with an odd count puts one finger next to the centre line.
+# The fixed units, the diode units and the five binary legs share an array of unit fingers. Every cell
+# has a partner mirrored through the array's centre that holds the same group, so each group's centroid
+# is the centre. The pairs are filled from the centre outwards with every group spread evenly over them.
+# A group with an odd count takes the centre cell, which an odd number of rows and columns provides.
 set groups {xm_fix xm_refd xm_leg0 xm_leg1 xm_leg2 xm_leg3 xm_leg4}
+set dacrows 3
 set wunit $fw(xm_fix)
 set lunit $len(xm_fix)
+set units 0
 set halfsum 0
-set middle {}
+set odd {}
 foreach name $groups {
     if {abs($fw($name) - $wunit) > 1e-6 || $len($name) != $lunit} {error "$name is not built from the DAC unit"}
     set n $count($name)
+    incr units $n
     dict set share $name [expr {$n / 2}]
     dict set placed $name 0
     incr halfsum [expr {$n / 2}]
-    if {$n % 2} {lappend middle $name}
+    if {$n % 2} {lappend odd $name}
 }
-if {[llength $middle] > 2} {error "more than two DAC groups have an odd finger count: $middle"}
-set halfrow {}
-for {set i 0} {$i < $halfsum} {incr i} {
-    set best ""
-    set deficit -1e9
-    dict for {name n} $share {
-        if {$n == 0} continue
-        set lack [expr {($i + 1.0) * $n / $halfsum - [dict get $placed $name]}]
-        if {$lack > $deficit} {
-            set deficit $lack
-            set best $name
-        }
+set daccolumns [expr {($units + $dacrows - 1) / $dacrows}]
+if {[llength $odd] % 2 && $dacrows % 2 && $daccolumns % 2 == 0} {incr daccolumns}
+set cells [expr {$dacrows * $daccolumns}]
+set pairs {}
+for {set r 0} {$r < $dacrows} {incr r} {
+    for {set c 0} {$c < $daccolumns} {incr c} {
+        set i [expr {$r * $daccolumns + $c}]
+        set j [expr {$cells - 1 - $i}]
+        set distance [expr {hypot($c - ($daccolumns - 1) / 2.0, 3.0 * ($r - ($dacrows - 1) / 2.0))}]
+        if {$i < $j} {lappend pairs [list $distance $i $j]}
+        if {$i == $j} {set cell($i) [expr {[llength $odd] ? [lindex $odd 0] : "xdum"}]}
     }
-    dict incr placed $best
-    lappend halfrow $best
 }
-set order [concat xdum [lreverse $halfrow] $middle $halfrow xdum]
+if {$cells % 2} {set odd [lrange $odd 1 end]}
+if {[llength $odd]} {error "the DAC has more groups of odd count than centre cells: $odd"}
+set pairs [lsort -real -index 0 $pairs]
+set k 0
+foreach pair $pairs {
+    lassign $pair distance i j
+    set best xdum
+    if {$k < $halfsum} {
+        set deficit -1e9
+        dict for {name n} $share {
+            if {$n == 0} continue
+            set lack [expr {($k + 1.0) * $n / $halfsum - [dict get $placed $name]}]
+            if {$lack > $deficit} {
+                set deficit $lack
+                set best $name
+            }
+        }
+        dict incr placed $best
+    }
+    set cell($i) $best
+    set cell($j) $best
+    incr k
+}
 
 # CHANNELS
-# Bottom to top: kick capacitors, channel C, NMOS row, channels Bl and Bu, PMOS row, channel A,
-# channel D, the DAC row and channel G.
+# Bottom to top: kick capacitors, channel C, NMOS row, channels Bl and Bu, PMOS row, channel A, and the
+# DAC array with its own channels. The ring core sits east of the spines.
 set capside 0
 foreach {name top bottom side} $kicks {set capside [expr {max($capside, $side)}]}
 set yc [expr {$capside / 2.0 + 0.5}]
@@ -310,9 +412,6 @@ set topBl [channel Bl [expr {$yN + 2.9}] 0.6 {en vbn vn en_b trim0 trim1 trim2 t
 set topBu [channel Bu [expr {$topBl + 0.6}] 0.6 {vdd en_b vpr vp s0 s1 s2 s3 s4 trim0_b trim1_b trim2_b trim3_b trim4_b}]
 set yP    [expr {$topBu + 0.9}]
 set topA  [channel A [expr {$yP + 4.8}] 0.6 {en vp trim0 trim1 trim2 trim3 trim4 trim0_b trim1_b trim2_b trim3_b trim4_b}]
-set topD  [channel D [expr {$topA + 0.8}] 0.6 {vdd vpr vn s0 s1 s2 s3 s4}]
-set yU    [expr {$topD + 0.9}]
-channel G [expr {$yU + $wunit + 1.1}] 0.6 {vpr vdd}
 
 # NMOS ROW
 set x0 2.0
@@ -356,32 +455,6 @@ set xP [expr {$x + 1.5}]
 tap n $xP $yP 3.5 Bu vdd
 rect nwell [expr {$x0 - 1.95}] [expr {$yP - 0.45}] [expr {$xP + 0.65}] [expr {$yP + 4.4}]
 
-# DAC ROW
-# Unit fingers at one pitch, with a dummy at each end that has every terminal on vdd.
-set pitch [expr {$lunit + 1.0}]
-set x $x0
-tap n [expr {$x - 1.3}] $yU [expr {$wunit + 0.92}] D vdd
-set i 0
-foreach name $order {
-    switch -glob $name {
-        xdum    {set nets {vdd vdd vdd}}
-        xm_fix  {set nets {vpr vn vdd}}
-        xm_refd {set nets {vpr vpr vdd}}
-        xm_leg* {set nets [list vpr vn s[string index $name end]]}
-    }
-    dev xdac[incr i] $kind(xm_fix) $wunit $lunit $x $yU {*}$nets G D
-    set x [expr {$x + $pitch}]
-}
-set xD [expr {$x - $pitch + 1.3}]
-tap n $xD $yU [expr {$wunit + 0.92}] D vdd
-rect nwell [expr {$x0 - 1.95}] [expr {$yU - 0.45}] [expr {$xD + 0.65}] [expr {$yU + $wunit + 1.3}]
-
-# The row is longer than the latch-up distance from the end taps, so a tap strip in li runs above
-# the gates and meets both tap columns.
-rect nsc [expr {$x0 - 1.385}] [expr {$yU + $wunit + 0.75}] [expr {$xD + 0.085}] [expr {$yU + $wunit + 0.92}]
-rect li [expr {$x0 - 1.385}] [expr {$yU + $wunit + 0.75}] [expr {$xD + 0.085}] [expr {$yU + $wunit + 0.92}]
-rect nsd [expr {$x0 - 1.425}] [expr {$yU + $wunit + 0.63}] [expr {$xD + 0.125}] [expr {$yU + $wunit + 1.04}]
-
 # KICK CAPACITORS
 set x $x0
 foreach {name top bottom side} $kicks {
@@ -402,256 +475,469 @@ foreach net $netlist {
 }
 
 # RING CORE
-# Each column holds an input pair with its gate contacts facing each other across a 1 um band, the
-# gate strap between them and the drain strap beside them. The ring's stage nodes (n1, n2, n3) and
-# lo_b each run from a drain strap along metal 1 in the band to the next column's gate strap, so
-# they see the same short wire. The starving devices sit above and below the pair, sharing its
-# source strip, and a preset device sits beside the drain strap.
-set columns {
-    1  {xm_1ps vp vdd}  {xm_1p n3 n1 vdd} {xm_1n n3 n1} {xm_1ns vn vss} {xm_r1 en_b vss}
-    2  {xm_2ps vp vdd}  {xm_2p n1 n2 vdd} {xm_2n n1 n2} {xm_2ns vn vss} {xm_r2 en vdd}
-    3  {xm_3ps vp vdd}  {xm_3p n2 n3 vdd} {xm_3n n2 n3} {xm_3ns vn vss} {xm_r3 en_b vss}
-    4  {}               {xm_bpa n3 lo_b vdd} {xm_bna n3 lo_b} {xm_bnb en vss} {xm_bpb en vdd}
-    5  {}               {xm_op lo_b lo vdd} {xm_on lo_b lo} {} {}
-}
-foreach {k top pin nin bot pre} $columns {
-    foreach part {top pin nin bot pre} {
-        set name [lindex [set $part] 0]
-        if {$name ne "" && $count($name) != 1} {error "$name must be a single finger in the ring core"}
+# The stages and the LO buffer are painted rather than taken from the generator, so that devices can
+# share diffusion. An NMOS row and a PMOS row face each other across a band that holds every gate contact
+# and the stage nodes. Each column's PMOS and NMOS inputs share one poly gate, and an li strap joins
+# their drains across the band. The starving NMOS shares its source diffusion with the input NMOS, each
+# preset shares its input's drain, and the starving PMOS stands above the PMOS row on the input's source.
+# West to east the columns are stage 2, stage 3, stage 1 mirrored (drains facing west) and the buffer.
+# n3 then reaches stage 1 and the buffer, both east of it, and only n1 runs back over two columns.
+# Track A runs low in the band and track B high, far enough apart that the nodes on them barely couple.
+# Each gate contact sits on its node's track.
+set H 1.25
+set trackA 0.51
+set trackB [expr {$H - 0.34}]
+
+proc stagerows {k} {
+    global fw len kind count
+    foreach part {p n ps ns} {set $part xm_$k$part}
+    set r xm_r$k
+    if {$count($ps) != 2 || $count($ns) != 1 || $count($p) != 1 || $count($n) != 1} {
+        error "stage $k: the core is drawn for two starving PMOS fingers and single other fingers"
     }
+    set wn $fw($n)
+    set wns $fw($ns)
+
+    # The source between the starving NMOS and the lvt input is 0.415 um long, the lvt implant's clearance.
+    if {$wns > $wn} {
+        set q [list [list s 0.25 $wns q 0] [list s 0.165 $wn q 0]]
+    } elseif {$wns < $wn} {
+        set q [list [list s 0.165 $wns q 0] [list s 0.25 $wn q 0]]
+    } else {
+        set q [list [list s 0.415 $wn q 0]]
+    }
+    set nrow [concat [list [list s 0.29 $wns vss 1] [list g $len($ns) $wns vn [fet $ns]]] $q \
+        [list [list g $len($n) $wn in [fet $n]] [list s 0.29 $wn n$k 1]]]
+    set prow [list [list s 0.29 $fw($p) pk 1] [list g $len($p) $fw($p) in [fet $p]] [list s 0.29 $fw($p) n$k 1]]
+
+    # preset on the input's drain
+    set wr $fw($r)
+    set pmos [string match p* $kind($r)]
+    set preset [list [list s 0.125 $wr n$k 0] [list g $len($r) $wr pre [fet $r]] \
+        [list s 0.29 $wr [expr {$pmos ? "vdd" : "vss"}] 1]]
+    if {$pmos} {
+        if {$wr >= $fw($p)} {error "$r must be narrower than $p"}
+        set prow [concat $prow $preset]
+    } else {
+        if {$wr >= $wn} {error "$r must be narrower than $n"}
+        set nrow [concat $nrow $preset]
+    }
+    return [list n $nrow p $prow]
 }
 
-# Strap offset from the gate centre: clear of both gate pads, and far enough for a preset finger's
-# diffusion beside the input finger's
-set d 0.6
-foreach {k top pin nin bot pre} $columns {
-    foreach part {pin nin} {
-        set l $len([lindex [set $part] 0])
-        set d [expr {max($d, [pad $l] + 0.255, [half $l] + 0.415)}]
-    }
+# Strips of two neighbouring columns that both carry the same supply can merge
+proc shared {a b} {
+    lassign $a wa sa ha na ca
+    lassign $b wb sb hb nb cb
+    return [expr {$wa eq "s" && $wb eq "s" && $na eq $nb && $na in {vss vdd} && $ca && $cb && $ha == $hb}]
 }
 
-# Column pitch: the preset's source wire runs up or down beside its gate contact, clear of the next
-# column's source strip
-set p 0
+# Centre x and height of the contacted strips, or centre x of the gates, on a net
+proc find {info type net {what s}} {
+    set result {}
+    foreach element [dict get $info rows $type] x [dict get $info x$type] {
+        lassign $element kind size h name extra
+        if {$name ne $net || $kind ne $what} continue
+        if {$what eq "s" && !$extra} continue
+        lappend result [expr {$what eq "s" ? [list $x $h] : $x}]
+    }
+    return $result
+}
+
+# Shared gate across the band, with its contact on its node's track, shifted by offset
+proc gatepad {x ln lp track offset} {
+    global yb yt trackA trackB
+    set xpc [expr {$x + $offset}]
+    set y [expr {$yb + ($track eq "A" ? $trackA : $trackB)}]
+    set lw [expr {min($ln, $lp)}]
+    area poly [expr {$x - $ln / 2.0}] $yb [expr {$x + $ln / 2.0}] [expr {$yb + 0.13}]
+    area poly [expr {$x - $lw / 2.0}] $yb [expr {$x + $lw / 2.0}] $yt
+    area poly [expr {$x - $lp / 2.0}] [expr {$yt - 0.13}] [expr {$x + $lp / 2.0}] $yt
+    pcont $xpc $y
+    if {$track eq "B"} {area poly [expr {min($xpc - 0.135, $x - $lw / 2.0)}] $y [expr {max($xpc + 0.135, $x + $lw / 2.0)}] [expr {$yt - 0.13}]}
+    mcon $xpc $y
+    return $xpc
+}
+
+# Drain strap in li from the NMOS drain contact to the PMOS one. It jogs low in the band, so only the
+# PMOS drain's leg crosses the band, clear of the input poly. The jog rises by lift to clear the li of a
+# preset's source contact.
+proc strap {xn xp track {lift 0}} {
+    global yb yt trackA trackB
+    area li [expr {$xn - 0.085}] $yb [expr {$xn + 0.085}] [expr {$yb + $lift + 0.17}]
+    area li [expr {min($xn, $xp) - 0.085}] [expr {$yb + $lift}] [expr {max($xn, $xp) + 0.085}] [expr {$yb + $lift + 0.17}]
+    area li [expr {$xp - 0.085}] [expr {$yb + $lift}] [expr {$xp + 0.085}] $yt
+    if {$track ne ""} {mcon $xp [expr {$yb + ($track eq "A" ? $trackA : $trackB)}]}
+    return $xp
+}
+
+# Tap column in li alone, so metal 1 lines can cross it
+proc tapcol {type x y0 y1} {
+    rect ${type}sc [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
+    rect li [expr {$x - 0.085}] [expr {$y0 - 0.08}] [expr {$x + 0.085}] [expr {$y1 + 0.08}]
+    rect ${type}sd [expr {$x - 0.125}] [expr {$y0 - 0.12}] [expr {$x + 0.125}] [expr {$y1 + 0.12}]
+}
+
+# Buffer: a NAND of n3 and en, then the output inverter. Its columns are written west to east, with the
+# NAND's drains (lo_b) west of its n3 gate and the inverter's (lo) east of its gate.
+foreach name {bpa bpb bna bnb op on} {
+    set w$name $fw(xm_$name)
+    set l$name $len(xm_$name)
+}
+if {!($wbpb < $wbpa && $wbpa < $wop && $wbna == $wbnb && $wbnb < $won)} {error "the buffer's widths no longer fit its drawn jogs"}
+set stretch [expr {$lbna / 2.0 + 0.25 + $lbnb + 0.39 + $lon / 2.0 - $lbpa / 2.0 - 0.1 - $lop / 2.0}]
+if {$stretch < 0.29} {error "the buffer's output gate cannot be aligned"}
+set bufrows [list \
+    p [list [list s 0.29 $wbpb vdd 1] [list g $lbpb $wbpb pre [fet xm_bpb]] [list s 0.1 $wbpb lo_b 0] \
+        [list s 0.29 $wbpa lo_b 1] [list g $lbpa $wbpa in [fet xm_bpa]] [list s 0.1 $wbpa vdd 0] \
+        [list s $stretch $wop vdd 1] [list g $lop $wop out [fet xm_op]] [list s 0.29 $wop lo 1]] \
+    n [list [list s 0.29 $wbna lo_b 1] [list g $lbna $wbna in [fet xm_bna]] [list s 0.25 $wbna bm 0] \
+        [list g $lbnb $wbnb pre [fet xm_bnb]] [list s 0.1 $wbnb vss 0] [list s 0.29 $won vss 1] \
+        [list g $lon $won out [fet xm_on]] [list s 0.29 $won lo 1]]]
+
+# Column positions, relative to stage 2's gate
+set lps $len(xm_1ps)
+set starving [expr {2 * ($lps + 0.29) + 0.29}]
+set order {}
+set g 0.0
 set previous ""
-foreach {k top pin nin bot pre} $columns {
-    set lp $len([lindex $pin 0])
-    set ln $len([lindex $nin 0])
+foreach {tag side} {2 1 3 1 1 -1 B 1} {
+    set rows [expr {$tag eq "B" ? $bufrows : [stagerows $tag]}]
+    if {$side < 0} {
+        foreach type {n p} {dict set rows $type [lreverse [dict get $rows $type]]}
+    }
+    set info [dict create tag $tag side $side rows $rows]
+    foreach type {n p} {
+        set list [dict get $rows $type]
+        dict set info west$type [reachof $list in]
+        dict set info east$type [expr {[lengthof $list] - [reachof $list in]}]
+    }
+    if {$tag ne "B"} {
+        dict set info pk [expr {[reachof [dict get $rows p] pk] - [dict get $info westp]}]
+        if {$len(xm_${tag}ps) != $lps} {error "the starving PMOS differ in length"}
+    }
     if {$previous ne ""} {
-        lassign $previous lr
-        set p [expr {max($p, $d + 2 * [strip $lr] + 0.3 + 0.55 + max([strip $lp], [strip $ln]))}]
-        set p [expr {max($p, $d + 2 * [strip $lr] + 0.145 + 0.27 + max([half $lp], [half $ln]))}]
-    }
-    set previous [expr {$pre ne "" ? $len([lindex $pre 0]) : 0.15}]
-}
-
-set hb 1.0
-set xc0 [expr {$xs + 2.4}]
-set yNtop [expr {$yN + 4.0}]
-set yNpad [expr {$yNtop + 0.275}]
-set yPpad [expr {$yNpad + $hb}]
-set yPd [expr {$yPpad + 0.32}]
-set ymid [expr {($yNpad + $yPpad) / 2.0}]
-set gap 0.5
-
-# Rails run through the middle of the starving devices
-set vdd_lo -1e9
-set vdd_hi 1e9
-set vss_lo -1e9
-set vss_hi 1e9
-foreach {k top pin nin bot pre} $columns {
-    set wp $fw([lindex $pin 0])
-    set wn $fw([lindex $nin 0])
-    if {$top ne ""} {
-        set y0 [expr {$yPd + $wp + $gap}]
-        set vdd_lo [expr {max($vdd_lo, $y0 + 0.2)}]
-        set vdd_hi [expr {min($vdd_hi, $y0 + $fw([lindex $top 0]) - 0.2)}]
-    }
-    if {$bot ne ""} {
-        set y1 [expr {$yNtop - $wn - $gap}]
-        set vss_hi [expr {min($vss_hi, $y1 - 0.2)}]
-        set vss_lo [expr {max($vss_lo, $y1 - $fw([lindex $bot 0]) + 0.2)}]
-    }
-}
-if {$vdd_lo > $vdd_hi || $vss_lo > $vss_hi} {error "the starving devices share no rail height"}
-set yvdd [expr {($vdd_lo + $vdd_hi) / 2.0}]
-set yvss [expr {($vss_lo + $vss_hi) / 2.0}]
-
-set x $xc0
-set yvp -1e9
-set yvn 1e9
-set yen_p -1e9
-set yen_n 1e9
-foreach {k top pin nin bot pre} $columns {
-    set xcol($k) $x
-    lassign $pin name gate drain source
-    set lp $len($name)
-    set wp $fw($name)
-    set sp [strip $lp]
-    finger $name $kind($name) $wp $lp $x $yPd 1
-    lassign $nin name gate drain nsource
-    set ln $len($name)
-    set wn $fw($name)
-    set sn [strip $ln]
-    finger $name $kind($name) $wn $ln $x [expr {$yNtop - $wn}] 0
-
-    # gate strap
-    rect metal1 [expr {$x - 0.115}] $yNpad [expr {$x + 0.115}] $yPpad
-
-    # drain strap with its jogs from both drains
-    set xd [expr {$x + $d}]
-    set yjp [expr {$yPd + min($wp, 0.42) / 2.0}]
-    set yjn [expr {$yNtop - min($wn, 0.42) / 2.0}]
-    rect metal1 [expr {$xd - 0.115}] [expr {$yjn - 0.115}] [expr {$xd + 0.115}] [expr {$yjp + 0.115}]
-    rect metal1 [expr {$x + $sp - 0.115}] [expr {$yjp - 0.115}] $xd [expr {$yjp + 0.115}]
-    rect metal1 [expr {$x + $sn - 0.115}] [expr {$yjn - 0.115}] $xd [expr {$yjn + 0.115}]
-    set xdrain($k) $xd
-
-    # upper source: a starving device on the same strip, or vdd
-    if {$top ne ""} {
-        lassign $top name gate tsource
-        set lt $len($name)
-        set wt $fw($name)
-        set st [strip $lt]
-        set xt [expr {$x - $sp + $st}]
-        set yt [expr {$yPd + $wp + $gap}]
-        finger $name $kind($name) $wt $lt $xt $yt 0
-        rect metal1 [expr {$x - $sp - 0.115}] [expr {$yPd + $wp - 0.1}] [expr {$x - $sp + 0.115}] [expr {$yt + 0.1}]
-        via1 [expr {$xt + $st}] $yvdd
-        set yg [expr {$yt + $wt + [reach $kind($name)]}]
-        set yvp [expr {max($yvp, $yg)}]
-        lappend gates(vp) [list $xt $yg]
-    } else {
-        rect metal1 [expr {$x - $sp - 0.115}] [expr {$yPd + $wp - 0.1}] [expr {$x - $sp + 0.115}] $yvdd
-        via1 [expr {$x - $sp}] $yvdd
-    }
-
-    # lower source: a starving device on the same strip, or vss
-    if {$bot ne ""} {
-        lassign $bot name gate bsource
-        set lb $len($name)
-        set wb $fw($name)
-        set sb [strip $lb]
-        set xb [expr {$x - $sn + $sb}]
-        set yb [expr {$yNtop - $wn - $gap - $wb}]
-        finger $name $kind($name) $wb $lb $xb $yb 1
-        rect metal1 [expr {$x - $sn - 0.115}] [expr {$yb + $wb - 0.1}] [expr {$x - $sn + 0.115}] [expr {$yNtop - $wn + 0.1}]
-        via1 [expr {$xb + $sb}] $yvss
-        set yg [expr {$yb - [reach $kind($name)]}]
-        if {$gate eq "vn"} {
-            set yvn [expr {min($yvn, $yg)}]
-            lappend gates(vn) [list $xb $yg]
-        } else {
-            rect metal1 [expr {$xb - 0.145}] [expr {$yg - 0.115}] [expr {$xb + 0.145}] [expr {$yg + 0.115}]
-            leave $gate $xb $yg
+        set need 0
+        foreach type {n p} {
+            set last [lindex [dict get $previous rows $type] end]
+            set first [lindex [dict get $rows $type] 0]
+            set reach [expr {[dict get $previous east$type] + [dict get $info west$type]}]
+            if {[shared $last $first]} {
+                set need [expr {max($need, $reach - [lindex $last 1])}]
+            } else {
+                set need [expr {max($need, $reach + 0.27)}]
+            }
         }
-    } else {
-        rect metal1 [expr {$x - $sn - 0.115}] $yvss [expr {$x - $sn + 0.115}] [expr {$yNtop - $wn + 0.1}]
-        via1 [expr {$x - $sn}] $yvss
-    }
-
-    # preset beside the drain strap, gate to a metal 4 line and source along the column's edge
-    if {$pre ne ""} {
-        lassign $pre name gate psource
-        set lr $len($name)
-        set wr $fw($name)
-        set sr [strip $lr]
-        set xr [expr {$xd + $sr}]
-        set xv [expr {$xr + $sr + 0.3}]
-        if {[string match p* $kind($name)]} {
-            finger $name $kind($name) $wr $lr $xr $yPd 0
-            set yg [expr {$yPd + $wr + [reach $kind($name)]}]
-            set ys [expr {$yPd + $wr / 2.0}]
-            set yend $yvdd
-            set yen_p [expr {max($yen_p, $yg)}]
-            lappend gates(pre_p) [list $xr $yg $gate]
-        } else {
-            finger $name $kind($name) $wr $lr $xr [expr {$yNtop - $wr}] 1
-            set yg [expr {$yNtop - $wr - [reach $kind($name)]}]
-            set ys [expr {$yNtop - $wr / 2.0}]
-            set yend $yvss
-            set yen_n [expr {min($yen_n, $yg)}]
-            lappend gates(pre_n) [list $xr $yg $gate]
+        if {[dict exists $previous pk] && [dict exists $info pk]} {
+            set need [expr {max($need, $starving + 0.27 + [dict get $previous pk] - [dict get $info pk])}]
         }
-        # The jog covers the strip's whole length, which leaves no slot beside the wire.
-        set yfar [expr {[string match p* $kind($name)] ? $yPd + $wr : $yNtop - $wr}]
-        rect metal1 [expr {$xr + $sr - 0.115}] [expr {min($ys - 0.115, $yfar)}] [expr {$xv + 0.115}] [expr {max($ys + 0.115, $yfar)}]
-        rect metal1 [expr {$xv - 0.115}] [expr {min($ys, $yend) - 0.115}] [expr {$xv + 0.115}] [expr {max($ys, $yend) + 0.115}]
-        via1 $xv $yend
+        set g [expr {$g + $need}]
     }
-    set x [expr {$x + $p}]
+    dict set info g $g
+    lappend order $info
+    set previous $info
 }
-set xlast [expr {$x - $p}]
 
-# GATE LINES
-# vp and vn in metal 1 across the starving gates, presets on metal 4 lines at their own height
-foreach {net y} [list vp $yvp vn $yvn] {
-    set xg {}
-    foreach point $gates($net) {
-        lassign $point xp yp
-        rect metal1 [expr {$xp - 0.145}] [expr {min($yp, $y) - 0.115}] [expr {$xp + 0.145}] [expr {max($yp, $y) + 0.115}]
-        lappend xg $xp
-    }
-    set xl [expr {$xc0 - 2.2}]
-    rect metal1 $xl [expr {$y - 0.115}] [tcl::mathfunc::max {*}$xg] [expr {$y + 0.115}]
-    leave $net [expr {$xl + 0.13}] $y
+# Heights above the band's base (yb) and below it
+set wpmax 0
+set hpmax 0
+set wnmax 0
+set wnsmax 0
+foreach k {1 2 3} {
+    set wpmax [expr {max($wpmax, $fw(xm_${k}p))}]
+    set wnmax [expr {max($wnmax, $fw(xm_${k}n))}]
+    set wnsmax [expr {max($wnsmax, $fw(xm_${k}ns))}]
 }
-foreach {group y} [list pre_p $yen_p pre_n $yen_n] {
-    foreach point $gates($group) {
-        lassign $point xp yp gate
-        rect metal1 [expr {$xp - 0.145}] [expr {min($yp, $y) - 0.115}] [expr {$xp + 0.145}] [expr {max($yp, $y) + 0.115}]
-        leave $gate $xp $y
+set wps $fw(xm_1ps)
+foreach info $order {
+    foreach element [dict get $info rows p] {set hpmax [expr {max($hpmax, [lindex $element 2])}]}
+}
+set yenp [expr {$H + $wpmax + 0.4}]
+set yvdd [expr {max($yenp + 0.84, $H + $hpmax + 0.5)}]
+set ystarve [expr {$yvdd + 0.45}]
+set yvp [expr {$ystarve + $wps + 0.28}]
+set yenb [expr {-($wnmax + 0.4)}]
+set yenn [expr {$yenb - 0.94}]
+set yvn [expr {-($wnsmax + 0.28)}]
+set yvss [expr {-($wnsmax + 1.2)}]
+
+# West and east ends, and the exits' column
+set west 1e9
+set east -1e9
+foreach info $order {
+    set g [dict get $info g]
+    foreach type {n p} {
+        set west [expr {min($west, $g - [dict get $info west$type])}]
+        set east [expr {max($east, $g + [dict get $info east$type])}]
+    }
+    if {[dict exists $info pk]} {set west [expr {min($west, $g + [dict get $info pk] - $starving / 2.0)}]}
+}
+set xtapw [expr {$west - 0.6}]
+set xexit [expr {$xtapw - 1.0}]
+set xcore [expr {$xs + 1.6 - $xexit}]
+set yb [expr {$yN + 2.0}]
+set yt [expr {$yb + $H}]
+set xtape [expr {$xcore + $east + 0.6}]
+set xtapw [expr {$xcore + $xtapw}]
+set xexit [expr {$xcore + $xexit}]
+
+# ROWS
+set columns {}
+set drawn {}
+foreach info $order {
+    set g [expr {$xcore + [dict get $info g]}]
+    dict set info g $g
+    foreach type {n p} {
+        set y [expr {$type eq "n" ? $yb : $yt}]
+        dict set info x$type [diffrow $type $y [expr {$g - [dict get $info west$type]}] [dict get $info rows $type]]
+    }
+    dict set columns [dict get $info tag] $info
+    lappend drawn $info
+}
+set order $drawn
+
+# STARVING PMOS
+# Two fingers on the input's source strip, sources outwards. The pk strip's li runs straight down to
+# the input's source contact.
+set vddlegs {}
+set vpgates {}
+foreach k {1 2 3} {
+    set info [dict get $columns $k]
+    set xpk [expr {[dict get $info g] + [dict get $info pk]}]
+    set name xm_${k}ps
+    set list [list [list s 0.29 $wps vdd 1] [list g $lps $wps vp [fet $name]] [list s 0.29 $wps pk 1] \
+        [list g $lps $wps vp [fet $name]] [list s 0.29 $wps vdd 1]]
+    set centres [diffrow p [expr {$yb + $ystarve}] [expr {$xpk - [reachof $list pk]}] $list]
+    lassign $centres xv0 xg0 - xg1 xv1
+    lappend vddlegs $xv0 $xv1
+    lappend vpgates $xg0 $xg1
+    area li [expr {$xpk - 0.085}] [expr {$yt + $fw(xm_${k}p) - 0.1}] [expr {$xpk + 0.085}] [expr {$yb + $ystarve + 0.1}]
+    foreach xv [list $xv0 $xv1] {
+        area li [expr {$xv - 0.085}] [expr {$yb + $yvdd - 0.085}] [expr {$xv + 0.085}] [expr {$yb + $ystarve + 0.1}]
     }
 }
+
+# VP AND VN
+# The starving gates of each kind meet on a poly bar beyond their diffusion, contacted at the west end.
+set xg [tcl::mathfunc::max {*}$vpgates]
+area poly $xtapw [expr {$yb + $yvp - 0.15}] [expr {$xg + $lps / 2.0}] [expr {$yb + $yvp + 0.15}]
+pcont $xtapw [expr {$yb + $yvp}]
+mcon $xtapw [expr {$yb + $yvp}]
+set xg -1e9
+foreach k {1 2 3} {
+    set info [dict get $columns $k]
+    set x [find $info n vn g]
+    set l $len(xm_${k}ns)
+    area poly [expr {$x - $l / 2.0}] [expr {$yb + $yvn}] [expr {$x + $l / 2.0}] [expr {$yb - $fw(xm_${k}ns)}]
+    set xg [expr {max($xg, $x + $l / 2.0)}]
+}
+area poly $xtapw [expr {$yb + $yvn - 0.15}] $xg [expr {$yb + $yvn + 0.15}]
+pcont $xtapw [expr {$yb + $yvn}]
+mcon $xtapw [expr {$yb + $yvn}]
+
+# PRESETS AND ENABLES
+# Each gate runs past the taller diffusion beside it to a contact, offset towards its drain side so that
+# the contact's li stays clear of the source's li. The NMOS presets (en_b) and the buffer's series NMOS
+# (en) have their own lines below the NMOS row, and the PMOS preset and the buffer's parallel PMOS (en)
+# share one above the PMOS row.
+set enb {}
+set enn {}
+set enp {}
+foreach k {1 2 3} {
+    set info [dict get $columns $k]
+    set side [dict get $info side]
+    set r xm_r$k
+    set type [string index $kind($r) 0]
+    set x [find $info $type pre g]
+    set xpc [expr {$x - $side * 0.14}]
+    if {$type eq "n"} {
+        set y [expr {$yb + $yenb}]
+        area poly [expr {$x - $len($r) / 2.0}] $y [expr {$x + $len($r) / 2.0}] [expr {$yb - $fw($r)}]
+        lappend enb $xpc
+    } else {
+        set y [expr {$yb + $yenp}]
+        area poly [expr {$x - $len($r) / 2.0}] [expr {$yt + $fw($r)}] [expr {$x + $len($r) / 2.0}] $y
+        lappend enp $xpc
+    }
+    pcont $xpc $y
+    mcon $xpc $y
+}
+set info [dict get $columns B]
+set x [find $info p pre g]
+set y [expr {$yb + $yenp}]
+area poly [expr {$x - $lbpb / 2.0}] [expr {$yt + $wbpb}] [expr {$x + $lbpb / 2.0}] $y
+pcont [expr {$x + 0.14}] $y
+mcon [expr {$x + 0.14}] $y
+lappend enp [expr {$x + 0.14}]
+set x [find $info n pre g]
+set y [expr {$yb + $yenn}]
+area poly [expr {$x - $lbnb / 2.0}] $y [expr {$x + $lbnb / 2.0}] [expr {$yb - $wbnb}]
+pcont [expr {$x - 0.14}] $y
+mcon [expr {$x - 0.14}] $y
+lappend enn [expr {$x - 0.14}]
 
 # STAGE NODES
-# n1, n2 and lo_b reach the next gate strap along metal 1, and n3 reaches both the buffer and
-# stage 1. n3's return runs in metal 2 over two pitches, so n1 and n2 carry metal 2 of the same
-# length, which keeps the three stage delays equal.
-# The jumpers sit in the lower half of the band and n3's return in the upper half, so the metal 2
-# does not lie over the metal 1.
-set yjump [expr {$ymid - 0.3}]
-set yback [expr {$ymid + 0.3}]
-foreach k {1 2 3 4} {
-    set next [expr {$k + 1}]
-    rect metal1 $xdrain($k) [expr {$yjump - 0.115}] [expr {$xcol($next) + 0.115}] [expr {$yjump + 0.115}]
+# Every node is an li strap, one metal 1 track in the band and the next gate's poly. n1 on track A spans
+# the most columns, so n2 and n3 on track B are lengthened to n1's length, which keeps the three stage
+# delays equal. lo_b takes track A east of n1.
+set nodes {}
+foreach {k track} {1 A 2 B 3 B} {
+    set info [dict get $columns $k]
+    lassign [lindex [find $info n n$k] 0] xn
+    lassign [lindex [find $info p n$k] 0] xp
+    set lift [expr {[string match n* $kind(xm_r$k)] ? 0.19 : 0}]
+    dict lappend nodes n$k [strap $xn $xp $track $lift]
 }
-set span [expr {$xdrain(3) - $xcol(1)}]
-foreach {k y} [list 1 [expr {$ymid + 1.0}] 2 [expr {$ymid - 0.9}]] {
-    via1 $xdrain($k) $y
-    rect metal2 [expr {$xdrain($k) - 0.13}] [expr {$y - 0.07}] [expr {$xdrain($k) + $span + 0.13}] [expr {$y + 0.07}]
+
+# Stage 2's contact sits on its drain side, towards n1's far end. The low jog of its strap leaves room.
+foreach {k net track offset} {2 n1 A 0.13 3 n2 B 0 1 n3 B 0} {
+    set info [dict get $columns $k]
+    dict lappend nodes $net [gatepad [dict get $info g] $len(xm_${k}n) $len(xm_${k}p) $track $offset]
 }
-via1 $xdrain(3) $yback
-via1 $xcol(1) $yback
-rect metal2 [expr {$xcol(1) - 0.13}] [expr {$yback - 0.07}] [expr {$xdrain(3) + 0.13}] [expr {$yback + 0.07}]
+set info [dict get $columns B]
+set xb [dict get $info g]
+dict lappend nodes n3 [gatepad $xb $lbna $lbpa B 0.13]
+lassign [lindex [find $info n lo_b] 0] xn
+lassign [lindex [find $info p lo_b] 0] xp
+dict lappend nodes lo_b [strap $xn $xp A]
+set xo [find $info n out g]
+dict lappend nodes lo_b [gatepad $xo $lon $lop A -0.13]
+
+set longest 0
+foreach net {n1 n2 n3} {
+    set xs [dict get $nodes $net]
+    set longest [expr {max($longest, [tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs])}]
+}
+foreach {net grow track} {n1 -1 A n2 -1 B n3 1 B lo_b 0 A} {
+    set xs [dict get $nodes $net]
+    set lo [tcl::mathfunc::min {*}$xs]
+    set hi [tcl::mathfunc::max {*}$xs]
+    if {$grow < 0} {set lo [expr {$hi - $longest}]}
+    if {$grow > 0} {set hi [expr {$lo + $longest}]}
+    set y [expr {$yb + ($track eq "A" ? $trackA : $trackB)}]
+    rect metal1 [expr {$lo - 0.145}] [expr {$y - 0.07}] [expr {$hi + 0.145}] [expr {$y + 0.07}]
+}
 
 # LO OUTPUT
-set xedge [expr {$xlast + $p + 1.5}]
-via1 $xdrain(5) $ymid
-rect metal2 [expr {$xdrain(5) - 0.13}] [expr {$ymid - 0.15}] $xedge [expr {$ymid + 0.15}]
+# lo leaves on metal 2 at the east edge, which faces the mixer.
+lassign [lindex [find $info n lo] 0] xn
+lassign [lindex [find $info p lo] 0] xp
+strap $xn $xp ""
+set ylo [expr {$yt + $wop / 2.0}]
+mcon $xp $ylo vert
+via1 $xp $ylo
+set xedge [expr {$xtape + 1.0}]
+rect metal2 [expr {$xp - 0.13}] [expr {$ylo - 0.15}] $xedge [expr {$ylo + 0.15}]
 
-# CORE TAPS AND RAILS
-set ytop [expr {$yvp - 0.6}]
-set ybot [expr {$yvn + 0.6}]
-foreach xt [list [expr {$xc0 - 1.4}] [expr {$xlast + $p - 0.2}]] {
-    foreach {type y0 y1 yrail} [list n [expr {$yPd + 0.5}] [expr {$yvp - 0.8}] $yvdd p [expr {$yvn + 0.8}] [expr {$yNtop - 0.6}] $yvss] {
-        rect [expr {$type eq "n" ? "nsc" : "psc"}] [expr {$xt - 0.085}] $y0 [expr {$xt + 0.085}] $y1
-        rect li [expr {$xt - 0.085}] [expr {$y0 - 0.08}] [expr {$xt + 0.085}] [expr {$y1 + 0.08}]
-        rect [expr {$type eq "n" ? "nsd" : "psd"}] [expr {$xt - 0.125}] [expr {$y0 - 0.12}] [expr {$xt + 0.125}] [expr {$y1 + 0.12}]
-        box [um [expr {$xt - 0.085}]] [um $y0] [um [expr {$xt + 0.085}]] [um $y1]
-        sky130::mcon_draw vert
-        rect metal1 [expr {$xt - 0.115}] $y0 [expr {$xt + 0.115}] $y1
-        via1 $xt $yrail
+# SUPPLIES
+# Source strips reach the vdd line above the PMOS row, or the substrate tap strip below the NMOS row, in
+# li. Legs that come within 0.45 um of each other share one li landing.
+foreach info $order {
+    foreach item [find $info p vdd] {
+        lassign $item x h
+        area li [expr {$x - 0.085}] [expr {$yt + $h - 0.1}] [expr {$x + 0.085}] [expr {$yb + $yvdd + 0.085}]
+        lappend vddlegs $x
+    }
+    foreach item [find $info n vss] {
+        lassign $item x h
+        area li [expr {$x - 0.085}] [expr {$yb + $yvss}] [expr {$x + 0.085}] [expr {$yb - $h + 0.1}]
     }
 }
-set xl [expr {$xc0 - 2.2}]
-set xr [expr {$xlast + $p - 0.2}]
-foreach {net y} [list vdd $yvdd vss $yvss] {
-    rect metal2 $xl [expr {$y - 0.15}] [expr {$xr + 0.13}] [expr {$y + 0.15}]
-    leave $net [expr {$xl + 0.13}] $y
+set vddlegs [lsort -real $vddlegs]
+set group [list [lindex $vddlegs 0]]
+foreach x [concat [lrange $vddlegs 1 end] 1e9] {
+    if {$x - [lindex $group end] < 0.45} {
+        lappend group $x
+        continue
+    }
+    set y [expr {$yb + $yvdd}]
+    area li [expr {[lindex $group 0] - 0.085}] [expr {$y - 0.085}] [expr {[lindex $group end] + 0.085}] [expr {$y + 0.085}]
+    set last -1e9
+    foreach xv $group {
+        if {$xv - $last >= 0.36} {
+            mcon $xv $y
+            set last $xv
+        }
+    }
+    set group [list $x]
 }
-rect nwell [expr {$xc0 - 2.05}] [expr {$yPd - 0.5}] [expr {$xr + 0.65}] [expr {$yvp + 0.2}]
+
+# CORE TAPS
+# n-tap columns at both ends of the PMOS side, and one p-tap strip along the bottom that carries vss.
+tapcol n $xtapw [expr {$yt + 0.3}] [expr {$yb + $ystarve + $wps - 0.3}]
+tapcol n $xtape [expr {$yt + 0.3}] [expr {$yb + $yvdd + 0.3}]
+foreach x [list $xtapw $xtape] {mcon $x [expr {$yb + $yvdd}]}
+set y [expr {$yb + $yvss}]
+rect psc [expr {$xtapw - 0.3}] [expr {$y - 0.085}] $xtape [expr {$y + 0.085}]
+rect li [expr {$xtapw - 0.38}] [expr {$y - 0.085}] [expr {$xtape + 0.08}] [expr {$y + 0.085}]
+rect psd [expr {$xtapw - 0.34}] [expr {$y - 0.205}] [expr {$xtape + 0.04}] [expr {$y + 0.205}]
+box [um [expr {$xtapw - 0.3}]] [um [expr {$y - 0.085}]] [um $xtape] [um [expr {$y + 0.085}]]
+sky130::mcon_draw
+rect nwell [expr {$xtapw - 0.5}] [expr {$yt - 0.18}] [expr {$xtape + 0.5}] [expr {$yb + $yvp + 0.45}]
+
+# CORE EXITS
+# Each line runs west in metal 1 to a via stack at one column, and a metal 4 line takes it to its spine.
+foreach {net y xend} [list \
+    en   $yenp [tcl::mathfunc::max {*}$enp] \
+    vdd  $yvdd $xtape \
+    vp   $yvp  $xtapw \
+    en_b $yenb [tcl::mathfunc::max {*}$enb] \
+    en   $yenn [tcl::mathfunc::max {*}$enn] \
+    vn   $yvn  $xtapw \
+    vss  $yvss $xtapw] {
+    set y [expr {$yb + $y}]
+    rect metal1 [expr {$xexit - 0.18}] [expr {$y - 0.115}] $xend [expr {$y + 0.115}]
+    leave $net $xexit $y
+}
+set coretop [expr {$yb + $yvp + 0.45}]
+
+# DAC ARRAY
+# Rows of unit fingers, each with a dummy at both ends that has every terminal on vdd. Odd rows are
+# flipped, so two rows share each channel, and a tap strip in li runs along each gate channel between the
+# end tap columns. Odd rows sit half a pitch east, so that the wires of two rows never meet on one column
+# of a shared channel. The shift keeps every mirrored pair's centroid on the array's centre.
+set pitch [expr {$lunit + 1.0}]
+set reachtap [expr {$lunit / 2.0 + 0.29 + 0.5}]
+set y [expr {max($topA + 0.8, $coretop + 1.0)}]
+for {set r 0} {$r < $dacrows} {incr r 2} {
+    set top [channel D$r $y 0.6 {vdd vpr vn s0 s1 s2 s3 s4}]
+    set ybot($r) [expr {$top + 0.9}]
+    set top [channel G$r [expr {$ybot($r) + $wunit + 1.1}] 0.6 {vpr vdd}]
+    set ytap($r) [expr {$top + 0.7}]
+    set ybot([expr {$r + 1}]) [expr {$ytap($r) + 0.95}]
+    set y [expr {$ybot([expr {$r + 1}]) + $wunit + 0.9}]
+}
+if {$dacrows % 2 == 0} {channel D$dacrows $y 0.6 {vdd vpr vn s0 s1 s2 s3 s4}}
+set i 0
+for {set r 0} {$r < $dacrows} {incr r} {
+    set flip [expr {$r % 2}]
+    set names [list xdum]
+    for {set c 0} {$c < $daccolumns} {incr c} {lappend names $cell([expr {$r * $daccolumns + $c}])}
+    lappend names xdum
+    set x [expr {$x0 + $flip * $pitch / 2.0}]
+    foreach name $names {
+        switch -glob $name {
+            xdum    {set nets {vdd vdd vdd}}
+            xm_fix  {set nets {vpr vn vdd}}
+            xm_refd {set nets {vpr vpr vdd}}
+            xm_leg* {set nets [list vpr vn s[string index $name end]]}
+        }
+        dev xdac[incr i] $kind(xm_fix) $wunit $lunit $x $ybot($r) {*}$nets G[expr {$r - $flip}] D[expr {$r + $flip}] $flip
+        set x [expr {$x + $pitch}]
+    }
+}
+set xdw [expr {$x0 - $reachtap}]
+set xde [expr {$x0 + ($daccolumns + 1.5) * $pitch + $reachtap}]
+for {set r 0} {$r < $dacrows} {incr r 2} {
+    set ytop [expr {$r + 1 < $dacrows ? $ybot([expr {$r + 1}]) + $wunit : $ytap($r) + 0.085}]
+    foreach x [list $xdw $xde] {tap n $x $ybot($r) [expr {$ytop - $ybot($r)}] D$r vdd}
+    set y $ytap($r)
+    rect nsc [expr {$xdw - 0.085}] [expr {$y - 0.085}] [expr {$xde + 0.085}] [expr {$y + 0.085}]
+    rect li [expr {$xdw - 0.085}] [expr {$y - 0.085}] [expr {$xde + 0.085}] [expr {$y + 0.085}]
+    rect nsd [expr {$xdw - 0.125}] [expr {$y - 0.205}] [expr {$xde + 0.125}] [expr {$y + 0.205}]
+}
+rect nwell [expr {$xdw - 0.65}] [expr {$ybot(0) - 0.45}] [expr {$xde + 0.65}] [expr {$ytop + 0.45}]
+if {$xde + 0.65 > $xedge} {error "the DAC array reaches past the LO edge"}
 
 # WIRING
 finish $spines
@@ -661,7 +947,7 @@ set i 0
 foreach {net channel} {en A trim4 A trim3 A trim2 A trim1 A trim0 A vbn Bl lo - vdd Bu vss C} {
     if {$net eq "lo"} {
         set x [expr {$xedge - 0.15}]
-        set y $ymid
+        set y $ylo
     } else {
         set y [track $channel $net]
         set x [tcl::mathfunc::min {*}$spans($channel,$net)]

@@ -129,7 +129,9 @@ proc reach {type} {return [expr {[string match p* $type] ? 0.32 : 0.275}]}
 # has its gate contact below the diffusion
 proc finger {name type w l x ybot {flip 0}} {
     box 0um 0um 0um 0um
-    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf 1 guard 0 topc 1 botc 0
+    # A long gate is contacted over a third of its length, which keeps its pad small.
+    set cover [expr {$l > 1.0 ? 30 : 100}]
+    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf 1 guard 0 topc 1 botc 0 polycov $cover
     select cell $name
     set width [magic::i2u [box width]]
     set height [magic::i2u [box height]]
@@ -146,19 +148,27 @@ proc finger {name type w l x ybot {flip 0}} {
 }
 
 # A finger wired to its channels; a flipped finger has its gate channel below and its source and
-# drain channel above
-proc dev {name type w l x ybot gate left right gch sch {flip 0}} {
+# drain channel above. A diode finger or a dummy (tie) joins its left terminal to its own gate contact in
+# metal 1, and a dummy's gate then needs no track.
+proc dev {name type w l x ybot gate left right gch sch {flip 0} {tie 0}} {
     finger $name $type $w $l $x $ybot $flip
     set s [strip $l]
     if {$flip} {
         set ygate [expr {$ybot - [reach $type]}]
         set yterm [expr {$ybot + $w}]
+        set yedge [expr {$ybot + 0.1}]
     } else {
         set ygate [expr {$ybot + $w + [reach $type]}]
         set yterm $ybot
+        set yedge [expr {$ybot + $w - 0.1}]
     }
-    drop $gch $gate $x $ygate 0
-    drop $sch $left [expr {$x - $s}] $yterm -1
+    if {!$tie || $gate ne "vdd"} {drop $gch $gate $x $ygate 0}
+    if {$tie} {
+        set xl [expr {$x - $s}]
+        area metal1 [expr {$xl - 0.115}] $yedge [expr {$xl + 0.115}] [expr {$ygate + ($flip ? -0.115 : 0.115)}]
+        area metal1 [expr {$xl - 0.115}] [expr {$ygate - 0.115}] $x [expr {$ygate + 0.115}]
+    }
+    if {!$tie || $gate eq "vdd"} {drop $sch $left [expr {$x - $s}] $yterm -1}
     drop $sch $right [expr {$x + $s}] $yterm 1
 }
 
@@ -244,7 +254,7 @@ proc finish {spines} {
 # Kick capacitor centred at x; its top plate (m4) comes up through via3 and via2 to its track,
 # and its bottom plate (m3) goes straight up to its own track
 proc kick {name x yc side top bottom} {
-    global spans
+    global spans risers
     set wc [expr {$side + 1.86}]
     set hc [expr {$side + 0.4}]
     box [um [expr {$x - $wc / 2.0}]] [um [expr {$yc - $hc / 2.0}]] [um [expr {$x - $wc / 2.0}]] [um [expr {$yc - $hc / 2.0}]]
@@ -253,6 +263,7 @@ proc kick {name x yc side top bottom} {
     # 1.8 um above it.
     set xt [expr {$x - 0.73 - $side / 4.0}]
     set xb [expr {$x + $wc / 2.0 - 0.5}]
+    lappend risers $xt $xb
     set ytop [expr {$yc + $hc / 2.0 + 1.8}]
     rect metal4 [expr {$xt - 0.3}] [expr {$yc + $side / 2.0 - 1.5}] [expr {$xt + 0.3}] [expr {$ytop + 0.3}]
     via3 $xt $ytop
@@ -348,7 +359,7 @@ load wurx_ring -force
 # is the centre. The pairs are filled from the centre outwards with every group spread evenly over them.
 # A group with an odd count takes the centre cell, which an odd number of rows and columns provides.
 set groups {xm_fix xm_refd xm_leg0 xm_leg1 xm_leg2 xm_leg3 xm_leg4}
-set dacrows 3
+set dacrows 5
 set wunit $fw(xm_fix)
 set lunit $len(xm_fix)
 set units 0
@@ -366,6 +377,10 @@ foreach name $groups {
 set daccolumns [expr {($units + $dacrows - 1) / $dacrows}]
 if {[llength $odd] % 2 && $dacrows % 2 && $daccolumns % 2 == 0} {incr daccolumns}
 set cells [expr {$dacrows * $daccolumns}]
+set pitch [expr {$lunit + 1.0}]
+set reachtap [expr {$lunit / 2.0 + 0.29 + 0.5}]
+set xdw [expr {2.0 - $reachtap}]
+set xde [expr {2.0 + ($daccolumns + 1.5) * $pitch + $reachtap}]
 set pairs {}
 for {set r 0} {$r < $dacrows} {incr r} {
     for {set c 0} {$c < $daccolumns} {incr c} {
@@ -456,6 +471,7 @@ tap n $xP $yP 3.5 Bu vdd
 rect nwell [expr {$x0 - 1.95}] [expr {$yP - 0.45}] [expr {$xP + 0.65}] [expr {$yP + 4.4}]
 
 # KICK CAPACITORS
+set risers {}
 set x $x0
 foreach {name top bottom side} $kicks {
     set x [expr {$x + ($side + 1.86) / 2.0}]
@@ -465,11 +481,15 @@ foreach {name top bottom side} $kicks {
 
 # SPINES
 # Every net that meets more than one channel, or leaves the ring core, gets a metal 3 spine between
-# the rows and the core.
+# the rows and the core. The spines stand right after the rows to keep the channels short, and skip
+# the places where a kick capacitor's metal 3 riser comes up to channel C.
 set netlist {vss vdd en en_b vpr vp vn trim0 trim1 trim2 trim3 trim4 trim0_b trim1_b trim2_b trim3_b trim4_b s0 s1 s2 s3 s4}
-set xs [expr {max($xN, $xP, $x) + 1.6}]
+set xs [expr {max($xN, $xP) + 1.6}]
 set spines {}
 foreach net $netlist {
+    while {[llength [lmap xr $risers {if {abs($xr - $xs) < 0.85} {set xr} else continue}]]} {
+        set xs [expr {$xs + 0.8}]
+    }
     dict set spines $net $xs
     set xs [expr {$xs + 0.8}]
 }
@@ -674,7 +694,7 @@ foreach info $order {
 }
 set xtapw [expr {$west - 0.6}]
 set xexit [expr {$xtapw - 1.0}]
-set xcore [expr {$xs + 1.6 - $xexit}]
+set xcore [expr {max($xs + 1.6 - $xexit, $xde + 0.65 - $east)}]
 set yb [expr {$yN + 2.0}]
 set yt [expr {$yb + $H}]
 set xtape [expr {$xcore + $east + 0.6}]
@@ -892,22 +912,21 @@ foreach {net y xend} [list \
 set coretop [expr {$yb + $yvp + 0.45}]
 
 # DAC ARRAY
-# Rows of unit fingers, each with a dummy at both ends that has every terminal on vdd. Odd rows are
+# Rows of unit fingers, each with a dummy at both ends that has every terminal on vdd. The gate channels
+# carry vpr alone, with nothing beside it but the tap strip. Odd rows are
 # flipped, so two rows share each channel, and a tap strip in li runs along each gate channel between the
 # end tap columns. Odd rows sit half a pitch east, so that the wires of two rows never meet on one column
 # of a shared channel. The shift keeps every mirrored pair's centroid on the array's centre.
-set pitch [expr {$lunit + 1.0}]
-set reachtap [expr {$lunit / 2.0 + 0.29 + 0.5}]
 set y [expr {max($topA + 0.8, $coretop + 1.0)}]
 for {set r 0} {$r < $dacrows} {incr r 2} {
-    set top [channel D$r $y 0.6 {vdd vpr vn s0 s1 s2 s3 s4}]
+    set top [channel D$r $y 0.6 {vdd vn s0 s1 s2 s3 s4}]
     set ybot($r) [expr {$top + 0.9}]
-    set top [channel G$r [expr {$ybot($r) + $wunit + 1.1}] 0.6 {vpr vdd}]
+    set top [channel G$r [expr {$ybot($r) + $wunit + 1.1}] 0.6 {vpr}]
     set ytap($r) [expr {$top + 0.7}]
     set ybot([expr {$r + 1}]) [expr {$ytap($r) + 0.95}]
     set y [expr {$ybot([expr {$r + 1}]) + $wunit + 0.9}]
 }
-if {$dacrows % 2 == 0} {channel D$dacrows $y 0.6 {vdd vpr vn s0 s1 s2 s3 s4}}
+if {$dacrows % 2 == 0} {channel D$dacrows $y 0.6 {vdd vn s0 s1 s2 s3 s4}}
 set i 0
 for {set r 0} {$r < $dacrows} {incr r} {
     set flip [expr {$r % 2}]
@@ -922,12 +941,11 @@ for {set r 0} {$r < $dacrows} {incr r} {
             xm_refd {set nets {vpr vpr vdd}}
             xm_leg* {set nets [list vpr vn s[string index $name end]]}
         }
-        dev xdac[incr i] $kind(xm_fix) $wunit $lunit $x $ybot($r) {*}$nets G[expr {$r - $flip}] D[expr {$r + $flip}] $flip
+        dev xdac[incr i] $kind(xm_fix) $wunit $lunit $x $ybot($r) {*}$nets G[expr {$r - $flip}] D[expr {$r + $flip}] $flip \
+            [expr {$name in {xm_refd xdum}}]
         set x [expr {$x + $pitch}]
     }
 }
-set xdw [expr {$x0 - $reachtap}]
-set xde [expr {$x0 + ($daccolumns + 1.5) * $pitch + $reachtap}]
 for {set r 0} {$r < $dacrows} {incr r 2} {
     set ytop [expr {$r + 1 < $dacrows ? $ybot([expr {$r + 1}]) + $wunit : $ytap($r) + 0.085}]
     foreach x [list $xdw $xde] {tap n $x $ybot($r) [expr {$ytop - $ybot($r)}] D$r vdd}

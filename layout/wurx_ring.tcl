@@ -115,12 +115,8 @@ proc drop {channel net x yterm side} {
     lappend spans($channel,$net) $xv
 }
 
-# Half the diffusion width of a finger and the offset of its source and drain strips
-proc half {l} {return [expr {$l / 2.0 + 0.29}]}
+# Offset of a finger's source and drain strips from its gate centre
 proc strip {l} {return [expr {$l / 2.0 + 0.145}]}
-
-# Half the width of the metal 1 pad on a gate contact
-proc pad {l} {return [expr {max($l / 2.0 - 0.02, 0.145)}]}
 
 # Gate pad centre beyond the diffusion edge
 proc reach {type} {return [expr {[string match p* $type] ? 0.32 : 0.275}]}

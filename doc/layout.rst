@@ -85,23 +85,40 @@ The chain's slicer bench on the extracted slicer gives the threshold over input 
 Ring
 ----
 
-The ring oscillator, wurx_ring, is drawn by layout/wurx_ring.tcl. Every device's width, length and finger count sits in one table at the top of the script, so a new schematic size is a table edit. The block is 95.2 um by 57.4 um (5461.6 um2 bounding box).
+The ring oscillator, wurx_ring, is drawn by layout/wurx_ring.tcl. Every device's width, length and finger count sits in one table at the top of the script, so a new schematic size is a table edit. The block is 56.5 um by 83.5 um (4716 um2 bounding box).
 
 .. image:: wurx_ring.png
 
 The block is placed as follows:
 
-- The three kick capacitors (MIM, 7, 10 and 6 um) sit along the bottom edge, top plate up through via3 as in the sample-and-hold.
+- The three kick capacitors (MIM, 13, 18 and 8 um) sit along the bottom edge, top plate up through via3 as in the sample-and-hold.
 - Above them are an NMOS row and a PMOS row in the baseline plan. They hold the enable and trim inverters, the five trim switches, the reference mirror units with their drain switch, the starving diodes and the off devices.
-- The DAC is one row of unit fingers (pfet_01v8, 0.5 um by 0.25 um) along the top edge. It holds the 25 reference diode units, the 16 fixed units and the legs of 1, 2, 4, 8 and 16 units, with a dummy at each end. Each group is spread evenly over one half of the row and mirrored into the other, so every centroid lies on the row's centre. Only leg 0 and one diode unit, whose counts are odd, sit side by side at the centre. A tap strip runs above the gates because the row is longer than the latch-up distance.
-- The ring core is on the right. It holds the three stages in ring order, then the NAND column of the LO buffer and its output inverter. lo leaves on metal 2 at the right (east) edge, which is the edge that faces the mixer.
-- Metal 3 spines between the rows and the core join the channels. The core's bias, supply and enable nets reach the spines on metal 4.
+- The metal 3 spines stand right after the two rows, which keeps the channels short. They skip the places where a kick capacitor's riser comes up to channel C.
+- The ring core is on the east side, beside the spines. It holds the three stages and the LO buffer. lo leaves on metal 2 at the east edge, which is the edge that faces the mixer. The core's supply, bias and enable lines reach the spines on metal 4.
+- The DAC is an array of unit fingers (pfet_01v8, 0.5 um by 2 um) across the top, five rows of 15 cells with a dummy at each row end.
 
-Each core column is built like an inverter. The input pair (pfet_01v8_lvt above nfet_01v8_lvt) has its gate contacts facing each other across a 1 um band, joined by a metal 1 gate strap. The drain strap runs beside the pair, and the preset device sits next to it. The starving PMOS stands above the pair and the starving NMOS below, each on the pair's source strip, so every stage's starving mirror lies beside the others and the diodes' gates run along one metal 1 line (vp at the top, vn at the bottom).
+DAC array
+~~~~~~~~~
 
-A stage node runs from its drain strap along metal 1 in the band to the next column's gate strap. n3 also goes back to stage 1 along 5.9 um of metal 2, so n1 and n2 each carry a metal 2 track of the same length from their own drain straps. That keeps the three stage delays equal. n3 carries the NAND's gates as well, as in the schematic.
+The array holds the 12 reference diode units, the 24 fixed units and the legs of 1, 2, 4, 8 and 16 units, 67 in all, with 8 spare cells filled by dummies. Every cell has a partner mirrored through the array's centre that holds the same group, so every group's centroid is the centre. The pairs are filled from the centre outwards with each group spread evenly over them, and leg 0, the only group of odd count, takes the centre cell. Odd rows are flipped, so two rows share each channel, and sit half a pitch east, so that the wires of two rows never meet on one column of a shared channel. The shift keeps each pair's centroid on the centre.
 
-Wiring capacitance from Magic's extraction at commit d4fd540 (`signoff extract signoff/wurx_ring.toml wurx_ring`), summed over every capacitor that touches the net, coupling included:
+Each diode unit's drain is tied to its own gate contact in metal 1, and each dummy's gate to its own source. The gate channels then carry vpr alone, and the source and drain channels carry no vpr. A tap strip in li runs along each gate channel between the tap columns at the row ends.
+
+Ring core
+~~~~~~~~~
+
+The core is painted rather than built from the generator, so that devices can share diffusion. An NMOS row and a PMOS row face each other across a 1.25 um band that holds every gate contact and the stage nodes. West to east the columns are stage 2, stage 3, stage 1 (mirrored, drains facing west), the buffer's NAND and the output inverter, at gate pitches of 2.17, 1.60, 1.92 and 0.90 um.
+
+- Each column's PMOS and NMOS inputs share one poly gate, contacted in the band.
+- An li strap joins each column's drains. It jogs at the foot of the band, so only the PMOS drain's leg crosses the band, 0.36 um clear of the input poly.
+- The starving NMOS shares its source diffusion with the input NMOS. The 0.415 um between the two gates keeps the lvt implant clear of the starving device.
+- Each preset shares its input's drain diffusion. Stage 3's and stage 1's presets also share their vss strip.
+- The starving PMOS (two 16 um fingers, sources outwards) stands above the PMOS row, with its middle strip on the input's source contact.
+- The starving gates meet on poly bars beyond their diffusion (vp above, vn below), and the supplies run in metal 1 above the PMOS row and along a substrate tap strip below the NMOS row.
+
+The folded order puts stage 1 and the buffer both east of stage 3, so n3 reaches its two loads without turning back, and only n1 runs back over two columns. Every stage node is an li strap, one metal 1 track in the band and the next gate's poly. n1 runs on a track low in the band and n2 and n3 on one high in the band, 0.4 um apart. n2 and n3 are lengthened to n1's 3.1 um of metal 1, so the three nodes carry the same length on the same layers. n3 carries the NAND's gate as well, as in the schematic.
+
+Wiring capacitance from Magic's extraction at commit d93ea87 (`signoff extract signoff/wurx_ring.toml wurx_ring`), summed over every capacitor that touches the net, coupling included:
 
 .. list-table::
    :header-rows: 1
@@ -109,19 +126,30 @@ Wiring capacitance from Magic's extraction at commit d4fd540 (`signoff extract s
    * - Net
      - Wiring (fF)
    * - n1
-     - 2.60
+     - 1.60
    * - n2
-     - 2.56
+     - 1.45
    * - n3
-     - 3.18
+     - 1.78
    * - lo_b
-     - 1.61
+     - 0.90
    * - lo
-     - 1.43
+     - 0.73
+   * - vpr
+     - 106.5
+   * - vn
+     - 85.0
+   * - vp
+     - 58.8
 
-About 1.6 fF of each stage node is the drain and gate straps, the jumper and the fingers' own contact metal. The rest is the equal-length metal 2. This is more than twice the 1 fF per node that the ring's redesign allows, and it costs the ring about half its frequency (see the design failures).
+About 0.14 fF of each stage node is the coupling from the next stage's input gate to its own drain. n1 carries more than n2 because its track crosses stage 2's and stage 3's drain legs and stage 3's gate, and because stage 3's and stage 1's drains face each other across the shared vss strip (0.13 fF between n1 and n3). The NAND's gate and the 2 um of track to it add about 0.3 fF to n3.
 
-The ring's own configuration, signoff/wurx_ring.toml, holds two rows on the block alone (benches/ring_lo.sp, code 16, lo loaded with 15 fF, bias from wurx_bias). Its fault leaves out the via that lands n3's return on stage 1, and LVS catches it. `signoff run signoff/wurx_ring.toml` at commit d4fd540 passes DRC, LVS, extraction, both rows and the fault. The bench takes 2.2 to 2.5 s of CPU at each corner.
+The bias nets carry their wiring into the start-up kicks. On the extraction the LO's first full-swing cycle at tt comes 19.8 ns after en, against 3.3 ns on the schematic.
+
+Results
+~~~~~~~
+
+The ring's own configuration, signoff/wurx_ring.toml, holds two rows on the block alone (benches/ring_lo.sp, code 16, lo loaded with 15 fF, bias from wurx_bias). The code-16 limits lie about 15% beyond what the extracted ring holds at the corners, so a drawing that moves the ring by a third fails. Its fault leaves out n1's metal 1 track, and LVS catches it. `signoff run signoff/wurx_ring.toml` at commit d93ea87 passes DRC, LVS, extraction, both rows and the fault. The bench takes 2.3 to 2.7 s of CPU at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -130,16 +158,16 @@ The ring's own configuration, signoff/wurx_ring.toml, holds two rows on the bloc
      - tt
      - ss_cold
      - ff_hot
-   * - LO at code 16 (150 to 700 MHz)
-     - 247.2 MHz
-     - 177.2 MHz
-     - 289.9 MHz
+   * - LO at code 16 (320 to 550 MHz)
+     - 454.4 MHz
+     - 376.5 MHz
+     - 478.3 MHz
    * - LO swing at code 16 (at least 1.1 V)
-     - 1.437 V
-     - 1.356 V
-     - 1.521 V
+     - 1.453 V
+     - 1.367 V
+     - 1.532 V
 
-The chain's trim and start-up benches on the extracted ring at commit d4fd540 (`signoff sim signoff/wurx.toml trim --corner ss_cold`, the same at ff_hot, and `signoff sim signoff/wurx.toml startup --corner tt`), beside the schematic (`--schematic`), give the figures below. No code of the extracted ring reaches the band at either corner.
+The chain's trim bench on the extracted ring at commit d93ea87 (`signoff sim signoff/wurx.toml trim --corner ss_cold`, the same at ff_hot), beside the schematic (`--schematic`), gives the figures below. The ring is sized for its drawn wiring, so its schematic runs fast and misses the band at ff_hot and 0 C. The start-up figures above come from `signoff sim signoff/wurx.toml startup --corner tt` at the same commit, with and without `--schematic`.
 
 .. list-table::
    :header-rows: 1
@@ -153,31 +181,31 @@ The chain's trim and start-up benches on the extracted ring at commit d4fd540 (`
      - LO span, schematic (MHz)
    * - ss_cold
      - 0 C
-     - 0
-     - codes 0 to 3 below 167, up to 199.9
-     - 153.4 (from a stopped read)
-     - 9
-     - 272.1 to 377.3
+     - 17
+     - 288.5 to 407.8
+     - 11.2
+     - 7
+     - 396.6 to 537.9
    * - ss_cold
      - 70 C
-     - 0
-     - 147.7 to 214.3
-     - 4.6
-     - 14
-     - 288.6 to 385.8
+     - 23
+     - 323.3 to 432.0
+     - 6.2
+     - 7
+     - 396.7 to 530.9
    * - ff_hot
      - 0 C
+     - 10
+     - 369.7 to 575.9
+     - 8.3
      - 0
-     - 189.7 to 342.2
-     - 6.2
-     - 6
-     - 381.8 to 628.4
+     - 445.4 to 713.4
    * - ff_hot
      - 70 C
-     - 0
-     - 187.9 to 357.5
-     - 8.0
-     - 6
-     - 376.0 to 634.4
+     - 9
+     - 349.4 to 575.7
+     - 9.3
+     - 2
+     - 421.3 to 693.3
 
-The trim bench reads 0 MHz for a ring slower than 167 MHz, so the 153.4 MHz step at ss_cold and 0 C is the edge of that window and not a true step. The LO's first full-swing cycle at tt comes 33.7 ns after en on the extraction, against 2.4 ns on the schematic, because the bias nodes carry their wiring (vn 87 fF, vpr 110 fF, vp 46 fF) and the kicks move them less.
+At ss_cold and 0 C the low codes are still settling in the read window, because the bias nets' wiring weakens the kicks. Their steps are uneven (2.3 to 11.2 MHz, the largest between codes 0 and 1), where at 70 C no step exceeds 6.2 MHz.

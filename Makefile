@@ -80,8 +80,10 @@ LAYOUT_CELLS := wurx_envdet wurx_sh wurx_slicer wurx_ring
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds) $(LAYOUT_CELLS:%=build/merged/%.spice)
 
+# Magic exits 0 on a script error, so an old GDS is removed first and never passes for the new one
 build/layout/%.gds: layout/%.tcl
 	mkdir -p $(@D)
+	rm -f $@
 	cd $(@D) && OUT=. $(MAGIC) $(abspath $<) > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	test -s $@
 

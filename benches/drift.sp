@@ -45,14 +45,6 @@ crf rf_in 0 1p
 rrf rf_in 0 100meg ; DC path for the operating point
 cw_lo lo 0 10f ; wire from ring to the two mixer LO gates
 
-* STAGE WIRING
-* Drawn wiring that the ring's schematic lacks, 1.5 fF on n1 and n2 and 2 fF on n3, which also runs to the
-* LO buffer. wire=2 checks the margin. Remove these once the ring's layout is extracted.
-.param wire=1
-cw_n1 xring.n1 0 {1.5e-15*wire}
-cw_n2 xring.n2 0 {1.5e-15*wire}
-cw_n3 xring.n3 0 {2e-15*wire}
-
 * STEP GRID
 * The starving bias settles at the simulator's own step, which reads the fastest codes up to 3% slow.
 * From t_meas on, breakpoints every 40 ps hold the step below 40 ps, which reads within 0.02% of a 5 ps run.

@@ -33,14 +33,6 @@ crf rf_in 0 1p
 rrf rf_in 0 100meg ; DC path for the operating point
 cw_lo lo 0 5f ; wire from ring to the two mixer LO gates
 
-* STAGE WIRING
-* Drawn wiring that the ring's schematic lacks, 1.5 fF on n1 and n2 and 2 fF on n3, which also runs to the
-* LO buffer. wire=2 checks the margin. Remove these once the ring's layout is extracted.
-.param wire=1
-cw_n1 xring.n1 0 {1.5e-15*wire}
-cw_n2 xring.n2 0 {1.5e-15*wire}
-cw_n3 xring.n3 0 {2e-15*wire}
-
 .control
 set num_threads=1
 save v(lo) v(en) v(vdd) i(vsup) i(vmeter)

@@ -38,13 +38,6 @@ crf rf_in 0 1p
 rrf rf_in 0 100meg ; DC path for the operating point
 cw_lo lo 0 10f ; wire from ring to the two mixer LO gates
 
-* STAGE WIRING
-* As in the trim testbench. Remove these once the ring's layout is extracted.
-.param wire=1
-cw_n1 xring.n1 0 {1.5e-15*wire}
-cw_n2 xring.n2 0 {1.5e-15*wire}
-cw_n3 xring.n3 0 {2e-15*wire}
-
 * START FROM THE SETTLED BIAS
 * en is held high, so each transient starts from the operating point. The preset pattern is forced only
 * while that point is found, and starts the ring on the first step.

@@ -1,4 +1,4 @@
-"""Chain model benches: block runs and fit ('fit'), then the model against the RTL and against transistors ('model')."""
+"""Chain model benches: block runs and fit ('fit'), then the model against the RTL, its bit-error curve and the transistors ('model')."""
 import argparse
 import math
 import pathlib
@@ -30,7 +30,13 @@ SETTLED_DB = 0.2
 CARRIER_STEP = 14e-12
 STREAM_DBM = -52.0
 STREAM_BITS = 10000
-FAILED = 99.0  # read as the figure of a step that cannot be compared
+FAILED = 99.0  # read as the figure of a step or a level that cannot be compared
+
+# BIT-ERROR CURVE
+BER_LEVELS_DBM = tuple(range(-75, -54))
+BER_BITS = 10000
+BER_TARGET = 1e-3
+OFFSET_SIGMAS = 3.0
 
 
 def tick_time(tick):
@@ -123,6 +129,48 @@ def step_error_db(model_steps, transistor_steps):
     return worst
 
 
+# CROSSING LEVEL
+class CurveError(ValueError):
+    pass
+
+
+def level_name(p_dbm):
+    if p_dbm != int(p_dbm):
+        raise CurveError(f"{p_dbm} dBm is not a whole dBm")
+    return f"{'m' if p_dbm < 0 else 'p'}{abs(int(p_dbm))}"
+
+
+def crossing_dbm(levels_dbm, errors, bits, target=BER_TARGET):
+    """Level where the error rate falls through target, log10 of the rate interpolated.
+
+    The crossing is read between the strongest level whose rate is above target and the level just
+    above it, so a curve that dips and rises again is read at its last rise. A level with no error
+    counts as one error: log10 stays finite, and the crossing can only move up, towards the
+    stronger level.
+    """
+    levels = [float(level) for level in levels_dbm]
+    counts = [float(count) for count in errors]
+    if len(levels) != len(counts) or len(levels) < 2:
+        raise CurveError("a curve needs an error count for each of at least two levels")
+    if not (isinstance(bits, int) and bits * target >= 1):
+        raise CurveError(f"{bits} bits a level cannot resolve a rate of {target:g}")
+    for level, count in zip(levels, counts):
+        if not math.isfinite(level) or not (count == int(count) and 0 <= count <= bits):
+            raise CurveError(f"{count:g} errors of {bits} at {level:g} dBm")
+    if len(set(levels)) != len(levels):
+        raise CurveError("a level appears twice in the curve")
+    points = sorted(zip(levels, counts))
+    above = [index for index, (_, count) in enumerate(points) if count / bits > target]
+    if not above:
+        raise CurveError(f"the error rate stays at or below {target:g} down to {points[0][0]:g} dBm")
+    last = above[-1]
+    if last == len(points) - 1:
+        raise CurveError(f"the error rate is still above {target:g} at {points[-1][0]:g} dBm")
+    (weak, weak_count), (strong, strong_count) = points[last], points[last + 1]
+    high, low = math.log10(weak_count / bits), math.log10(max(strong_count, 1) / bits)
+    return weak + (high - math.log10(target)) / (high - low) * (strong - weak)
+
+
 # MODEL RUNS
 def run_model(folder, arguments, log_name):
     result = subprocess.run(["vvp", "-n", str(folder / "wurx_model_tb.vvp"), *arguments], capture_output=True,
@@ -141,15 +189,75 @@ def printed(text, name, source):
     return float(match[1])
 
 
-def model_bench(folder, parameters, header, netlist, vdd):
-    figures = {"bits_correct": -1.0, "step_error_db": FAILED}
-    code = int(parameters["lo_code"])
-    ngshared.write_spiceinit(folder, "set numdgt=10")
+def build_testbench(folder):
     build = subprocess.run(["make", "-s", "model-tb", f"MODEL_OUT={folder}"], cwd=ROOT, capture_output=True,
                            text=True)
     if build.returncode != 0:
         raise SystemExit(f"the model testbench does not build: {build.stdout}{build.stderr}")
-    params = f"+wurx_params={folder / 'wurx_params.txt'}"
+    return f"+wurx_params={folder / 'wurx_params.txt'}"
+
+
+def error_curves(folder, params, code, shift_v):
+    """Errors at each level at the fitted threshold, raised by shift_v and lowered by it, from one run.
+
+    Every bit is keyed whole, so the resonator has settled before each window and the model needs
+    no step inside it.
+    """
+    text = run_model(folder, [params, f"+trim={code}", "+ber_curve", "+wurx_step_ns=0",
+                              f"+ber_low_dbm={BER_LEVELS_DBM[0]}", f"+ber_high_dbm={BER_LEVELS_DBM[-1]}",
+                              "+ber_step_db=1", f"+ber_bits={BER_BITS}", f"+offset_shift_mv={1e3 * shift_v:.6f}"],
+                     "curve.log")
+    if printed(text, "ber_bits", "the curve") != BER_BITS or printed(text, "ber_levels", "the curve") != len(
+            BER_LEVELS_DBM):
+        raise SystemExit("the curve ran other levels or bit counts than were asked")
+    curves = {}
+    for kind in ("", "up_", "down_"):
+        curves[kind.rstrip("_") or "fitted"] = [int(printed(text, f"ber_errors_{kind}{level_name(level)}", "the curve"))
+                                                for level in BER_LEVELS_DBM]
+    curves["ones_sent"] = int(printed(text, "ber_ones_sent", "the curve"))
+    curves["zero_errors"] = int(printed(text, "ber_zero_errors", "the curve"))
+    return curves
+
+
+def curve_level(curve):
+    try:
+        return crossing_dbm(BER_LEVELS_DBM, curve, BER_BITS)
+    except CurveError as error:
+        print(f"Curve: {error}", file=sys.stderr)
+        return FAILED
+
+
+def curve_bench(folder, parameters, params, code, header, netlist):
+    """The bit-error curve and its 1e-3 levels, with the slicer offset as fitted and 3 sigma either way."""
+    try:
+        sigma, areas = fit.slicer_offset_sigma(pathlib.Path(netlist).read_text(), pathlib.Path(header).read_text())
+    except (OSError, fit.FitError) as error:
+        raise SystemExit(f"the slicer's offset sigma: {error}") from None
+    start = ngshared.children_cpu()
+    curves = error_curves(folder, params, code, OFFSET_SIGMAS * sigma)
+    figures = {"cpu_curve_s": ngshared.children_cpu() - start,
+               "slicer_vth_mv": 1e3 * parameters["slicer_vth_v"],
+               "slicer_offset_mv": 1e3 * parameters["slicer_offset_v"],
+               "slicer_offset_sigma_mv": 1e3 * sigma,
+               "slicer_pair_sig_um2": areas["sig"], "slicer_pair_base_um2": areas["base"],
+               "ber_bits": BER_BITS, "ber_ones_sent": curves["ones_sent"], "ber_zero_errors": curves["zero_errors"]}
+    for kind in ("fitted", "up", "down"):
+        prefix = "ber_errors_" if kind == "fitted" else f"ber_errors_{kind}_"
+        for level, count in zip(BER_LEVELS_DBM, curves[kind]):
+            figures[prefix + level_name(level)] = count
+    figures["ber_level_dbm"] = curve_level(curves["fitted"])
+    figures["ber_level_up_dbm"] = curve_level(curves["up"])
+    figures["ber_level_down_dbm"] = curve_level(curves["down"])
+    # The offset that hurts is the one whose level is higher; a curve that never crosses is the worst.
+    figures["ber_level_3sigma_dbm"] = max(figures["ber_level_up_dbm"], figures["ber_level_down_dbm"])
+    return figures
+
+
+def model_bench(folder, parameters, header, netlist, vdd):
+    figures = {"bits_correct": -1.0, "step_error_db": FAILED}
+    code = int(parameters["lo_code"])
+    ngshared.write_spiceinit(folder, "set numdgt=10")
+    params = build_testbench(folder)
 
     # BITS
     text = run_model(folder, [params, f"+trim={code}", f"+bits={STREAM_BITS}", f"+pin_dbm={STREAM_DBM}"],
@@ -158,6 +266,9 @@ def model_bench(folder, parameters, header, netlist, vdd):
         figures[name] = printed(text, name, "the stream run")
     if figures["bits_sent"] != STREAM_BITS:
         raise SystemExit(f"the stream run sent {figures['bits_sent']:g} bits, not {STREAM_BITS}")
+
+    # BIT-ERROR CURVE
+    figures.update(curve_bench(folder, parameters, params, code, header, netlist))
 
     # STAIRCASE
     # Estimate: 120 transistors x 290k steps (14 ps from the first level to the last read, about

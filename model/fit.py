@@ -317,6 +317,96 @@ def fit_slicer(folder):
     return {"slicer_vth_v": nominal, "slicer_offset_v": at_detector - nominal}
 
 
+# SLICER OFFSET SPREAD
+def netlist_lines(text):
+    """Lines of a SPICE netlist with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def number(text):
+    suffixes = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.strip().lower())
+    if not match:
+        raise FitError(f"{text!r} is not a number")
+    return float(match[1]) * suffixes.get(match[2], 1.0)
+
+
+def input_pair(netlist_text, cell):
+    """Gate area in um2 and device model on each of the cell's first two ports (its inputs)."""
+    inside, ports, pair = False, [], {}
+    for line in netlist_lines(netlist_text):
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) > 1 and fields[1] == cell:
+            inside, ports = True, [field for field in fields[2:] if "=" not in field]
+            if len(ports) < 2:
+                raise FitError(f"{cell} has fewer than two ports")
+            pair = {ports[0]: [0.0, set()], ports[1]: [0.0, set()]}
+            continue
+        if not inside:
+            continue
+        if keyword.startswith(".ends"):
+            break
+        if keyword[0] not in "xm":
+            continue
+        nodes = [field for field in fields[1:] if "=" not in field]
+        values = dict(field.lower().split("=", 1) for field in fields[1:] if "=" in field)
+        if len(nodes) != 5 or "fet" not in nodes[4] or nodes[1] not in pair:
+            continue
+        area = number(values.get("w", "0")) * number(values.get("l", "0"))
+        area *= number(values.get("mult", "1")) * number(values.get("m", "1"))
+        if not area > 0:
+            raise FitError(f"{cell}: {fields[0]} has no gate area")
+        pair[nodes[1]][0] += area
+        pair[nodes[1]][1].add(nodes[4])
+    if not pair:
+        raise FitError(f"the netlist holds no {cell}")
+    for port, (area, models) in pair.items():
+        if not area > 0 or len(models) != 1:
+            raise FitError(f"{cell}: the devices on {port} are not one kind of transistor")
+    return {port: (area, models.pop()) for port, (area, models) in pair.items()}
+
+
+def kit_parameter(header_text, name):
+    """A .param of the header, or of the files it includes."""
+    pattern = re.compile(rf"(?im)^(?:\.param\s+|\+\s*){re.escape(name)}\s*=\s*([^\s;]+)")
+    sources = [header_text]
+    sources += [pathlib.Path(path.strip("'\"")) for path in re.findall(r"(?im)^\.include\s+(\S+)", header_text)]
+    for source in sources:
+        try:
+            text = source if isinstance(source, str) else source.read_text(errors="replace")
+        except OSError as error:
+            raise FitError(f"the header includes {source}, which cannot be read: {error}") from None
+        match = pattern.search(text)
+        if match:
+            return number(match[1])
+    raise FitError(f"neither the header nor its includes set {name}")
+
+
+def slicer_offset_sigma(netlist_text, header_text, cell="wurx_slicer"):
+    """Threshold sigma of the slicer's input pair by Pelgrom's law, from the kit's vth0 mismatch.
+
+    Each side's gate area A gives sigma = k / sqrt(A), with k the kit's sw_mm_vth0 coefficient
+    times its mismatch_factor. The latch and the reset devices are left out.
+    """
+    factor = kit_parameter(header_text, "mismatch_factor")
+    variance, areas = 0.0, {}
+    for port, (area, model) in input_pair(netlist_text, cell).items():
+        coefficient = kit_parameter(header_text, f"sw_mm_vth0_{model}") * factor
+        variance += coefficient ** 2 / area
+        areas[port] = area
+    return math.sqrt(variance), areas
+
+
 # BAW AND NOISE
 def fit_baw(folder):
     path = folder / "noise/ac.raw"

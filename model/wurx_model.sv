@@ -40,6 +40,8 @@ module wurx_model (
   real base_v, sig_v;
   realtime last_ns;
   int  seed;
+  real noise_scale;  // 0 for noise-free runs
+  real step_ns;      // 0 updates the open window at its control edges alone
 
   logic held_en_fe, held_en_ed, held_base, held_sig, held_slice, held_carrier;
   logic [1:3] held_rst;
@@ -241,8 +243,8 @@ module wurx_model (
   // EVENTS
   task automatic update;
     advance();
-    if (held_base && !smp_base) base_v = det_v + sample_sigma(if_out_v) * gauss();
-    if (held_sig && !smp_sig) sig_v = det_v + sample_sigma(if_out_v) * gauss();
+    if (held_base && !smp_base) base_v = det_v + noise_scale * sample_sigma(if_out_v) * gauss();
+    if (held_sig && !smp_sig) sig_v = det_v + noise_scale * sample_sigma(if_out_v) * gauss();
     if (!held_slice && clk_slice) q = (sig_v - base_v) > (slicer_vth_v + slicer_offset_v);
     held_en_fe = en_fe;
     held_en_ed = en_ed;
@@ -257,6 +259,8 @@ module wurx_model (
   initial begin
     read_parameters();
     if (!$value$plusargs("wurx_seed=%d", seed)) seed = 1;
+    if (!$value$plusargs("wurx_noise_scale=%f", noise_scale)) noise_scale = 1.0;
+    if (!$value$plusargs("wurx_step_ns=%f", step_ns)) step_ns = STEP_NS;
     gate_v = 0.0;
     det_v = 0.0;
     base_v = 0.0;
@@ -271,10 +275,15 @@ module wurx_model (
   always @(en_fe, en_ed, rst_if, smp_base, smp_sig, clk_slice, carrier, pin_dbm) update();
 
   // Between windows nothing needs a step, because each update integrates exactly over any interval.
+  // Inside the window the step follows the resonator's envelope. A carrier keyed for whole bits has
+  // settled by the window, so a bit-error curve can run with no step there (+wurx_step_ns=0).
   always begin
-    if (!(en_fe || en_ed)) @(posedge en_fe or posedge en_ed);
-    #(STEP_NS);
-    advance();
+    if (!(en_fe || en_ed) || step_ns <= 0.0) begin
+      @(posedge en_fe or posedge en_ed);
+    end else begin
+      #(step_ns);
+      advance();
+    end
   end
 
 endmodule

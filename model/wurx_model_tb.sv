@@ -1,4 +1,4 @@
-// Testbench of the chain model: the RTL sequencer decoding a bit stream, or the model alone on a carrier staircase.
+// Testbench of the chain model: the RTL sequencer decoding a bit stream, or the model alone on a staircase, a bit-error curve or a short pattern.
 `timescale 1ns/1ps
 `default_nettype none
 
@@ -26,14 +26,15 @@ module wurx_model_tb;
 
   logic       own_en_fe = 1'b0, own_en_ed = 1'b0, own_smp_base = 1'b0, own_smp_sig = 1'b0, own_clk_slice = 1'b0;
   logic [1:3] own_rst_if = 3'b111;
-  bit         staircase;
+  bit         staircase, curve, pattern, own;
 
-  assign en_fe     = staircase ? own_en_fe : seq_en_fe;
-  assign en_ed     = staircase ? own_en_ed : seq_en_ed;
-  assign rst_if    = staircase ? own_rst_if : seq_rst_if;
-  assign smp_base  = staircase ? own_smp_base : seq_smp_base;
-  assign smp_sig   = staircase ? own_smp_sig : seq_smp_sig;
-  assign clk_slice = staircase ? own_clk_slice : seq_clk_slice;
+  assign own       = staircase || curve || pattern;
+  assign en_fe     = own ? own_en_fe : seq_en_fe;
+  assign en_ed     = own ? own_en_ed : seq_en_ed;
+  assign rst_if    = own ? own_rst_if : seq_rst_if;
+  assign smp_base  = own ? own_smp_base : seq_smp_base;
+  assign smp_sig   = own ? own_smp_sig : seq_smp_sig;
+  assign clk_slice = own ? own_clk_slice : seq_clk_slice;
 
   wurx_seq seq (
     .ref_clk     (ref_clk),
@@ -67,7 +68,8 @@ module wurx_model_tb;
     .det_v       (det_v)
   );
 
-  always #(TICK_NS / 2) ref_clk = ~ref_clk;
+  // The curve and the pattern replay the window without the sequencer, so its clock stays still.
+  initial if (!$test$plusargs("ber_curve") && !$test$plusargs("pattern=")) forever #(TICK_NS / 2) ref_clk = ~ref_clk;
 
   // BIT STREAM
   int  bits = 10000;
@@ -184,8 +186,120 @@ module wurx_model_tb;
     join
   endtask
 
+  // WINDOW REPLAY
+  // The sequencer's window, replayed from its own tick constants without its clock, which is most
+  // of the stream's cost. The model steps only while the window is open.
+  int  edge_ticks [$];
+  real held_difference_v;
+
+  task automatic find_edges(input int key_on, input int key_off);
+    bit marked [0:255];
+    int ticks [0:12];
+    ticks = '{0, key_on, key_off, seq.FE_ON, seq.ED_ON, seq.BASE_ON, seq.BASE_OFF, seq.RST1_OFF, seq.RST2_OFF,
+              seq.RST3_OFF, seq.SIG_ON, seq.SIG_OFF, seq.WINDOW_OFF};
+    foreach (ticks[k]) if (ticks[k] >= 0 && ticks[k] < seq.TICKS) marked[ticks[k]] = 1'b1;
+    marked[seq.SLICE] = 1'b1;
+    marked[seq.SLICE + 1] = 1'b1;
+    edge_ticks.delete();
+    for (int tick = 0; tick < seq.TICKS; tick++) if (marked[tick]) edge_ticks.push_back(tick);
+  endtask
+
+  // One frame of the sequencer outside test mode, the carrier keyed from key_on to key_off for a '1'.
+  // Returns at the frame's end with sig - base held and q decided.
+  task automatic run_frame(input bit value, input int key_on, input int key_off);
+    int now;
+    now = 0;
+    foreach (edge_ticks[k]) begin
+      #((edge_ticks[k] - now) * TICK_NS);
+      now = edge_ticks[k];
+      carrier = value && now >= key_on && now < key_off;
+      own_en_fe = now >= seq.FE_ON && now < seq.WINDOW_OFF;
+      own_en_ed = now >= seq.ED_ON && now < seq.WINDOW_OFF;
+      own_rst_if[1] = !(now >= seq.RST1_OFF && now < seq.WINDOW_OFF);
+      own_rst_if[2] = !(now >= seq.RST2_OFF && now < seq.WINDOW_OFF);
+      own_rst_if[3] = !(now >= seq.RST3_OFF && now < seq.WINDOW_OFF);
+      own_smp_base = now >= seq.BASE_ON && now < seq.BASE_OFF;
+      own_smp_sig = (now >= seq.BASE_ON && now < seq.BASE_OFF) || (now >= seq.SIG_ON && now < seq.SIG_OFF);
+      own_clk_slice = now == seq.SLICE;
+      if (now == seq.SLICE + 1) held_difference_v = model.sig_v - model.base_v;
+    end
+    #((seq.TICKS - now) * TICK_NS);
+  endtask
+
+  // BIT-ERROR CURVE
+  // Every slice decides the same held samples at the fitted threshold and at that threshold moved up
+  // and down by the offset shift, so the three curves share their noise. The model's own q must
+  // agree with the first.
+  real ber_low_dbm = -75.0, ber_high_dbm = -55.0, ber_step_db = 1.0, offset_shift_mv = 0.0;
+  int  ber_bits = 10000;
+
+  function automatic string level_name(input real level);
+    return $sformatf("%s%0d", level < 0.0 ? "m" : "p", level < 0.0 ? -$rtoi(level) : $rtoi(level));
+  endfunction
+
+  task automatic run_curve;
+    int  levels, errors, errors_up, errors_down, ones, zero_errors;
+    real level, threshold, shift;
+    bit  value, decided;
+    levels = $rtoi((ber_high_dbm - ber_low_dbm) / ber_step_db + 0.5) + 1;
+    if (ber_step_db <= 0.0 || levels < 2 || levels > 200) $fatal(1, "the curve's levels do not step up");
+    find_edges(0, seq.TICKS);
+    shift = 1.0e-3 * offset_shift_mv;
+    ones = 0;
+    zero_errors = 0;
+
+    // Two idle frames bring the detector from zero to its quiescent level, and are not counted.
+    repeat (2) run_frame(1'b0, 0, seq.TICKS);
+    for (int index = 0; index < levels; index++) begin
+      level = ber_low_dbm + index * ber_step_db;
+      if (level != $rtoi(level)) $fatal(1, "the curve's level %f is not a whole dBm", level);
+      pin_dbm = level;
+      errors = 0;
+      errors_up = 0;
+      errors_down = 0;
+      for (int count = 0; count < ber_bits; count++) begin
+        prbs = {prbs[13:0], prbs[14] ^ prbs[13]};
+        value = prbs[0];
+        run_frame(value, 0, seq.TICKS);
+        threshold = model.slicer_vth_v + model.slicer_offset_v;
+        decided = held_difference_v > threshold;
+        if (q !== decided) $fatal(1, "the model's slicer and the curve's decision differ at %0t", $time);
+        ones += value;
+        if (decided != value) begin
+          errors++;
+          if (!value) zero_errors++;
+        end
+        if ((held_difference_v > threshold + shift) != value) errors_up++;
+        if ((held_difference_v > threshold - shift) != value) errors_down++;
+      end
+      $display("ber_errors_%s = %0d", level_name(level), errors);
+      $display("ber_errors_up_%s = %0d", level_name(level), errors_up);
+      $display("ber_errors_down_%s = %0d", level_name(level), errors_down);
+    end
+    $display("ber_levels = %0d", levels);
+    $display("ber_bits = %0d", ber_bits);
+    $display("ber_ones_sent = %0d", ones);
+    $display("ber_zero_errors = %0d", zero_errors);
+  endtask
+
+  // PATTERN
+  // A few frames at one level, for the comparison with transistors; the carrier is keyed as there.
+  task automatic run_pattern(input string bits_text, input real level, input int key_on, input int key_off);
+    if (bits_text.len() < 1 || bits_text.len() > 16) $fatal(1, "a pattern of %0d bits", bits_text.len());
+    find_edges(key_on, key_off);
+    pin_dbm = level;
+    for (int frame = 0; frame < bits_text.len(); frame++) begin
+      if (bits_text[frame] != "0" && bits_text[frame] != "1") $fatal(1, "the pattern %s is not binary", bits_text);
+      run_frame(bits_text[frame] == "1", key_on, key_off);
+      $display("frame%0d_sig_base_mv = %.4f", frame, 1.0e3 * held_difference_v);
+      $display("frame%0d_q = %0d", frame, q);
+    end
+  endtask
+
   initial begin
     staircase = $test$plusargs("staircase");
+    curve = $test$plusargs("ber_curve");
+    pattern = $test$plusargs("pattern=");
     if (!$value$plusargs("trim=%d", code)) $fatal(1, "no +trim=CODE");
     trim = code[4:0];
     void'($value$plusargs("bits=%d", bits));
@@ -199,6 +313,23 @@ module wurx_model_tb;
         $fatal(1, "the staircase needs +carrier_tick, +read0_tick, +read1_tick and +read2_tick");
       read_tick = '{read0, read1, read2};
       run_staircase();
+    end else if (curve) begin
+      void'($value$plusargs("ber_low_dbm=%f", ber_low_dbm));
+      void'($value$plusargs("ber_high_dbm=%f", ber_high_dbm));
+      void'($value$plusargs("ber_step_db=%f", ber_step_db));
+      void'($value$plusargs("ber_bits=%d", ber_bits));
+      void'($value$plusargs("offset_shift_mv=%f", offset_shift_mv));
+      if (ber_bits < 1 || ber_bits > 100000) $fatal(1, "+ber_bits=%0d lies outside 1 to 100000", ber_bits);
+      run_curve();
+    end else if (pattern) begin
+      string bits_text;
+      real   level;
+      int    key_on, key_off;
+      if (!$value$plusargs("pattern=%s", bits_text) || !$value$plusargs("pattern_dbm=%f", level))
+        $fatal(1, "a pattern needs +pattern=BITS and +pattern_dbm=LEVEL");
+      if (!$value$plusargs("key_on_tick=%d", key_on)) key_on = 0;
+      if (!$value$plusargs("key_off_tick=%d", key_off)) key_off = seq.TICKS;
+      run_pattern(bits_text, level, key_on, key_off);
     end else begin
       run_stream();
       $display("bits_sent = %0d", sent);

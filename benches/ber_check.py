@@ -2,6 +2,7 @@
 import math
 import os
 import pathlib
+import re
 import sys
 import time
 
@@ -17,9 +18,12 @@ import fit  # noqa: E402
 from measure import bits, ngshared  # noqa: E402
 from measure.waves import WaveError, read_wrdata  # noqa: E402
 
-PATTERN = [0, 1, 0]  # an idle bit, then the '1' and the '0' that are compared
+# The '1' falls in the first window after reset. An idle bit ahead of it costs 68k steps, and in the
+# first run of this bench at ff_hot the idle window read 1.6 mV against 1.0 mV for the '0' after the '1'.
+PATTERN = [1, 0]
 KEY_ON, KEY_OFF = 40, 65  # the sequencer's en_fe ticks, so the carrier is keyed over the window alone
 STEP = chain_model.CARRIER_STEP
+LAST_TICK = 69  # the run ends once the last frame's data_strobe has been read
 
 
 def ratio_db(transistor, model):
@@ -73,8 +77,8 @@ def main():
 
     # TRANSISTOR CHAIN, NOISE-FREE
     # Estimate: 219 transistors (seven blocks with the drawn core extracted, ten kit buffers) x
-    # 230k steps (193k at 14 ps from key-on to two ticks after key-off, 37k over the rest of the
-    # 30 us) x 10 us = 500 s.
+    # 258k steps (179k at 14 ps while the carrier is keyed, 43k in the '0' window, where the ring
+    # runs, and 36k over the rest of the 17 us) x 10 us = 565 s.
     os.chdir(folder)
     ngshared.write_spiceinit(folder)
     vvp = folder / "wurx_seq.vvp"
@@ -83,8 +87,15 @@ def main():
     table = folder / "chain.txt"
     deck = folder / "chain.sp"
     spans = decode.carrier_spans(PATTERN, KEY_ON, KEY_OFF)
-    deck.write_text(decode.chain_deck(header, netlist, "./wurx_seq.vvp", vdd, level, code, PATTERN, table, spans))
-    windows = [(begin - 5e-9, decode.fine_until(begin, end, len(PATTERN)), STEP) for begin, end in spans]
+    text = decode.chain_deck(header, netlist, "./wurx_seq.vvp", vdd, level, code, PATTERN, table, spans)
+    stop = re.compile(r"(?m)^tran 1n \S+ 0 1n$")
+    if len(stop.findall(text)) != 1:
+        raise SystemExit("the chain deck no longer holds one 'tran 1n STOP 0 1n' line")
+    deck.write_text(stop.sub(f"tran 1n {decode.tick_time(len(PATTERN) - 1, LAST_TICK):.6e} 0 1n", text))
+
+    # Nothing reads the resonator's ring-down, which has decayed by e^-18 at the next window, so the
+    # fine step ends with the carrier.
+    windows = [(begin - 5e-9, end, STEP) for begin, end in spans]
     try:
         cpu_chain, log = decode.run_shared(deck, windows)
     except ngshared.SimulationError as error:
@@ -102,15 +113,15 @@ def main():
         return 1
 
     # FIGURES
-    for name, frame in (("idle", 0), ("one", 1), ("zero", 2)):
+    for name, frame in (("one", 0), ("zero", 1)):
         figures[f"{name}_sig_base_mv"] = 1e3 * transistor[frame]
         figures[f"model_{name}_sig_base_mv"] = 1e3 * model[frame]
-    figures["one_ratio_db"] = ratio_db(transistor[1], model[1])
+    figures["one_ratio_db"] = ratio_db(transistor[0], model[0])
     figures["agreement_db"] = abs(figures["one_ratio_db"])
-    figures["one_right"] = int(got[1] == 1)
-    figures["zero_right"] = int(got[2] == 0)
+    figures["one_right"] = int(got[0] == 1)
+    figures["zero_right"] = int(got[1] == 0)
     figures["wrong_decisions"] = 2 - figures["one_right"] - figures["zero_right"]
-    figures["model_wrong_decisions"] = int(model_q[1] != 1) + int(model_q[2] != 0)
+    figures["model_wrong_decisions"] = int(model_q[0] != 1) + int(model_q[1] != 0)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"cpu_s = {ngshared.children_cpu() + time.process_time() - start:.1f}")

@@ -181,6 +181,39 @@ def step_plot(signoff, out):
     figure.savefig(out)
 
 
+def ber_plot(signoff, out):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    pattern = re.compile(r"^ber_errors_m(\d+)\s*=\s*(\S+)\s*$", re.M)
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    found = 0
+    for log in sorted((signoff / "wurx" / "spec" / "model").glob("*/command.log")):
+        text = log.read_text()
+        bits = re.search(r"^ber_bits\s*=\s*(\S+)\s*$", text, re.M)
+        level = re.search(r"^ber_level_dbm\s*=\s*(\S+)\s*$", text, re.M)
+        points = sorted((-int(dbm), float(count)) for dbm, count in pattern.findall(text))
+        if not bits or not level or len(points) < 2:
+            raise SystemExit(f"{log}: no bit-error curve")
+        # Levels without an error have no place on a log scale and are left off.
+        shown = [(dbm, count / float(bits[1])) for dbm, count in points if count > 0]
+        if not shown:
+            raise SystemExit(f"{log}: the curve holds no error at any level")
+        color = f"C{found}"
+        axes.semilogy(*zip(*shown), "o-", color=color, markersize=3,
+                      label=f"{log.parent.name}, 1e-3 at {float(level[1]):.1f} dBm")
+        found += 1
+    if found == 0:
+        raise SystemExit("no model logs")
+    axes.axhline(1e-3, color="0.4", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("input power (dBm)")
+    axes.set_ylabel("bit-error rate")
+    axes.legend(fontsize=6)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--signoff", type=pathlib.Path, default=ROOT / "build/signoff")
@@ -194,6 +227,7 @@ def main(argv=None):
     write_readme(args.signoff, args.commit, ROOT / "README.md")
     lo_plot(args.signoff, args.out / "datasheet_lo.png")
     step_plot(args.signoff, args.out / "datasheet_step.png")
+    ber_plot(args.signoff, args.out / "datasheet_ber.png")
     return 0
 
 

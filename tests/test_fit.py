@@ -214,3 +214,65 @@ def test_staircase_holds_each_level_until_settled():
     assert reads == [64, 78, 92]
     with pytest.raises(ValueError):
         chain_model.staircase_ticks(0.0)
+
+
+# SLICER OFFSET SPREAD
+SCHEMATIC_SLICER = """* slicer
+.subckt wurx_slicer sig base clk q vdd vss
+xin1 p1 sig tail vdd sky130_fd_pr__pfet_01v8_lvt w=154 l=1 nf=11 ad=44.66 as=44.66 pd=314.38 ps=314.38 $ 11 fingers
+xin2 p2 base tail vdd sky130_fd_pr__pfet_01v8_lvt w=126 l=1 nf=9
++ ad=36.54 as=36.54 pd=257.22 ps=257.22
+xdum1 p2 vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xlp1 outa outb p1 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5
+.ends wurx_slicer
+.subckt other sig base
+xo a sig b b sky130_fd_pr__nfet_01v8 w=100 l=1
+.ends other
+"""
+EXTRACTED_SLICER = ".subckt wurx_slicer sig base clk q vdd vss\n" + "".join(
+    f"X{index} tail sig p1 vdd sky130_fd_pr__pfet_01v8_lvt ad=4.06 pd=28.58 as=4.06 ps=28.58 w=14 l=1\n"
+    for index in range(11)) + "".join(
+    f"X{index} tail base p2 vdd sky130_fd_pr__pfet_01v8_lvt ad=4.06 w=14 l=1\n" for index in range(11, 20)) + (
+    "Cw0 base clk 7.9e-16\n.ends\n")
+
+
+def kit_header(tmp_path, coefficient="1.089e-02", factor="1"):
+    (tmp_path / "global.spice").write_text(
+        f".param\n+ sw_mm_vth0_sky130_fd_pr__nfet_01v8 = 5.0e-03 ; Nmos\n"
+        f"+ sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt = {coefficient} ;  Pmos LowVt VT\n")
+    return f"* tt\n.param mismatch_factor={factor}\n.include {tmp_path / 'global.spice'}\n"
+
+
+@pytest.mark.parametrize("netlist", [SCHEMATIC_SLICER, EXTRACTED_SLICER])
+def test_input_pair_areas_in_either_netlist(netlist):
+    pair = fit.input_pair(netlist, "wurx_slicer")
+    assert pair == {"sig": (pytest.approx(154.0), "sky130_fd_pr__pfet_01v8_lvt"),
+                    "base": (pytest.approx(126.0), "sky130_fd_pr__pfet_01v8_lvt")}
+
+
+def test_offset_sigma_is_pelgrom_of_both_sides(tmp_path):
+    sigma, areas = fit.slicer_offset_sigma(SCHEMATIC_SLICER, kit_header(tmp_path))
+    assert sigma == pytest.approx(10.89e-3 * math.sqrt(1 / 154 + 1 / 126), rel=1e-9)
+    assert areas == {"sig": 154.0, "base": 126.0}
+    doubled, _ = fit.slicer_offset_sigma(SCHEMATIC_SLICER, kit_header(tmp_path, factor="2"))
+    assert doubled == pytest.approx(2 * sigma, rel=1e-9)
+
+
+def test_offset_sigma_without_the_kit_coefficient_fails(tmp_path):
+    with pytest.raises(fit.FitError):
+        fit.slicer_offset_sigma(SCHEMATIC_SLICER, "* tt\n.param mismatch_factor=1\n")
+    with pytest.raises(fit.FitError):
+        fit.slicer_offset_sigma(SCHEMATIC_SLICER, f".include {tmp_path / 'absent.spice'}\n")
+
+
+@pytest.mark.parametrize("netlist", [
+    SCHEMATIC_SLICER.replace("wurx_slicer", "wurx_other"),
+    SCHEMATIC_SLICER.replace("xin2 p2 base", "xin2 p2 vdd"),
+    SCHEMATIC_SLICER.replace("xin2 p2 base tail vdd sky130_fd_pr__pfet_01v8_lvt w=126 l=1",
+                             "xin2 p2 base tail vdd sky130_fd_pr__pfet_01v8_lvt w=0 l=1"),
+    SCHEMATIC_SLICER.replace("xdum1 p2 vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt",
+                             "xdum1 p2 sig vdd vdd sky130_fd_pr__pfet_01v8"),
+])
+def test_slicer_without_a_clean_input_pair_fails(netlist):
+    with pytest.raises(fit.FitError):
+        fit.input_pair(netlist, "wurx_slicer")

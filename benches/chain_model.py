@@ -211,9 +211,8 @@ def error_curves(folder, params, code, shift_v):
             BER_LEVELS_DBM):
         raise SystemExit("the curve ran other levels or bit counts than were asked")
     curves = {}
-    for kind in ("", "up_", "down_"):
-        curves[kind.rstrip("_") or "fitted"] = [int(printed(text, f"ber_errors_{kind}{level_name(level)}", "the curve"))
-                                                for level in BER_LEVELS_DBM]
+    for kind, prefix in (("fitted", "ber_errors_"), ("up", "ber_errors_up_"), ("down", "ber_errors_down_")):
+        curves[kind] = [int(printed(text, prefix + level_name(level), "the curve")) for level in BER_LEVELS_DBM]
     curves["ones_sent"] = int(printed(text, "ber_ones_sent", "the curve"))
     curves["zero_errors"] = int(printed(text, "ber_zero_errors", "the curve"))
     return curves
@@ -268,6 +267,7 @@ def model_bench(folder, parameters, header, netlist, vdd):
         raise SystemExit(f"the stream run sent {figures['bits_sent']:g} bits, not {STREAM_BITS}")
 
     # BIT-ERROR CURVE
+    # Estimate: 21 levels x 10,000 frames x 0.2 ms of Icarus a frame = 42 s.
     figures.update(curve_bench(folder, parameters, params, code, header, netlist))
 
     # STAIRCASE

@@ -201,12 +201,17 @@ def ber_plot(signoff, out):
         if not shown:
             raise SystemExit(f"{log}: the curve holds no error at any level")
         color = f"C{found}"
-        axes.semilogy(*zip(*shown), "o-", color=color, markersize=3,
-                      label=f"{log.parent.name}, 1e-3 at {float(level[1]):.1f} dBm")
+        crossing = float(level[1])
+        crossed = -75 <= crossing <= -55  # the bench prints 99 dBm for a curve that never crosses
+        label = f"{log.parent.name}, 1e-3 at {crossing:.1f} dBm" if crossed else f"{log.parent.name}, no 1e-3 level"
+        axes.semilogy(*zip(*shown), "o-", color=color, markersize=3, label=label)
+        if crossed:
+            axes.plot([crossing], [1e-3], "x", color=color, markersize=7)
         found += 1
     if found == 0:
         raise SystemExit("no model logs")
     axes.axhline(1e-3, color="0.4", linestyle="--", linewidth=0.8)
+    axes.set_xlim(-75.5, -54.5)
     axes.set_xlabel("input power (dBm)")
     axes.set_ylabel("bit-error rate")
     axes.legend(fontsize=6)

@@ -4,9 +4,10 @@ Chain model
 The chain model (``model/wurx_model.sv``) follows the carrier's envelope through the receiver in real
 numbers. Its parameters come from short block runs at the corner being judged, which
 ``benches/blocks.py`` makes and ``model/fit.py`` fits. The ``fit`` bench stops there and prints the
-parameters. The ``model`` bench goes on to decode 10,000 bits through the RTL sequencer and to compare
-the detector step with the transistors, and the ``sequencer`` bench runs the sequencer's testbench
-around a model fitted at tt.
+parameters. The ``model`` bench goes on to decode 10,000 bits through the RTL sequencer, to run a
+bit-error curve and to compare the detector step with the transistors. The ``ber_check`` bench puts
+the transistor chain at the curve's 1e-3 level, and the ``sequencer`` bench runs the sequencer's
+testbench around a model fitted at tt.
 
 Equations
 ---------
@@ -60,3 +61,66 @@ level held until the resonator is within 0.2 dB of settled, and each step is rea
 at tick 52. The model gets the same stimulus. The largest difference is model.step_error_db. At ff_hot
 the resonator peaks at 400.4 MHz, so the carrier sits on its slope and the trapezoidal step shifts its
 gain. The staircase is therefore run at 14 ps.
+
+Bit-error curve
+---------------
+
+The sensitivity that the datasheet gives counts the sample noise, the slicer's threshold and its
+offset together. The model bench sends a PRBS15 stream of whole bits to the model alone, 10,000 bits
+at each level from -75 to -55 dBm in 1 dB steps, in one Icarus run after two idle frames. The
+testbench replays the sequencer's window from the RTL's own tick constants without its clock, which
+was most of the stream's cost. Because a bit keyed whole has settled the resonator by tick 40, the
+model updates at the control edges alone (``+wurx_step_ns=0``). At ff_hot this gave the same error
+counts as the 50 ns step in a third of the time, and a unit test holds the two equal.
+
+Each held difference is decided three times, so the three curves share their noise:
+
+- at the fitted threshold, ``slicer_vth_v + slicer_offset_v`` (the model's own q, which must agree);
+- at that threshold raised by three sigma of the slicer's offset, which costs the '1's (``up``);
+- at that threshold lowered by three sigma, which costs the '0's (``down``).
+
+The offset sigma is Pelgrom's law on the slicer's input pair, computed in the fit from the netlist
+that is simulated and the kit's model files. Each side's gate area A (154 um2 on sig and 126 um2 on
+base, in the schematic and in the extraction) gives k / sqrt(A), where k is the kit's sw_mm_vth0
+coefficient of the pair's device times its mismatch_factor (10.89 mV um for the low-Vt PMOS). The
+two sides give 1.31 mV, so the shift is 3.92 mV. The latch and reset devices are left out. By the
+slicer's own design notes the latch PMOS add about 0.45 mV each at the input, which would raise the
+sigma to about 1.46 mV.
+
+The level is read as follows:
+
+- The error rate at a level is its errors over its 10,000 bits, '1's and '0's together.
+- The crossing lies between the strongest level whose rate is above 1e-3 and the next level up, so a
+  curve that dips and rises again is read at its last rise. log10 of the rate is interpolated
+  linearly in dBm between the two.
+- A level with no error counts as one error. The logarithm then stays finite, and the crossing can
+  only move towards the stronger level.
+- A curve still above 1e-3 at -55 dBm, or already at or below it at -75 dBm, has no level. Its
+  figure reads 99 dBm and fails its row.
+
+=========================  ===================================================================
+Figure                     Meaning
+=========================  ===================================================================
+ber_errors_mNN             errors of 10,000 bits at -NN dBm, fitted threshold
+ber_errors_up_mNN          the same bits at the threshold raised by three sigma
+ber_errors_down_mNN        the same bits at the threshold lowered by three sigma
+ber_level_dbm              the 1e-3 level at the fitted threshold (row sensitivity_ber)
+ber_level_up_dbm           the 1e-3 level of the raised threshold
+ber_level_down_dbm         the 1e-3 level of the lowered threshold
+ber_level_3sigma_dbm       the higher of the two, the offset that hurts (stretch row)
+slicer_offset_sigma_mv     the offset sigma from the input pair
+cpu_curve_s                CPU time of the curve's Icarus run
+=========================  ===================================================================
+
+Transistor check
+----------------
+
+The ``ber_check`` bench runs at ff_hot, the worst corner of the .noise estimate. It makes its own
+block runs and fit, runs the same curve, and reads the same 1e-3 level. The model and the transistor
+chain then both get a '1' in the first window after reset and a '0' after it, at that level and the
+fitted code, with no noise and the carrier keyed only from tick 40 to 65 (the window). The
+transistor chain is decode.py's deck with the sequencer's RTL in d_cosim, run at 14 ps while the
+carrier is on and stopped once the '0' has been read. The bench prints sig - base of both bits from
+the transistors and from the model, their ratio in dB on the '1', and whether the slicer decided each
+bit right. The row ber_check_agreement holds the '1' within 2 dB of the model.
+

@@ -241,14 +241,17 @@ module wurx_model_tb;
     int  levels, errors, errors_up, errors_down, ones, zero_errors;
     real level, threshold, shift;
     bit  value, decided;
+    if (ber_step_db <= 0.0) $fatal(1, "the curve's step of %f dB does not step up", ber_step_db);
     levels = $rtoi((ber_high_dbm - ber_low_dbm) / ber_step_db + 0.5) + 1;
-    if (ber_step_db <= 0.0 || levels < 2 || levels > 200) $fatal(1, "the curve's levels do not step up");
+    if (levels < 2 || levels > 200) $fatal(1, "the curve has %0d levels", levels);
     find_edges(0, seq.TICKS);
     shift = 1.0e-3 * offset_shift_mv;
     ones = 0;
     zero_errors = 0;
 
-    // Two idle frames bring the detector from zero to its quiescent level, and are not counted.
+    // The model reads its parameters at time 0, so the frames start 1 ns later. Two idle frames bring
+    // the detector from zero to its quiescent level, and are not counted.
+    #1;
     repeat (2) run_frame(1'b0, 0, seq.TICKS);
     for (int index = 0; index < levels; index++) begin
       level = ber_low_dbm + index * ber_step_db;
@@ -287,7 +290,7 @@ module wurx_model_tb;
   task automatic run_pattern(input string bits_text, input real level, input int key_on, input int key_off);
     if (bits_text.len() < 1 || bits_text.len() > 16) $fatal(1, "a pattern of %0d bits", bits_text.len());
     find_edges(key_on, key_off);
-    pin_dbm = level;
+    #1 pin_dbm = level;
     for (int frame = 0; frame < bits_text.len(); frame++) begin
       if (bits_text[frame] != "0" && bits_text[frame] != "1") $fatal(1, "the pattern %s is not binary", bits_text);
       run_frame(bits_text[frame] == "1", key_on, key_off);

@@ -124,3 +124,32 @@ carrier is on and stopped once the '0' has been read. The bench prints sig - bas
 the transistors and from the model, their ratio in dB on the '1', and whether the slicer decided each
 bit right. The row ber_check_agreement holds the '1' within 2 dB of the model.
 
+Results
+-------
+
+The figures below are from ``signoff sim signoff/wurx.toml model --corner CORNER`` and
+``signoff sim signoff/wurx.toml ber_check --corner ff_hot`` at commit 0e302d7, with the drawn
+detector, sample-and-hold and slicer from their extraction and the rest from the schematic.
+
+==============================  ======  =======  ======
+Figure                          tt      ss_cold  ff_hot
+==============================  ======  =======  ======
+code                            9       31       4
+slicer threshold + offset (mV)  12.32   11.36    13.34
+offset sigma (mV)               1.31    1.31     1.31
+ber_level_dbm                   -69.6   -69.3    -64.2
+ber_level_up_dbm                -68.6   -68.5    -63.4
+ber_level_down_dbm              -70.5   -70.1    -65.4
+ber_level_3sigma_dbm            -68.6   -68.5    -63.4
+cpu_curve_s                     38      38       38
+==============================  ======  =======  ======
+
+No '0' was taken for a '1' at the fitted threshold at any corner, so every error of the curve is a
+missed '1'. Raising the threshold by three sigma is the direction that hurts at every corner. The
+ff_hot curve sits about 5 dB above the others because its detector step is smallest there, and it
+lies 4.5 dB above the .noise estimate of that corner (-68.7 dBm).
+
+At ff_hot the noise-free transistor chain at -64.2 dBm and code 4 gave sig - base of 21.90 mV for the
+'1' and 1.00 mV for the '0', against 19.88 and 0.48 mV from the model. That puts the '1' 0.84 dB
+above the model. The slicer decided both bits right in both. The bench took 596 s of CPU: 77 s of
+block runs, 39 s for the curve and 479 s for the chain's 260k steps.

@@ -91,7 +91,7 @@ build/layout/%.gds: layout/%.tcl
 # device, because ngspice's time grows with every device and Magic writes one a finger.
 build/merged/%.spice: build/layout/%.gds layout/merge_fingers.py
 	mkdir -p $(@D)
-	signoff extract signoff/wurx.toml $* > build/merged/$*.log 2>&1 || { cat build/merged/$*.log; exit 1; }
+	signoff extract signoff/$*.toml $* > build/merged/$*.log 2>&1 || { cat build/merged/$*.log; exit 1; }
 	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice --out $@
 
 layout-png: layout

@@ -15,7 +15,10 @@ CONFIGS = ["wurx", "wurx_envdet", "wurx_sh", "wurx_slicer"]
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 VIEWS = {"schematic": "schematic", "extracted": "extracted", "layout": "extracted"}
 # Benches whose decks hold a drawn block, which signoff simulates from its extraction.
-WITH_CORE = {"decode55", "decode50", "noise", "mismatch", "stepif", "carry", "slicer", "fit"}
+# Drawn blocks that each bench simulates from their extraction; the rest are schematics
+RING_AND_CORE = {"decode55", "decode50", "fit", "ber_check"}
+CORE = {"noise", "mismatch", "stepif", "carry", "slicer"}
+RING = {"trim", "drift", "startup", "trim_mismatch"}
 LO_LINE = re.compile(r"^lo_mhz_(\d{2})\s*=\s*(\S+)\s*$", re.M)
 
 
@@ -70,8 +73,12 @@ def view_text(entries, bench):
     if bench in ("model", "sequencer", "flow"):
         return {"model": "model", "sequencer": "model and RTL", "flow": "routed gates"}[bench]
     views = sorted({VIEWS.get(entry["netlist"], entry["netlist"]) for entry in entries})
-    if views == ["schematic"] and bench in WITH_CORE:
+    if views == ["schematic"] and bench in RING_AND_CORE:
+        return "extracted ring and core, schematic rest"
+    if views == ["schematic"] and bench in CORE:
         return "extracted core, schematic rest"
+    if views == ["schematic"] and bench in RING:
+        return "extracted ring, schematic rest"
     return ", ".join(views) if views else "not run"
 
 

@@ -225,3 +225,33 @@ IF reset short loaded the mixer
 -------------------------------
 
 The CI run of 8f00d54 read mixer_if_50 at 17.39 mV at ss_cold, against the 17.4 mV that the mismatch bench feeds, where the run before the reset shorts gave 17.44 mV. The 8 um PMOS across stage 1's coupled gates adds its junction capacitance to the mixer's load. Stage 1's short is now 4 um wide, and the noise bench at ss_cold reads 17.41 mV. Stages 2 and 3 keep 8 um, so the baseline still holds no IF at strong inputs (carry in test mode at ss_cold, -0.38 mV).
+
+Ring too slow for its drawn wiring
+----------------------------------
+
+The ring's stage nodes carried about 5 fF of gates and junctions, but the wide starving devices' drains return charge to the node, so each behaved as about 3 fF. With 1.5 fF of wiring on n1 and n2 and 2 fF on n3, ss_cold at 0 C ran 171 to 259 MHz and no code put the IF in band. The attempts, each with `signoff sim signoff/wurx.toml trim` on the ring's schematic and the wiring added in the bench:
+
+- Stages three times as wide alone compressed the top codes at ss_cold to 1.3 MHz a step, and with the wiring doubled the ring reached only 356 MHz. The long input PMOS limits the pull-up at ss, and the NMOS starving current limits ff.
+- Input PMOS of 0.7 um or shorter, or a narrow starving PMOS, made ff's low codes non-monotonic or stopped them, and one short, narrow variant drifted 30% over temperature at ss.
+- The kept design has inputs 1.26 um wide (lvt PMOS 0.75 um long), the starving NMOS at 3.4 times a 1 um diode and the starving PMOS at 16 times a 2 um diode. It holds the trim, drift and start-up rows with the wiring doubled (branch commit 838a1d4).
+
+The ring's current in its window at tt went from 20 to 39 uA, mostly in the wider stages.
+
+The first drawing put 2.6, 2.56 and 3.18 fF on n1, n2 and n3, from straps, a jumper and 5.9 um of metal 2 on each node, and left no code in band at ss_cold or ff_hot. The stage core is now painted with each stage's inputs on one poly gate, shared diffusions and the folded order 2, 3, 1, which gives 1.60, 1.45 and 1.78 fF (`signoff extract signoff/wurx_ring.toml wurx_ring` at d93ea87). The bias nets still carry 107 fF (vpr), 85 fF (vn) and 59 fF (vp) of wiring, which the kick capacitors were not sized for, so the drawn ring starts in 45 ns at ss_cold where its schematic takes 6 ns.
+
+Trim DAC: reversals and an unsettled reference
+----------------------------------------------
+
+The trim DAC's 0.5 by 0.25 um unit fingers at 80 nA reversed 1 to 4 codes in 6 of 6 mismatch samples at ff_hot and 70 C, with steps up to 24 MHz. Fingers of 1 by 2 um put 1.3 pF on vpr, which had not settled at the trim bench's 130 ns and read ff_hot 7% high. Fingers of 0.5 by 2 um at 167 nA, with a 12-finger reference, load vpr with about 0.5 pF and give no reversal in 80 samples (trim_mismatch at ss_cold and ff_hot, 40 samples each).
+
+A full 32-code transient sweep takes about 40 s a sample, 53 CPU-minutes for the 80 samples. The mismatch bench instead takes vn at every code from 32 operating points and the LO at five codes from short transients, and interpolates in vn, which agrees with the full sweep within 1.2% on every code at nominal. It takes about 3 s a sample.
+
+Chain benches over the CPU budget
+---------------------------------
+
+CI took about 240 CPU-minutes, mostly in the chain benches and the gate-level power run. The steps were counted from the wrdata table of `signoff sim signoff/wurx.toml decode50 --corner tt` at commit 5ceeb31: 650k points, of which each '1' bit held about 220k (the 20 ps step from tick 30 to 68) and each idle bit about 67k, 12k of them after the window while the resonator rings from the mixer's enable edges. The cuts:
+
+- Magic writes one device a drawn finger. The chain configuration now simulates each drawn block from Magic's extraction with the fingers of each transistor merged (layout/merge_fingers.py), every capacitor kept. The slicer bench gives the same figures to 0.01% in 20 s instead of 40 s. The core goes from 69 devices to 45 and the ring from 135 to 53.
+- The pattern starts in the first window after reset. The mismatch bench's '1' then reads 443.5 mV at ss_cold against 447.6 mV after two idle bits, with the same margin (11.84 and 11.83 mV), in 9.7 s instead of 20.6 s.
+- The carrier goes off, and the fine step ends, at the signal sample (tick 64.5), and the run stops once the last bit is read. decode50 at ff_hot then read 181.0 and 180.0 mV for the two '1's against 179.7 and 179.4 mV before, in 756 s instead of 24 minutes.
+- The gate-level power run covers the first bit alone, over which the chain's share is averaged too, because it costs about 10 CPU-minutes a bit (its 3,000 transistors each carry their own model card, about 3 GB). decode55 at commit 32a7227 (the ring before its redesign) read 35.6 uW over that bit against 35.0 uW over five bits.

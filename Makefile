@@ -13,7 +13,7 @@ SEQ_PARAMS ?= build/model/wurx_params.txt
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test deps build flow layout layout-png unit signoff table sequencer-bench model-tb chain-transistors full-bit tick60 crossings clean
+.PHONY: all test deps build flow layout merged layout-png unit signoff table sequencer-bench model-tb chain-transistors full-bit tick60 crossings clean
 
 all: deps build signoff table
 
@@ -78,7 +78,10 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 LAYOUT_CELLS := wurx_envdet wurx_sh wurx_slicer wurx_ring
 
-layout: $(LAYOUT_CELLS:%=build/layout/%.gds) $(LAYOUT_CELLS:%=build/merged/%.spice)
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+# The chain configuration's netlists of the drawn blocks, from their layouts
+merged: $(LAYOUT_CELLS:%=build/merged/%.spice)
 
 # Magic exits 0 on a script error, so an old GDS is removed first and never passes for the new one
 build/layout/%.gds: layout/%.tcl
@@ -102,7 +105,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs, so one failed row hides no other verdict
-signoff: layout
+signoff: merged
 	@failed=""; for config in $(CONFIGS); do signoff run $$config || failed="$$failed $$config"; done; \
 	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
 
@@ -143,7 +146,7 @@ tick60: build $(OUTSIDE)/header_tt.spice $(OUTSIDE)/cells.spice
 CROSSING_BENCHES := startup trim slicer stepif carry noise
 CROSSING_RUN := signoff sim crossings/wurx_crossings.toml $(CROSSING_BENCHES) -j 4 --out build/crossings
 
-crossings: layout
+crossings: merged
 	-$(CROSSING_RUN)
 	$(PYTHON) measure/crossings.py crossings/wurx_crossings.toml build/crossings/spec/values.csv \
 		--command "make crossings  # $(CROSSING_RUN)" --out doc/crossings.rst \

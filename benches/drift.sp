@@ -4,13 +4,13 @@ wurx_ring drift over temperature at the code chosen at 27 C
 .include ../spice/wurx_mixer.spice
 
 * TIMING
-* The enable kicks the DAC and starving bias close to their final levels.
-* 128 ns after the edge every corner reads within 0.6% of its final frequency, except the top codes
-* at ss, 1.3 V and 0 C, which read up to 1.5% low.
+* The LO is read at its settled bias: en is high from the operating point on, and the ring starts from
+* its balanced state within a few ns. Started from the en edge, the drawn ring's bias wiring leaves ss at
+* 1.3 V and 0 C up to 7% slow at 130 ns and within 0.4% only from about 230 ns, which is still early in the
+* 2.5 us window. Start-up from the edge is the startup bench's.
 * The 12 ns window holds two rising edges of any ring faster than 167 MHz; a slower one reads 0 MHz.
-.param t_on=2n
-.param t_meas=130n
-.param t_stop=142n
+.param t_meas=16n
+.param t_stop=28n
 .csparam supply={vdd}
 .csparam t_meas={t_meas}
 .csparam t_end={t_stop}
@@ -21,7 +21,7 @@ iref vdd ibias 1u
 xbias ibias vbn vdd 0 wurx_bias
 
 * ENABLE THROUGH THE KIT BUFFER
-ven en_src 0 pwl(0 0 {t_on} 0 {t_on+200p} {vdd})
+ven en_src 0 {vdd}
 ren en_src en_in 100
 xb_fe en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 cw_fe en 0 30f

@@ -2,11 +2,9 @@ wurx_ring LO frequency and swing at code 16, alone
 .include ../spice/wurx_bias.spice
 .include ../spice/wurx_ring.spice
 
-* TIMING
-* Same settling as the trim sweep: enable at 2 ns, two or more LO cycles read from 130 ns to 142 ns.
-.param t_on=2n
-.param t_meas=130n
-.param t_stop=142n
+* The LO is read at its settled bias, with en high from the operating point on.
+.param t_meas=16n
+.param t_stop=28n
 .csparam supply={vdd}
 .csparam t_meas={t_meas}
 
@@ -16,7 +14,7 @@ iref vdd ibias 1u
 xbias ibias vbn vdd 0 wurx_bias
 
 * ENABLE AND CODE 16
-ven en_src 0 pwl(0 0 {t_on} 0 {t_on+200p} {vdd})
+ven en_src 0 {vdd}
 ren en_src en 200
 vt4 trim4 0 {vdd}
 vt3 trim3 0 0
@@ -37,7 +35,7 @@ rgrid grid 0 1k
 .control
 set num_threads=1
 save v(lo)
-tran 20p 142n 0 200p
+tran 20p 28n 0 200p
 
 let vmid = 0.5*supply
 let t_first = -1
@@ -48,8 +46,8 @@ let lo_low = supply
 meas tran t_first when v(lo)=$&vmid rise=1 td=$&t_meas
 meas tran t_second when v(lo)=$&vmid rise=2 td=$&t_meas
 meas tran t_last when v(lo)=$&vmid rise=last
-meas tran lo_high max v(lo) from=$&t_meas to=142n
-meas tran lo_low min v(lo) from=$&t_meas to=142n
+meas tran lo_high max v(lo) from=$&t_meas to=28n
+meas tran lo_low min v(lo) from=$&t_meas to=28n
 
 * A ring that has stopped, or runs slower than two cycles in the window, reads 0 MHz.
 let lo_mhz = 0

@@ -255,3 +255,5 @@ CI took about 240 CPU-minutes, mostly in the chain benches and the gate-level po
 - The pattern starts in the first window after reset. The mismatch bench's '1' then reads 443.5 mV at ss_cold against 447.6 mV after two idle bits, with the same margin (11.84 and 11.83 mV), in 9.7 s instead of 20.6 s.
 - The carrier goes off, and the fine step ends, at the signal sample (tick 64.5), and the run stops once the last bit is read. decode50 at ff_hot then read 181.0 and 180.0 mV for the two '1's against 179.7 and 179.4 mV before, in 756 s instead of 24 minutes.
 - The gate-level power run covers the first bit alone, over which the chain's share is averaged too, because it costs about 10 CPU-minutes a bit (its 3,000 transistors each carry their own model card, about 3 GB). decode55 at commit 32a7227 (the ring before its redesign) read 35.6 uW over that bit against 35.0 uW over five bits.
+
+On the extracted ring, the CI run of a7a3100 (`.ci/run` on a clean clone) found one reversed code in mismatch sample 8 at both ss_cold and ff_hot, the other 39 samples monotonic at each, with the largest step at most 12.6 MHz. Sample 8 draws the same mismatch at both corners, so it is one die of 40. The row stays in the pending list until the DAC is resized. Larger units at the same current would move the units deeper into weak inversion, so the next attempt is longer units at a higher current, with vpr's settling checked again.

@@ -95,14 +95,21 @@ corner), or routed gates. Rows at temperature ends or test mode give each value 
 
 .. include:: datasheet_figures.rst
 
-The drawn blocks' own rows (envdet_step, held_difference, decide_at_overdrive), with their DRC and LVS,
-are in the README's drawn-core table, from the CI run of 8eaa224. The run of 8f00d54 stopped at the
-chain configuration, whose mixer_if_50 read 17.39 mV at ss_cold; the README gives the fix and its
-check.
+The drawn blocks' own rows (envdet_step, held_difference, decide_at_overdrive, lo_code16), with their
+DRC and LVS, are in the README's drawn-core table, from the same CI run of f50ee76.
 
-The sensitivity is an estimate from .noise of the resonator, mixer and IF amplifier with the LO
-device held on, scaled by the conversion gain from a transient, with square-law detection computed
-analytically. ngspice has no periodic noise analysis and its devices are silent in transient.
+The specification's sensitivity is an estimate from .noise of the resonator, mixer and IF amplifier
+with the LO device held on, scaled by the conversion gain from a transient, with square-law detection
+computed analytically. ngspice has no periodic noise analysis and its devices are silent in transient.
+It leaves out the slicer's threshold. The sensitivity that counts noise, threshold and offset together
+is the level where the model's bit-error curve crosses 1e-3: -70.3, -70.5 and -64.6 dBm at tt, ss_cold
+and ff_hot, and -69.5, -69.6 and -63.6 dBm with the slicer offset at three sigma of its mismatch
+(model bench, CI run of f50ee76).
+
+.. figure:: datasheet_ber.png
+
+   Bit-error rate of the chain model against input power at each corner, 10,000 bits a level
+   (model bench). Crosses mark each 1e-3 level.
 
 .. figure:: datasheet_lo.png
 
@@ -124,7 +131,8 @@ Part                               Area (um2)         Source
 wurx_envdet                        10,997             drawn, 96.6 um by 113.8 um
 wurx_sh                            2,080              drawn, 49.1 um by 42.4 um
 wurx_slicer                        2,426              drawn, 65.1 um by 37.3 um
-mixer, ring, IF amplifier, bias    17,400             estimate from the schematics
+wurx_ring                          4,716              drawn, 56.5 um by 83.5 um
+mixer, IF amplifier, bias          17,400             estimate from the schematics, ring included
 wurx_seq                           6,869              routed core of the flow
 total                              39,772             about 0.040 mm2 before top-level wiring
 =================================  =================  ==========================================

@@ -132,10 +132,12 @@ wurx_envdet                        10,997             drawn, 96.6 um by 113.8 um
 wurx_sh                            2,080              drawn, 49.1 um by 42.4 um
 wurx_slicer                        2,426              drawn, 65.1 um by 37.3 um
 wurx_ring                          4,716              drawn, 56.5 um by 83.5 um
-mixer, IF amplifier, bias          17,400             estimate from the schematics, ring included
+mixer, ring, IF amplifier, bias    17,400             estimate from the schematics
 wurx_seq                           6,869              routed core of the flow
 total                              39,772             about 0.040 mm2 before top-level wiring
 =================================  =================  ==========================================
+
+The drawn ring's own area is listed beside the estimate and not added to the total, because the estimate was made with the ring's first schematic.
 
 The estimate takes the MIM area of the schematics at 1.2 times, their poly resistors at 1.5 times
 and their transistors at 4 times the device area, for spacing and wiring.

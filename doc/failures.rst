@@ -257,3 +257,13 @@ CI took about 240 CPU-minutes, mostly in the chain benches and the gate-level po
 - The gate-level power run covers the first bit alone, over which the chain's share is averaged too, because it costs about 10 CPU-minutes a bit (its 3,000 transistors each carry their own model card, about 3 GB). decode55 at commit 32a7227 (the ring before its redesign) read 35.6 uW over that bit against 35.0 uW over five bits.
 
 On the extracted ring, the CI run of a7a3100 (`.ci/run` on a clean clone) found one reversed code in mismatch sample 8 at both ss_cold and ff_hot, the other 39 samples monotonic at each, with the largest step at most 12.6 MHz. Sample 8 draws the same mismatch at both corners, so it is one die of 40. The row stays in the pending list until the DAC is resized. Larger units at the same current would move the units deeper into weak inversion, so the next attempt is longer units at a higher current, with vpr's settling checked again.
+
+LO read before it settled
+-------------------------
+
+The first CI run with the drawn ring (`.ci/run` on a clean clone of a7a3100) failed decode_corners at ss_cold and could not fit the model there. The trim bench read the LO 130 ns after the enable edge, but the drawn ring's bias wiring slows its settling at ss, 1.3 V and 0 C. A scratch deck of the trim bench run to 1.5 us (`signoff sim` at ss_cold and 0 C, not kept) read code 16 at 391 MHz from 130 ns, 406.7 MHz from 230 ns and 406.2 MHz at 1.4 us, and code 31 at 427.9, 453.6 and 455.3 MHz. The search took code 16 for an IF of 21.6 MHz where the settled IF was about 6 MHz. There the '0' after the two '1's read 11.3 mV against a 10.8 mV threshold, with or without the carrier kept on to tick 66, while code 29 read 0.9 mV. The fit's mixer run saw one period of a 6.5 MHz IF and stopped. The trim, drift and own LO benches now read the LO at its settled bias, with en high from the operating point, which is also five times cheaper. decode50 at ss_cold then picked code 19 (IF 20.2 MHz) and read 444 and 447 mV for the '1's and 1.8 mV for the '0'. The kick capacitors are still sized for the schematic's bias nodes, so the drawn ring settles in about 230 ns at ss_cold, which the startup bench does not judge.
+
+CI still over its CPU aim
+-------------------------
+
+The CI run of f50ee76 took 190 CPU-minutes against the 160 aimed at, from 240 before the cuts above. Two attempts besides those cuts are recorded there: the fine step ended at the signal sample (saving about 8% of a '1' bit) and the gate-level run over one bit (10 instead of 50 minutes). decode50 alone takes 54 CPU-minutes over its three corners, 18 a corner, of which about 85% is the two '1' bits at the 20 ps step that the resonator needs. The aim is not met, and the next cuts are a trim search over fewer codes and the model's staircase at fewer levels.

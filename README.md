@@ -120,6 +120,8 @@ The rest of the 190 minutes is the build, DRC, LVS and extraction of the four dr
 
 ## Runs outside CI
 
+The chain bench now starts its pattern in the first window after reset; `make full-bit` and `make tick60` keep their two idle bits ahead of it (`--idle-bits 2`).
+
 `make chain-transistors` runs one chain at tt with the gate-level sequencer at transistor level in place of d_cosim, for comparison with decode55's summed power. `make full-bit` runs the chain with the carrier on for the whole bit at eight carrier phases, and with the transmitter leading and lagging by 2.5 us. Their results in `doc/outside_ci.rst` are from commit 778777b, before the ring, the detector, the IF amplifier's reset and the sequencer changed, and have not been rerun since. `make tick60` sends the wake word on the transistor chain with its bit edges at tick 60. Each window then reads the OR of two bits, three of the sixteen bits read wrong and the word is not found in that phase, which is why the frame shifts (`doc/outside_ci.rst`, commit 1658063).
 
 ## Commands

@@ -55,9 +55,14 @@ def fine_until(start, stop, frames):
     return min(stop + 2 * TICK, max(samples, default=stop + 2 * TICK))
 
 
+def power_span():
+    """The span that both power shares average over: the first POWER_FRAMES bits, from the first ref_clk edge."""
+    return tick_time(0, 0) + 50e-9, tick_time(POWER_FRAMES, 0)
+
+
 def stop_time(frames):
     """After the last frame's data is read, and never inside the span that power averages over."""
-    return max(tick_time(frames - 1, LAST_READ), tick_time(POWER_FRAMES, 0))
+    return max(tick_time(frames - 1, LAST_READ), power_span()[1])
 
 
 def carrier_key(spans, edge=2e-9):
@@ -218,7 +223,7 @@ def trim_search(folder, header, netlist, vdd):
     return code, lo_mhz, ngshared.children_cpu() - start
 
 
-def gate_power(folder, header, vdd, got, frames):
+def gate_power(folder, header, vdd, got):
     """Second run: the gate-level sequencer at transistor level over the same frames, loaded as in the chain."""
     table = folder / "gates.txt"
     deck = folder / "gates.sp"
@@ -229,9 +234,8 @@ def gate_power(folder, header, vdd, got, frames):
     if result.returncode != 0 or ngshared.failed_lines(result.stdout + result.stderr):
         raise SystemExit(f"the gate-level run failed, see {folder / 'gates.log'}")
     t, waves = read_wrdata(table, ["i(vlogic)", "v(data)", "v(data_strobe)"])
-    logic_uw = 1e6 * power.average_power(t, -waves["i(vlogic)"], vdd, 0.0, tick_time(0, 0) + 50e-9,
-                                         tick_time(frames, 0))
-    gate_bits = bits.received(t, waves["v(data)"], waves["v(data_strobe)"], range(frames), FIRST_TICK, vdd)
+    logic_uw = 1e6 * power.average_power(t, -waves["i(vlogic)"], vdd, 0.0, *power_span())
+    gate_bits = bits.received(t, waves["v(data)"], waves["v(data_strobe)"], range(len(got)), FIRST_TICK, vdd)
     return logic_uw, gate_bits, ngshared.children_cpu() - start
 
 
@@ -296,7 +300,7 @@ def main(argv=None):
     for frame in range(len(pattern)):
         print(f"frame{frame}_sig_base_mv = {1e3 * bits_value(t, waves, frame):.3f}")
     print(f"bits_correct = {bits.bits_correct(sent, got[args.idle_bits:])}")
-    span = (tick_time(0, 0) + 50e-9, tick_time(POWER_FRAMES, 0))
+    span = power_span()
     chain_uw = 1e6 * power.average_power(t, -waves["i(vsup)"], vdd, 1e-6, *span)
     print(f"chain_power_uw = {chain_uw:.3f}")
     if gates:
@@ -306,7 +310,7 @@ def main(argv=None):
 
     # GATE-LEVEL SEQUENCER
     if args.power and not gates:
-        logic_uw, gate_bits, cpu_gates = gate_power(folder, header, vdd, got[:POWER_FRAMES], POWER_FRAMES)
+        logic_uw, gate_bits, cpu_gates = gate_power(folder, header, vdd, got[:POWER_FRAMES])
         cpu += cpu_gates
         print(f"logic_power_uw = {logic_uw:.3f}")
         print(f"gates_match_rtl = {int(gate_bits == got[:POWER_FRAMES])}")

@@ -2,7 +2,6 @@
 import math
 import os
 import pathlib
-import re
 import sys
 import time
 
@@ -23,7 +22,6 @@ from measure.waves import WaveError, read_wrdata  # noqa: E402
 PATTERN = [1, 0]
 KEY_ON, KEY_OFF = 40, 65  # the sequencer's en_fe ticks, so the carrier is keyed over the window alone
 STEP = chain_model.CARRIER_STEP
-LAST_TICK = 69  # the run ends once the last frame's data_strobe has been read
 
 
 def ratio_db(transistor, model):
@@ -87,11 +85,7 @@ def main():
     table = folder / "chain.txt"
     deck = folder / "chain.sp"
     spans = decode.carrier_spans(PATTERN, KEY_ON, KEY_OFF)
-    text = decode.chain_deck(header, netlist, "./wurx_seq.vvp", vdd, level, code, PATTERN, table, spans)
-    stop = re.compile(r"(?m)^tran 1n \S+ 0 1n$")
-    if len(stop.findall(text)) != 1:
-        raise SystemExit("the chain deck no longer holds one 'tran 1n STOP 0 1n' line")
-    deck.write_text(stop.sub(f"tran 1n {decode.tick_time(len(PATTERN) - 1, LAST_TICK):.6e} 0 1n", text))
+    deck.write_text(decode.chain_deck(header, netlist, "./wurx_seq.vvp", vdd, level, code, PATTERN, table, spans))
 
     # Nothing reads the resonator's ring-down, which has decayed by e^-18 at the next window, so the
     # fine step ends with the carrier.

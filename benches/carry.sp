@@ -9,7 +9,7 @@ wurx IF-fed baseband chain, level carried by the detector from bit to bit, idle 
 .param amp=8.71m
 .param fif=20e6
 
-* Test mode holds en_fe and en_ed high and the tester keys whole bits, at 15 dB more than -55 dBm.
+* Test mode holds en_fe, en_lo and en_ed high and the tester keys whole bits, at 15 dB more than -55 dBm.
 .param test=0
 .param boost='1 + 4.62*test'
 
@@ -52,7 +52,7 @@ xb_sb seq_smp_base 0 0 vdd vdd smp_base sky130_fd_sc_hd__buf_2
 xb_ss seq_smp_sig 0 0 vdd vdd smp_sig sky130_fd_sc_hd__buf_2
 xb_sl seq_clk_slice 0 0 vdd vdd clk_slice sky130_fd_sc_hd__buf_2
 cw_rst rst_n 0 15f
-cw_fe en_fe 0 30f
+cw_fe en_fe 0 25f
 cw_ed en_ed 0 15f
 cw_r1 rst_if1 0 10f
 cw_r2 rst_if2 0 10f
@@ -63,9 +63,11 @@ cw_sl clk_slice 0 10f
 cw_q q 0 10f
 
 * IF SOURCE
-* The IF is keyed to en_fe in frames 2 and 3, the two '1' bits, and over both whole bits in test mode.
-vkey key 0 pwl(0 0 '2*frame+t40' 0 '2*frame+t40+2n' 1 '2*frame+t40+25*tick' 1 '2*frame+t40+25*tick+2n' 0
-+ '3*frame+t40' 0 '3*frame+t40+2n' 1 '3*frame+t40+25*tick' 1 '3*frame+t40+25*tick+2n' 0)
+* The mixer gives IF only while the ring runs, so the IF is keyed from en_lo at tick 48 to the window's
+* end at 65 in frames 2 and 3, the two '1' bits, and over both whole bits in test mode.
+.param t48='t40+8*tick'
+vkey key 0 pwl(0 0 '2*frame+t48' 0 '2*frame+t48+2n' 1 '2*frame+t40+25*tick' 1 '2*frame+t40+25*tick+2n' 0
++ '3*frame+t48' 0 '3*frame+t48+2n' 1 '3*frame+t40+25*tick' 1 '3*frame+t40+25*tick+2n' 0)
 bsp sp_src 0 v = 0.9 + boost*amp/2*v(key)*sin(2*pi*fif*(time - t40))
 bsn sn_src 0 v = 0.9 - boost*amp/2*v(key)*sin(2*pi*fif*(time - t40))
 rsp sp_src if_sig 30k $ mixer output resistance
@@ -93,12 +95,12 @@ let spacing = 2n
 let test = @vfe[pulse][0]/@vfe[pulse][1]
 * In test mode one span covers both whole bits.
 let spans = 2 - test
-let points = floor((25 + 175*test)*tick/spacing)
+let points = floor((17 + 183*test)*tick/spacing)
 let key = 0*vector(2 + 2*spans*(points + 2))
 let k = 2
 let n = 2
 while n < 2 + spans
-  let start = n*frame + t40 - 40*test*tick
+  let start = n*frame + t40 + (8 - 48*test)*tick
   let key[k] = start
   let k = k + 2
   let i = 1

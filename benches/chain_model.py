@@ -83,8 +83,9 @@ def staircase_deck(header, netlist, vdd, code, carrier_tick, read_ticks, table):
 {port}
 * CONTROLS
 * The sequencer's window, held open after the signal sample while the carrier steps up.
-{control("fe", "en_fe", 40, end_tick, cap="30f")}
+{control("fe", "en_fe", 40, end_tick, cap="25f")}
 {control("ed", "en_ed", 42, end_tick, cap="15f")}
+{control("enlo", "en_lo", 48, end_tick, cap="20f")}
 {control("r1", "rst_if1", BASELINE_TICK, end_tick, low=vdd, high=0.0)}
 {control("r2", "rst_if2", 53, end_tick, low=vdd, high=0.0)}
 {control("r3", "rst_if3", 54, end_tick, low=vdd, high=0.0)}
@@ -94,7 +95,7 @@ cw_rst rst_n 0 15f
 {blocks.trim_sources(code, vdd)}
 
 * CHAIN
-xring en_fe trim4 trim3 trim2 trim1 trim0 vbn lo vdd 0 wurx_ring
+xring en_lo trim4 trim3 trim2 trim1 trim0 vbn lo vdd 0 wurx_ring
 cw_lo lo 0 10f
 xmix rf_in lo en_fe vbn if_sig if_ref vdd 0 wurx_mixer
 xifamp if_sig if_ref en_fe rst_if1 rst_if2 rst_if3 vbn if_p if_n vdd 0 wurx_ifamp

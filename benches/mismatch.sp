@@ -32,9 +32,12 @@ vtest test 0 0
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef='vdd/2' t_rise=200p t_fall=200p)
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wurx_seq_cosim.vvp"]
 abridge_in [ref_clk seq_rst_n test q] [d_clk d_rst_n d_test d_q] to_logic
-aseq [d_clk d_rst_n d_test d_q] [d_en_fe d_en_ed d_rst1 d_rst2 d_rst3 d_base d_sig d_slice d_data d_strobe d_wake] sequencer
-abridge_out [d_en_fe d_en_ed d_rst1 d_rst2 d_rst3 d_base d_sig d_slice d_data d_strobe d_wake]
-+ [seq_en_fe seq_en_ed seq_rst_if1 seq_rst_if2 seq_rst_if3 seq_smp_base seq_smp_sig seq_clk_slice data data_strobe wake] to_analog
+aseq [d_clk d_rst_n d_test d_q] [d_en_fe d_en_ed d_en_lo d_rst1 d_rst2 d_rst3 d_base d_sig d_slice d_data d_strobe d_wake]
++ sequencer
+abridge_out [d_en_fe d_en_ed d_en_lo d_rst1 d_rst2 d_rst3 d_base d_sig d_slice d_data d_strobe d_wake]
++ [seq_en_fe seq_en_ed seq_en_lo seq_rst_if1 seq_rst_if2 seq_rst_if3 seq_smp_base seq_smp_sig seq_clk_slice data data_strobe wake]
++ to_analog
+cl_lo seq_en_lo 0 5f $ no ring in this bench
 cl_data data 0 5f
 cl_strobe data_strobe 0 5f
 cl_wake wake 0 5f
@@ -50,7 +53,7 @@ xb_sb seq_smp_base 0 0 vdd vdd smp_base sky130_fd_sc_hd__buf_2
 xb_ss seq_smp_sig 0 0 vdd vdd smp_sig sky130_fd_sc_hd__buf_2
 xb_sl seq_clk_slice 0 0 vdd vdd clk_slice sky130_fd_sc_hd__buf_2
 cw_rst seq_rst_n 0 15f
-cw_fe en_fe 0 30f
+cw_fe en_fe 0 25f
 cw_ed en_ed 0 15f
 cw_r1 rst_if1 0 10f
 cw_r2 rst_if2 0 10f

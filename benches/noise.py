@@ -14,6 +14,7 @@ from measure.waves import read_wrdata, value_at  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TICK = 100e-9
 CARRIER_TICK = 30  # time zero of the chain runs
+LO_TICK = 48  # en_lo
 F_RF = 400e6
 F_LO = 380e6
 F_IF = F_RF - F_LO
@@ -65,9 +66,9 @@ def chain(vdd, emf):
 {supply_and_port(vdd, emf)}
 * LO
 * A bench source with the swing and edges of the ring's LO buffer, through about its output
-* resistance. It starts with en_fe, as the ring does, and sits high at DC, so .ac and .noise
-* see the LO device held on.
-vlo lo_src 0 dc {vdd} pulse(0 {vdd} {tick(40) + 5e-9:.6e} 50p 50p {t_lo / 2 - 50e-12:.6e} {t_lo:.6e})
+* resistance. It starts at tick 48 with en_lo, as the ring does, and sits high at DC, so .ac and
+* .noise see the LO device held on.
+vlo lo_src 0 dc {vdd} pulse(0 {vdd} {tick(LO_TICK) + 5e-9:.6e} 50p 50p {t_lo / 2 - 50e-12:.6e} {t_lo:.6e})
 rlo lo_src lo 1k
 cw_lo lo 0 10f
 
@@ -90,7 +91,7 @@ rr3 r3_src rst_if3 1k
 rbase base_src smp_base 1k
 rsig sig_src smp_sig 1k
 rrst rst_src rst_n 1k
-cw_fe en_fe 0 30f
+cw_fe en_fe 0 25f
 cw_ed en_ed 0 15f
 cw_r1 rst_if1 0 10f
 cw_r2 rst_if2 0 10f
@@ -274,13 +275,13 @@ def main():
     cpu["front_end"] = ngshared.children_cpu() - sum(cpu.values())
 
     # CHAIN AT -50 DBM, AT A LOW LEVEL AND WITH NO INPUT
-    # Only the carrier runs need the fine step before en_fe, where the BAW rings up.
+    # Only the carrier runs need the fine step before the LO starts, where the BAW rings up.
     stop = tick(64) + 20e-9
     for name, p_dbm in (("chain50", P_DBM), ("chain_low", P_LOW_DBM), ("pedestal", None)):
         emf = 0.0 if p_dbm is None else 2 * sensitivity.port_amplitude(p_dbm)
         deck = folder / f"{name}.sp"
         deck.write_text(chain_deck(header, netlist, vdd, emf, stop, f"{name}.txt"))
-        run_windowed(deck, folder / f"{name}.log", tick(40) if p_dbm is None else 0.0, stop, CARRIER_STEP)
+        run_windowed(deck, folder / f"{name}.log", tick(LO_TICK) if p_dbm is None else 0.0, stop, CARRIER_STEP)
         cpu[name] = ngshared.children_cpu() - sum(cpu.values())
 
     report = [("op_idd_ua", op_idd)] + evaluate(folder)

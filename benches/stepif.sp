@@ -48,7 +48,7 @@ xb_sb seq_smp_base 0 0 vdd vdd smp_base sky130_fd_sc_hd__buf_2
 xb_ss seq_smp_sig 0 0 vdd vdd smp_sig sky130_fd_sc_hd__buf_2
 xb_sl seq_clk_slice 0 0 vdd vdd clk_slice sky130_fd_sc_hd__buf_2
 cw_rst rst_n 0 15f
-cw_fe en_fe 0 30f
+cw_fe en_fe 0 25f
 cw_ed en_ed 0 15f
 cw_r1 rst_if1 0 10f
 cw_r2 rst_if2 0 10f
@@ -59,10 +59,12 @@ cw_sl clk_slice 0 10f
 cw_q q 0 10f
 
 * IF SOURCE
-* The mixer gives IF only while en_fe is high, so the IF is keyed to the measured window.
-vkey key 0 pwl(0 0 'frame+t40' 0 'frame+t40+2n' 1 'frame+t40+25*tick' 1 'frame+t40+25*tick+2n' 0)
-bsp sp_src 0 v = 0.9 + amp/2*v(key)*sin(2*pi*fif*(time - frame - t40) + pi*phase/180)
-bsn sn_src 0 v = 0.9 - amp/2*v(key)*sin(2*pi*fif*(time - frame - t40) + pi*phase/180)
+* The mixer gives IF only while the ring runs, from en_lo at tick 48 to the window's end at 65, so
+* the IF is keyed to that span of the measured window.
+.param t48='t40+8*tick'
+vkey key 0 pwl(0 0 'frame+t48' 0 'frame+t48+2n' 1 'frame+t40+25*tick' 1 'frame+t40+25*tick+2n' 0)
+bsp sp_src 0 v = 0.9 + amp/2*v(key)*sin(2*pi*fif*(time - frame - t48) + pi*phase/180)
+bsn sn_src 0 v = 0.9 - amp/2*v(key)*sin(2*pi*fif*(time - frame - t48) + pi*phase/180)
 rsp sp_src if_sig 30k $ mixer output resistance
 rsn sn_src if_ref 30k
 
@@ -77,6 +79,7 @@ set num_threads=1
 save v(sig) v(base) v(q)
 let t_window = 10.2u
 let tick = 100n
+let t_lo = t_window + 8*tick
 let t_held = t_window + 25.9*tick
 let t_decided = t_window + 26.95*tick
 let t_stop = t_window + 27*tick
@@ -86,18 +89,18 @@ let t_stop = t_window + 27*tick
 * holds the step under about 1 ns there, while it grows to 20 ns elsewhere. Against a fixed 1 ns step
 * the step at 40 MHz agrees within 0.2%.
 let spacing = 2n
-let points = floor(25*tick/spacing)
+let points = floor(17*tick/spacing)
 let key = 0*vector(2*points + 6)
-let key[2] = t_window
+let key[2] = t_lo
 let k = 4
 let i = 1
 while i <= points
-  let key[k] = t_window + i*spacing
+  let key[k] = t_lo + i*spacing
   let key[k + 1] = 1
   let k = k + 2
   let i = i + 1
 end
-let key[k] = t_window + points*spacing + 2n
+let key[k] = t_lo + points*spacing + 2n
 set stepmin = 1000
 set wrong = 0
 

@@ -25,7 +25,7 @@ source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival ref_clk]
 set tester_inputs [get_ports {rst_n test}]
 set tester_outputs [get_ports {data data_strobe wake error_count[*]}]
-set analog_outputs [get_ports {en_fe en_ed rst_if[*] smp_base smp_sig clk_slice}]
+set analog_outputs [get_ports {en_fe en_ed en_lo rst_if[*] smp_base smp_sig clk_slice}]
 
 set_input_delay {*}$outside -max 30 $tester_inputs
 set_input_delay {*}$outside -min 0 $tester_inputs

@@ -3,7 +3,7 @@
 `default_nettype none
 
 module wurx_model (
-  input  wire       en_fe, en_ed,
+  input  wire       en_fe, en_ed, en_lo,
   input  wire [1:3] rst_if,
   input  wire       smp_base, smp_sig, clk_slice,
   input  wire       carrier,       // transmitter keys the carrier
@@ -43,7 +43,7 @@ module wurx_model (
   real noise_scale;  // 0 for noise-free runs
   real step_ns;      // 0 updates the open window at its control edges alone
 
-  logic held_en_fe, held_en_ed, held_base, held_sig, held_slice, held_carrier;
+  logic held_en_fe, held_en_ed, held_en_lo, held_base, held_sig, held_slice, held_carrier;
   logic [1:3] held_rst;
   real held_pin_dbm;
 
@@ -215,7 +215,7 @@ module wurx_model (
 
     if_hz = lo_hz[trim] + lo_shift_hz - F_RF;
     if (if_hz < 0.0) if_hz = -if_hz;
-    if_in_v = held_en_fe ? mixer_gain * gate_v : 0.0;
+    if_in_v = (held_en_fe && held_en_lo) ? mixer_gain * gate_v : 0.0;
     if_out_v = (held_en_fe && held_rst == 3'b000) ? if_amplifier(if_in_v, if_hz) : 0.0;
 
     // Detector: dv/dt = S (exp((T - v)/m) - 1), so it rises fast and falls at the tail's slew S,
@@ -248,6 +248,7 @@ module wurx_model (
     if (!held_slice && clk_slice) q = (sig_v - base_v) > (slicer_vth_v + slicer_offset_v);
     held_en_fe = en_fe;
     held_en_ed = en_ed;
+    held_en_lo = en_lo;
     held_rst = rst_if;
     held_base = smp_base;
     held_sig = smp_sig;
@@ -267,12 +268,12 @@ module wurx_model (
     sig_v = 0.0;
     q = 1'b0;
     last_ns = 0;
-    {held_en_fe, held_en_ed, held_base, held_sig, held_slice, held_carrier} = '0;
+    {held_en_fe, held_en_ed, held_en_lo, held_base, held_sig, held_slice, held_carrier} = '0;
     held_rst = 3'b111;
     held_pin_dbm = -200.0;
   end
 
-  always @(en_fe, en_ed, rst_if, smp_base, smp_sig, clk_slice, carrier, pin_dbm) update();
+  always @(en_fe, en_ed, en_lo, rst_if, smp_base, smp_sig, clk_slice, carrier, pin_dbm) update();
 
   // Between windows nothing needs a step, because each update integrates exactly over any interval.
   // Inside the window the step follows the resonator's envelope. A carrier keyed for whole bits has

@@ -10,7 +10,7 @@ module wurx_model_tb;
   // CONTROLS
   logic       ref_clk = 1'b0;
   logic       rst_n;  // from x, so the reset is an edge
-  logic       en_fe, en_ed, smp_base, smp_sig, clk_slice;
+  logic       en_fe, en_ed, en_lo, smp_base, smp_sig, clk_slice;
   logic [1:3] rst_if;
   logic       carrier = 1'b0;
   real        pin_dbm = -200.0;
@@ -19,18 +19,20 @@ module wurx_model_tb;
   logic       q;
   real        det_v;
 
-  logic       seq_en_fe, seq_en_ed, seq_smp_base, seq_smp_sig, seq_clk_slice;
+  logic       seq_en_fe, seq_en_ed, seq_en_lo, seq_smp_base, seq_smp_sig, seq_clk_slice;
   logic [1:3] seq_rst_if;
   logic       data, data_strobe, wake;
   logic [7:0] error_count;
 
-  logic       own_en_fe = 1'b0, own_en_ed = 1'b0, own_smp_base = 1'b0, own_smp_sig = 1'b0, own_clk_slice = 1'b0;
+  logic       own_en_fe = 1'b0, own_en_ed = 1'b0, own_en_lo = 1'b0, own_smp_base = 1'b0, own_smp_sig = 1'b0;
+  logic       own_clk_slice = 1'b0;
   logic [1:3] own_rst_if = 3'b111;
   bit         staircase, curve, pattern, own;
 
   assign own       = staircase || curve || pattern;
   assign en_fe     = own ? own_en_fe : seq_en_fe;
   assign en_ed     = own ? own_en_ed : seq_en_ed;
+  assign en_lo     = own ? own_en_lo : seq_en_lo;
   assign rst_if    = own ? own_rst_if : seq_rst_if;
   assign smp_base  = own ? own_smp_base : seq_smp_base;
   assign smp_sig   = own ? own_smp_sig : seq_smp_sig;
@@ -43,6 +45,7 @@ module wurx_model_tb;
     .q           (q),
     .en_fe       (seq_en_fe),
     .en_ed       (seq_en_ed),
+    .en_lo       (seq_en_lo),
     .rst_if      (seq_rst_if),
     .smp_base    (seq_smp_base),
     .smp_sig     (seq_smp_sig),
@@ -56,6 +59,7 @@ module wurx_model_tb;
   wurx_model model (
     .en_fe       (en_fe),
     .en_ed       (en_ed),
+    .en_lo       (en_lo),
     .rst_if      (rst_if),
     .smp_base    (smp_base),
     .smp_sig     (smp_sig),
@@ -164,6 +168,7 @@ module wurx_model_tb;
     fork
       begin #(at_tick(40)) own_en_fe = 1'b1; #(at_tick(read_tick[2] + 1) - at_tick(40)) own_en_fe = 1'b0; end
       begin #(at_tick(42)) own_en_ed = 1'b1; #(at_tick(read_tick[2] + 1) - at_tick(42)) own_en_ed = 1'b0; end
+      begin #(at_tick(48)) own_en_lo = 1'b1; #(at_tick(read_tick[2] + 1) - at_tick(48)) own_en_lo = 1'b0; end
       begin #(at_tick(42)) own_smp_base = 1'b1; #(10 * TICK_NS) own_smp_base = 1'b0; end
       begin #(at_tick(42)) own_smp_sig = 1'b1; #(10 * TICK_NS) own_smp_sig = 1'b0;
             #(6 * TICK_NS) own_smp_sig = 1'b1; #(6 * TICK_NS) own_smp_sig = 1'b0; end
@@ -194,9 +199,9 @@ module wurx_model_tb;
 
   task automatic find_edges(input int key_on, input int key_off);
     bit marked [0:255];
-    int ticks [0:12];
-    ticks = '{0, key_on, key_off, seq.FE_ON, seq.ED_ON, seq.BASE_ON, seq.BASE_OFF, seq.RST1_OFF, seq.RST2_OFF,
-              seq.RST3_OFF, seq.SIG_ON, seq.SIG_OFF, seq.WINDOW_OFF};
+    int ticks [0:13];
+    ticks = '{0, key_on, key_off, seq.FE_ON, seq.ED_ON, seq.LO_ON, seq.BASE_ON, seq.BASE_OFF, seq.RST1_OFF,
+              seq.RST2_OFF, seq.RST3_OFF, seq.SIG_ON, seq.SIG_OFF, seq.WINDOW_OFF};
     foreach (ticks[k]) if (ticks[k] >= 0 && ticks[k] < seq.TICKS) marked[ticks[k]] = 1'b1;
     marked[seq.SLICE] = 1'b1;
     marked[seq.SLICE + 1] = 1'b1;
@@ -215,6 +220,7 @@ module wurx_model_tb;
       carrier = value && now >= key_on && now < key_off;
       own_en_fe = now >= seq.FE_ON && now < seq.WINDOW_OFF;
       own_en_ed = now >= seq.ED_ON && now < seq.WINDOW_OFF;
+      own_en_lo = now >= seq.LO_ON && now < seq.WINDOW_OFF;
       own_rst_if[1] = !(now >= seq.RST1_OFF && now < seq.WINDOW_OFF);
       own_rst_if[2] = !(now >= seq.RST2_OFF && now < seq.WINDOW_OFF);
       own_rst_if[3] = !(now >= seq.RST3_OFF && now < seq.WINDOW_OFF);

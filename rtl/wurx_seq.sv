@@ -13,6 +13,7 @@ module wurx_seq #(
   input  wire       q,             // slicer decision
   output reg        en_fe,
   output reg        en_ed,
+  output reg        en_lo,         // ring oscillator
   output reg  [1:3] rst_if,
   output reg        smp_base,
   output reg        smp_sig,
@@ -28,6 +29,7 @@ module wurx_seq #(
   localparam int FE_ON       = 40;
   localparam int ED_ON       = 40;
   localparam int BASE_ON     = 42;
+  localparam int LO_ON       = 48;  // the LO settles within 300 ns, ahead of the release at tick 52
   localparam int TEST_SIG_ON = 30;  // test mode: the sig capacitor's old level settles before the baseline
   localparam int BASE_OFF    = 52;
   localparam int RST1_OFF    = 52;
@@ -61,6 +63,7 @@ module wurx_seq #(
     if (!rst_n) begin
       en_fe       <= 1'b0;
       en_ed       <= 1'b0;
+      en_lo       <= 1'b0;
       rst_if      <= 3'b111;
       smp_base    <= 1'b0;
       smp_sig     <= 1'b0;
@@ -69,6 +72,7 @@ module wurx_seq #(
     end else begin
       en_fe       <= test || (next_tick >= FE_ON && next_tick < WINDOW_OFF);
       en_ed       <= test || (next_tick >= ED_ON && next_tick < WINDOW_OFF);
+      en_lo       <= test || (next_tick >= LO_ON && next_tick < WINDOW_OFF);
       rst_if[1]   <= !(next_tick >= RST1_OFF && next_tick < WINDOW_OFF);
       rst_if[2]   <= !(next_tick >= RST2_OFF && next_tick < WINDOW_OFF);
       rst_if[3]   <= !(next_tick >= RST3_OFF && next_tick < WINDOW_OFF);

@@ -8,6 +8,7 @@ module wurx_seq_cosim (
   input  wire q,
   output wire en_fe,
   output wire en_ed,
+  output wire en_lo,
   output wire rst_if1,
   output wire rst_if2,
   output wire rst_if3,
@@ -36,8 +37,8 @@ module wurx_seq_cosim (
   wire [7:0] error_count;
 
   wurx_seq sequencer (
-    .ref_clk(clock), .rst_n(reset_n), .test, .q(decision), .en_fe, .en_ed, .rst_if, .smp_base, .smp_sig,
-    .clk_slice, .data, .data_strobe, .wake, .error_count
+    .ref_clk(clock), .rst_n(reset_n), .test, .q(decision), .en_fe, .en_ed, .en_lo, .rst_if, .smp_base,
+    .smp_sig, .clk_slice, .data, .data_strobe, .wake, .error_count
   );
 
   assign {rst_if1, rst_if2, rst_if3} = rst_if;

@@ -13,10 +13,11 @@ module wurx_seq_tb;
 
   // EXPECTED WINDOW
   // Written out from the timing table, apart from the RTL's own constants.
-  function automatic logic [8:0] expected(input int t, input logic test_mode);
-    logic fe, ed, r1, r2, r3, base, sig, slice, strobe;
+  function automatic logic [9:0] expected(input int t, input logic test_mode);
+    logic fe, ed, lo, r1, r2, r3, base, sig, slice, strobe;
     fe     = test_mode || (t >= 40 && t <= 64);
     ed     = test_mode || (t >= 40 && t <= 64);
+    lo     = test_mode || (t >= 48 && t <= 64);
     r1     = !(t >= 52 && t <= 64);
     r2     = !(t >= 53 && t <= 64);
     r3     = !(t >= 54 && t <= 64);
@@ -24,7 +25,7 @@ module wurx_seq_tb;
     sig    = (t >= (test_mode ? 30 : 42) && t <= 51) || (t >= 58 && t <= 63);
     slice  = t == 66;
     strobe = t == 67;
-    return {fe, ed, r1, r2, r3, base, sig, slice, strobe};
+    return {fe, ed, lo, r1, r2, r3, base, sig, slice, strobe};
   endfunction
 
   logic ref_clk = 1'b0;
@@ -45,17 +46,17 @@ module wurx_seq_tb;
   wire       model_q;
   real       det_v;
   wire       q = override ? override_q : model_q;
-  wire       en_fe, en_ed, smp_base, smp_sig, clk_slice, data, data_strobe, wake;
+  wire       en_fe, en_ed, en_lo, smp_base, smp_sig, clk_slice, data, data_strobe, wake;
   wire [1:3] rst_if;
   wire [7:0] error_count;
 
   wurx_seq dut (
-    .ref_clk, .rst_n, .test, .q, .en_fe, .en_ed, .rst_if, .smp_base, .smp_sig,
+    .ref_clk, .rst_n, .test, .q, .en_fe, .en_ed, .en_lo, .rst_if, .smp_base, .smp_sig,
     .clk_slice, .data, .data_strobe, .wake, .error_count
   );
 
   wurx_model model (
-    .en_fe, .en_ed, .rst_if, .smp_base, .smp_sig, .clk_slice, .carrier, .pin_dbm, .lo_shift_hz,
+    .en_fe, .en_ed, .en_lo, .rst_if, .smp_base, .smp_sig, .clk_slice, .carrier, .pin_dbm, .lo_shift_hz,
     .trim, .q(model_q), .det_v
   );
 
@@ -63,7 +64,7 @@ module wurx_seq_tb;
 
   int failures = 0;
   int unknown_outputs = 0;
-  logic [15:0] seen_unknown = '0;
+  logic [19:0] seen_unknown = '0;
 
   task automatic check(input logic ok, input string name);
     if (ok !== 1'b1) begin
@@ -114,10 +115,10 @@ module wurx_seq_tb;
   real  last_slice = -1.0;
 
   always @(posedge ref_clk) if (reset_seen) begin
-    logic [15:0] outputs;
+    logic [19:0] outputs;
     #25;
-    outputs = {error_count, wake, data, clk_slice, data_strobe, en_fe, en_ed, rst_if, smp_base, smp_sig};
-    for (int i = 0; i < 16; i++)
+    outputs = {error_count, wake, data, clk_slice, data_strobe, en_fe, en_ed, en_lo, rst_if, smp_base, smp_sig};
+    for (int i = 0; i < 20; i++)
       if (outputs[i] === 1'bx || outputs[i] === 1'bz) seen_unknown[i] = 1'b1;
     if (!test && error_count !== 8'd0) outside_counts++;
   end
@@ -144,7 +145,7 @@ module wurx_seq_tb;
     override = 1'b0;
     pin_dbm = PIN_TEST;
     #20;
-    check({en_fe, en_ed, smp_base, smp_sig, clk_slice, data, data_strobe, wake} === 8'b0 &&
+    check({en_fe, en_ed, en_lo, smp_base, smp_sig, clk_slice, data, data_strobe, wake} === 9'b0 &&
           rst_if === 3'b111 && error_count === 8'd0, "reset_outputs");
     @(negedge ref_clk);
     rst_n = 1'b1;
@@ -194,7 +195,7 @@ module wurx_seq_tb;
   // WINDOW TICKS
   task automatic window_case(input logic test_mode, input string name);
     logic [0:5] pattern = 6'b011010;
-    logic [8:0] want;
+    logic [9:0] want, got;
     int mismatches = 0;
     restart(test_mode);
     override = 1'b1;
@@ -204,11 +205,11 @@ module wurx_seq_tb;
         #25;
         override_q = (t >= 66 || t < 5) ? pattern[frame] : !pattern[frame];
         want = expected(t, test_mode);
-        if ((frame > 0 || t > 0) && {en_fe, en_ed, rst_if, smp_base, smp_sig, clk_slice, data_strobe} !== want) begin
+        got = {en_fe, en_ed, en_lo, rst_if, smp_base, smp_sig, clk_slice, data_strobe};
+        if ((frame > 0 || t > 0) && got !== want) begin
           mismatches++;
           if (mismatches <= 5)
-            $display("%s: frame %0d tick %0d got %b want %b", name, frame, t,
-                     {en_fe, en_ed, rst_if, smp_base, smp_sig, clk_slice, data_strobe}, want);
+            $display("%s: frame %0d tick %0d got %b want %b", name, frame, t, got, want);
         end
         if (t >= 67 && data !== pattern[frame]) begin
           mismatches++;
@@ -260,7 +261,7 @@ module wurx_seq_tb;
 
     rst_n = 1'b0;
     #20;
-    check(en_fe === 1'b0 && en_ed === 1'b0 && rst_if === 3'b111 && {smp_base, smp_sig, clk_slice,
+    check({en_fe, en_ed, en_lo} === 3'b0 && rst_if === 3'b111 && {smp_base, smp_sig, clk_slice,
           data, data_strobe, wake} === 6'b0 && error_count === 8'd0, "power_on_reset");
 
     window_case(1'b0, "window_normal");
@@ -272,8 +273,25 @@ module wurx_seq_tb;
     #(45 * TICK_NS);
     rst_n = 1'b0;
     #5;
-    check({en_fe, en_ed, smp_base, smp_sig, clk_slice, data, data_strobe, wake} === 8'b0 &&
+    check({en_fe, en_ed, en_lo, smp_base, smp_sig, clk_slice, data, data_strobe, wake} === 9'b0 &&
           rst_if === 3'b111, "reset_mid_window");
+
+    // Reset with the ring running
+    restart(1'b0);
+    wait_bits(1);
+    #(55 * TICK_NS);
+    check(en_lo === 1'b1, "lo_before_reset");
+    rst_n = 1'b0;
+    #5;
+    check({en_fe, en_ed, en_lo} === 3'b0 && rst_if === 3'b111, "reset_with_lo");
+
+    restart(1'b1);
+    wait_bits(1);
+    #(20 * TICK_NS);
+    check({en_fe, en_ed, en_lo} === 3'b111, "test_mode_enables_held");
+    rst_n = 1'b0;
+    #5;
+    check({en_fe, en_ed, en_lo} === 3'b0 && rst_if === 3'b111, "reset_in_test_mode");
 
     // WAKE
     restart(1'b0);

@@ -4,10 +4,8 @@ wurx_ring drift over temperature at the code chosen at 27 C
 .include ../spice/wurx_mixer.spice
 
 * TIMING
-* The LO is read at its settled bias: en is high from the operating point on, and the ring starts from
-* its balanced state within a few ns. Started from the en edge, the drawn ring's bias wiring leaves ss at
-* 1.3 V and 0 C up to 7% slow at 130 ns and within 0.4% only from about 230 ns, which is still early in the
-* 2.5 us window. Start-up from the edge is the startup bench's.
+* The LO is read at its settled bias: en is high from the operating point on, and the ring starts on the
+* first step from the preset below. Start-up from the en edge is the startup bench's.
 * The 12 ns window holds two rising edges of any ring faster than 167 MHz; a slower one reads 0 MHz.
 .param t_meas=16n
 .param t_stop=28n
@@ -45,11 +43,10 @@ crf rf_in 0 1p
 rrf rf_in 0 100meg ; DC path for the operating point
 cw_lo lo 0 10f ; wire from ring to the two mixer LO gates
 
-* STEP GRID
-* The starving bias settles at the simulator's own step, which reads the fastest codes up to 3% slow.
-* From t_meas on, breakpoints every 40 ps hold the step below 40 ps, which reads within 0.02% of a 5 ps run.
-vgrid grid 0 pwl(0 0 40p 1 80p 0) r=0 td={t_meas}
-rgrid grid 0 1k
+* START AND STEP
+* As in the trim bench, every code starts at once from the preset, and the step is held to 25 ps from
+* the start, so the code chosen at 27 C is the one the trim search takes.
+.ic v(xring.n1)=0 v(xring.n2)={vdd} v(xring.n3)=0
 
 .control
 set num_threads=1
@@ -89,7 +86,7 @@ while pass < 34
     alter vt2 dc = supply*(floor(code/4) - 2*floor(code/8))
     alter vt1 dc = supply*(floor(code/2) - 2*floor(code/4))
     alter vt0 dc = supply*(code - 2*floor(code/2))
-    tran 20p $&t_end 0 200p
+    tran 20p $&t_end 0 25p
 
     * FRESH RESULTS FOR EVERY PASS
     let t_first = -1
@@ -102,7 +99,8 @@ while pass < 34
     meas tran t_first when v(lo)=$&vmid rise=1 td=$&t_meas
     meas tran t_second when v(lo)=$&vmid rise=2 td=$&t_meas
     meas tran t_last when v(lo)=$&vmid rise=last
-    if t_first > t_meas
+    * An edge just after t_meas can be placed a fraction of a step before it, so only the preset fails.
+    if t_first > 0
       if t_second > t_first
         if t_last >= t_second
           let cycles = floor((t_last - t_first)/(t_second - t_first) + 0.5)

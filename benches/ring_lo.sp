@@ -27,15 +27,14 @@ vt0 trim0 0 0
 xring en trim4 trim3 trim2 trim1 trim0 vbn lo vdd 0 wurx_ring
 cload lo 0 15f
 
-* STEP GRID
-* Breakpoints every 40 ps from t_meas on keep the step short where the period is read.
-vgrid grid 0 pwl(0 0 40p 1 80p 0) r=0 td={t_meas}
-rgrid grid 0 1k
+* START AND STEP
+* The ring starts on the first step from the preset, and the step is held to 25 ps from the start.
+.ic v(xring.n1)=0 v(xring.n2)={vdd} v(xring.n3)=0
 
 .control
 set num_threads=1
 save v(lo)
-tran 20p 28n 0 200p
+tran 20p 28n 0 25p
 
 let vmid = 0.5*supply
 let t_first = -1
@@ -51,7 +50,8 @@ meas tran lo_low min v(lo) from=$&t_meas to=28n
 
 * A ring that has stopped, or runs slower than two cycles in the window, reads 0 MHz.
 let lo_mhz = 0
-if t_first > t_meas
+* An edge just after t_meas can be placed a fraction of a step before it, so only the preset fails.
+if t_first > 0
   if t_second > t_first
     if t_last >= t_second
       let cycles = floor((t_last - t_first)/(t_second - t_first) + 0.5)

@@ -4,10 +4,8 @@ wurx_ring trim sweep over all 32 codes with the mixer as LO load
 .include ../spice/wurx_mixer.spice
 
 * TIMING
-* The LO is read at its settled bias: en is high from the operating point on, and the ring starts from
-* its balanced state within a few ns. Started from the en edge, the drawn ring's bias wiring leaves ss at
-* 1.3 V and 0 C up to 7% slow at 130 ns and within 0.4% only from about 230 ns, which is still early in the
-* 2.5 us window. Start-up from the edge is the startup bench's.
+* The LO is read at its settled bias: en is high from the operating point on, and the ring starts on the
+* first step from the preset below. Start-up from the en edge is the startup bench's.
 * The 12 ns window holds two rising edges of any ring faster than 167 MHz; a slower one reads 0 MHz.
 .param t_meas=16n
 .param t_stop=28n
@@ -45,11 +43,12 @@ crf rf_in 0 1p
 rrf rf_in 0 100meg ; DC path for the operating point
 cw_lo lo 0 10f ; wire from ring to the two mixer LO gates
 
-* STEP GRID
-* The starving bias settles at the simulator's own step, which reads the fastest codes up to 3% slow.
-* From t_meas on, breakpoints every 40 ps hold the step below 40 ps, which reads within 0.02% of a 5 ps run.
-vgrid grid 0 pwl(0 0 40p 1 80p 0) r=0 td={t_meas}
-rgrid grid 0 1k
+* START AND STEP
+* The preset holds only while the operating point is found, so every code starts at once. Left to start
+* from its balanced point, the ring waits a code-dependent time, and at ss_cold the read drifted by up to
+* 3 MHz from code to code. The step is held to 25 ps from the start, because a change of step halfway
+* moves the starving bias again. Over codes 6 to 9 at ss_cold this reads within 0.05 MHz of a 1 us read.
+.ic v(xring.n1)=0 v(xring.n2)={vdd} v(xring.n3)=0
 
 .control
 set num_threads=1
@@ -62,6 +61,8 @@ let lo_360_385 = 0
 let lo_min = 1e6
 let lo_max = 0
 let step_max = 0
+let step_min = 1e6
+let lo_first = 0
 let swing_min = 1e6
 let if_error_best = 1e6
 let code_best = -1
@@ -75,7 +76,7 @@ while code < 32
   alter vt2 dc = supply*(floor(code/4) - 2*floor(code/8))
   alter vt1 dc = supply*(floor(code/2) - 2*floor(code/4))
   alter vt0 dc = supply*(code - 2*floor(code/2))
-  tran 20p $&t_end 0 200p
+  tran 20p $&t_end 0 25p
 
   * FRESH RESULTS FOR EVERY CODE
   let t_first = -1
@@ -88,7 +89,8 @@ while code < 32
   meas tran t_first when v(lo)=$&vmid rise=1 td=$&t_meas
   meas tran t_second when v(lo)=$&vmid rise=2 td=$&t_meas
   meas tran t_last when v(lo)=$&vmid rise=last
-  if t_first > t_meas
+  * An edge just after t_meas can be placed a fraction of a step before it, so only the preset fails.
+  if t_first > 0
     if t_second > t_first
       if t_last >= t_second
         let cycles = floor((t_last - t_first)/(t_second - t_first) + 0.5)
@@ -139,6 +141,11 @@ while code < 32
     if abs(f_code - f_prev) > step_max
       let step_max = abs(f_code - f_prev)
     end
+    if f_code - f_prev < step_min
+      let step_min = f_code - f_prev
+    end
+  else
+    let lo_first = f_code
   end
   let f_prev = f_code
   if swing_code > full_swing
@@ -156,6 +163,15 @@ echo "codes_lo_360_385 = $&lo_360_385"
 echo "lo_min_mhz = $&lo_min"
 echo "lo_max_mhz = $&lo_max"
 echo "step_max_mhz = $&step_max"
+
+* SMALLEST STEP OVER THE MEAN STEP
+* A reversed code gives a negative ratio, and a sweep that does not rise gives 0.
+let step_mean = (f_prev - lo_first)/31
+let step_ratio_min = 0
+if step_mean > 0
+  let step_ratio_min = step_min/step_mean
+end
+echo "step_ratio_min = $&step_ratio_min"
 echo "swing_min_v = $&swing_min"
 echo "code_if20 = $&code_best"
 echo "lo_if20_mhz = $&lo_best"

@@ -90,7 +90,8 @@ while k < 5
   meas tran t_first when v(lo)=$&vmid rise=1 td=$&t_meas
   meas tran t_second when v(lo)=$&vmid rise=2 td=$&t_meas
   meas tran t_last when v(lo)=$&vmid rise=last
-  if t_first > t_meas
+  * An edge just after t_meas can be placed a fraction of a step before it, so only the preset fails.
+  if t_first > 0
     if t_second > t_first
       if t_last >= t_second
         let cycles = floor((t_last - t_first)/(t_second - t_first) + 0.5)

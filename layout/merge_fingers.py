@@ -2,8 +2,13 @@
 
 Magic writes one device a drawn finger. Fingers with the same gate, bulk, model, length and finger
 width whose source and drain join the same two nets are one transistor, and ngspice simulates them
-as one device with nf fingers and the summed width and junctions. Devices whose four terminals sit on
-one net (shorted dummies) are dropped. Capacitors and every other line pass through unchanged.
+as one finger with its junctions, repeated by m. Devices whose four terminals sit on one net (shorted
+dummies) are dropped. Capacitors and every other line pass through unchanged.
+
+The kit scales each device's corner shift of vth0 with 7/w of the instance, and bins its model on w,
+so one device of the summed width moves a narrow finger's corner (a leg of 0.5 um fingers by 5% of
+its current at ss_cold). The kit's mult takes the finger count too, so the mismatch draw, one for the
+group, has the sigma of the group's whole area.
 """
 import argparse
 import pathlib
@@ -83,10 +88,11 @@ def merge(text):
             continue
         group = groups[item]
         device = group["device"]
-        junctions = " ".join(f"{name}={group[name]:.6g}" for name in SUMMED)
+        count = group["nf"]
+        junctions = " ".join(f"{name}={group[name] / count:.6g}" for name in SUMMED)
         merged.append(f"Xmerged{order.index(item)} {device['drain']} {device['gate']} {device['source']} {device['bulk']} "
-                      f"{device['model']} {junctions} w={group['w']:.6g} l={device['values']['l']:.6g} "
-                      f"nf={group['nf']}")
+                      f"{device['model']} {junctions} w={group['w'] / count:.6g} l={device['values']['l']:.6g} "
+                      f"mult={count} m={count}")
     return "\n".join(merged) + "\n", before, len(order)
 
 

@@ -19,18 +19,18 @@ set sizes {
     xm_refd  pfet_01v8     6    2    12
     xm_refoff pfet_01v8    0.42 0.15 1
     xm_fix   pfet_01v8     12   2    24
-    xm_sw0   pfet_01v8     1    0.15 1
+    xm_sw0   pfet_01v8     0.5  0.15 1
     xm_leg0  pfet_01v8     0.5  2    1
     xm_sw1   pfet_01v8     1    0.15 1
     xm_leg1  pfet_01v8     1    2    2
     xm_sw2   pfet_01v8     2    0.15 1
     xm_leg2  pfet_01v8     2    2    4
-    xm_sw3   pfet_01v8     2    0.15 1
+    xm_sw3   pfet_01v8     4    0.15 1
     xm_leg3  pfet_01v8     4    2    8
-    xm_sw4   pfet_01v8     4    0.15 1
+    xm_sw4   pfet_01v8     8    0.15 2
     xm_leg4  pfet_01v8     8    2    16
     xm_nd    nfet_01v8     1    0.5  1
-    xm_noff  nfet_01v8     0.42 0.15 1
+    xm_noff  nfet_01v8     0.42 4    1
     xm_nc    nfet_01v8     0.5  0.5  1
     xm_pd    pfet_01v8     2    0.5  1
     xm_poff  pfet_01v8     0.42 0.15 1
@@ -168,12 +168,14 @@ proc dev {name type w l x ybot gate left right gch sch {flip 0} {tie 0}} {
     drop $sch $right [expr {$x + $s}] $yterm 1
 }
 
-# A row of devices, each drawn as its fingers
+# A row of devices, each drawn as its fingers. rowtall keeps the row's widest finger.
 proc row {x ybot gch sch devices} {
-    global kind fw len count
+    global kind fw len count rowtall
     set last 0
+    set rowtall 0
     foreach {name gate left right} $devices {
         set l $len($name)
+        set rowtall [expr {max($rowtall, $fw($name))}]
         for {set i 1} {$i <= $count($name)} {incr i} {
             if {$last > 0} {set x [expr {$x + ($last + $l) / 2.0 + 1.0}]}
             set id [expr {$count($name) > 1 ? "${name}_$i" : $name}]
@@ -464,7 +466,8 @@ set x [row $x0 $yP A Bu {
 }]
 set xP [expr {$x + 1.5}]
 tap n $xP $yP 3.5 Bu vdd
-rect nwell [expr {$x0 - 1.95}] [expr {$yP - 0.45}] [expr {$xP + 0.65}] [expr {$yP + 4.4}]
+# The well also covers the generator's own well of the tallest finger, so tall neighbours leave no notch.
+rect nwell [expr {$x0 - 1.95}] [expr {$yP - 0.45}] [expr {$xP + 0.65}] [expr {$yP + max(4.4, $rowtall + 0.5)}]
 
 # KICK CAPACITORS
 set risers {}

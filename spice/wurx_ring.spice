@@ -25,23 +25,33 @@ xm_refoff vpr en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 * TRIM DAC, 167 NA UNITS INTO THE STARVING DIODE
 * Every DAC device is a whole number of 0.5 x 2 um fingers, so the legs can be interleaved about one centre.
 * A 0.5 x 0.25 um finger at 80 nA has about 37% current sigma and reversed the 15 to 16 carry on about a
-* third of dies. The longer finger at twice the current keeps that carry monotonic over 40 samples, while
-* the 67 fingers load vpr with only about 0.5 pF, so the 2 uA reference settles it within the trim search's 130 ns.
+* third of dies. The longer finger at twice the current still reverses it on one die of 40, and the
+* 67 fingers load vpr with only about 0.5 pF, which the start-up kick can still move. Larger units
+* remove the reversal but slow vpr's settling past 300 ns.
 xm_fix vn vpr vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=24 ad=1.812 as=1.812 pd=19.75 ps=19.75 ; 24 fixed units set the span of the code
-xm_sw0 s0 trim0_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* LEGS AND THEIR SWITCHES
+* Each switch is as wide as its leg has units, at 0.5 um a unit, so every leg loses the same share of its
+* current. The units run at little overdrive, where a few mV across a source switch cost several percent, and
+* switches that were not scaled left the major carries about a fifth of an LSB short.
+* The kit's corner shift of the threshold grows as an instance's width falls, so this schematic, with a
+* leg as one device of all its fingers, leaves the weights at ss and ff: the one-finger leg runs 5% weak
+* at ss_cold and 3% strong at ff_hot. The extraction keeps each finger's width, and there every carry
+* step lies within 0.5 MHz of its neighbours at ss_cold and ff_hot.
+xm_sw0 s0 trim0_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm_leg0 vn vpr s0 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm_sw1 s1 trim1_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_leg1 vn vpr s1 vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=2 ad=0.217 as=0.217 pd=2.37 ps=2.37
 xm_sw2 s2 trim2_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_leg2 vn vpr s2 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=4 ad=0.362 as=0.362 pd=3.95 ps=3.95
-xm_sw3 s3 trim3_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_sw3 s3 trim3_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_leg3 vn vpr s3 vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=8 ad=0.652 as=0.652 pd=7.11 ps=7.11
-xm_sw4 s4 trim4_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_sw4 s4 trim4_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
 xm_leg4 vn vpr s4 vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=16 ad=1.232 as=1.232 pd=13.43 ps=13.43
 
 * STARVING BIAS, STAGES RUN AT 3.4X THE NMOS DIODE AND 16X THE PMOS ONE
 xm_nd vn vn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_noff vn en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_noff vn en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, see the kick below
 xm_nc vp vn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; half the diode's current
 xm_pd vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_poff vp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -49,7 +59,11 @@ xm_poff vp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 * START-UP KICK
 * The falling en_b edge pulls vpr and vp down and the en edge pushes vn up, close to their final levels.
 * Without it the lowest code at ss_cold has not started 130 ns after the edge.
-* An overshoot clears within a few ns because the diodes are then strongly on.
+* en_b falls over about 4 ns under the kick capacitors, and a short xm_noff held vn down for all of that
+* time, so the LO started 101 ns after en at ss_cold. The 4 um xm_noff lets the kick through and still
+* empties vn long before the next window.
+* A larger xc_kr brings vpr down at ss_cold but overshoots at tt and ff_hot, where vpr then takes over
+* 200 ns to creep back, so xc_kr keeps its size.
 xc_kr vpr en_b sky130_fd_pr__cap_mim_m3_1 w=13 l=13 ; about 0.5 pF of DAC gates on vpr
 xc_kp vp en_b sky130_fd_pr__cap_mim_m3_1 w=18 l=18 ; about 0.3 pF of starving gates on vp
 xc_kn vn en sky130_fd_pr__cap_mim_m3_1 w=8 l=8

@@ -12,12 +12,19 @@ SEQ_MODEL  ?= model/wurx_model.sv
 SEQ_PARAMS ?= build/model/wurx_params.txt
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+JOBS     ?= $(shell nproc)
+# The OpenROAD flow's own make breaks when it joins our job server, so tools start without it
+NO_JOBSERVER := env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL
 
 .PHONY: all test deps build flow layout merged layout-png unit signoff table sequencer-bench model-tb chain-transistors full-bit tick60 crossings clean
 
-all: deps build signoff table
+all: deps
+	$(MAKE) -j$(JOBS) signoff
+	$(MAKE) table
 
-test: deps build unit signoff
+# The build's steps, the unit tests and the configurations run side by side
+test: deps
+	$(MAKE) -k -j$(JOBS) --output-sync=target unit signoff
 
 deps:
 	$(PYTHON) -m pip install -q --root-user-action=ignore -r requirements.txt
@@ -44,7 +51,7 @@ flow: $(FLOW_OUT)/figures.txt
 
 $(FLOW_OUT)/figures.txt: $(FLOW_SOURCES)
 	mkdir -p $(@D)
-	$(PYTHON) measure/flow.py $(FLOW_OUT) > $@.part || { cat $@.part; exit 1; }
+	$(NO_JOBSERVER) $(PYTHON) measure/flow.py $(FLOW_OUT) > $@.part || { cat $@.part; exit 1; }
 	mv $@.part $@
 	cat $@
 
@@ -104,10 +111,19 @@ layout-png: layout
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs, so one failed row hides no other verdict
-signoff: merged
-	@failed=""; for config in $(CONFIGS); do signoff run $$config || failed="$$failed $$config"; done; \
-	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
+# Every configuration runs, so one failed row hides no other verdict. A drawn block's configuration
+# starts once its layout is extracted and takes two cores. The chain's waits for the whole build and
+# takes every core.
+SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
+CHAIN_CONFIG := wurx
+
+signoff: $(SIGNOFF_RUNS)
+
+signoff-$(CHAIN_CONFIG): build merged
+	$(NO_JOBSERVER) signoff run signoff/$(CHAIN_CONFIG).toml -j $(JOBS)
+
+signoff-%: build/merged/%.spice
+	$(NO_JOBSERVER) signoff run signoff/$*.toml -j 2
 
 table:
 	@for config in $(CONFIGS); do name=$$(basename $$config .toml); cat build/signoff/$$name/spec/table.md 2>/dev/null || echo "no table for $$name"; done

@@ -82,16 +82,18 @@ def rtl_sequencer(vvp, vdd):
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=200p t_fall=200p)
 .model sequencer d_cosim simulation="ivlng" sim_args=["{vvp}"]
 abridge_in [seq_clk seq_rst_n test q] [d_clk d_rst_n d_test d_q] to_logic
-aseq [d_clk d_rst_n d_test d_q] [d_en_fe d_en_ed d_rst1 d_rst2 d_rst3 d_base d_sig d_slice d_data d_strobe d_wake] sequencer
-abridge_out [d_en_fe d_en_ed d_rst1 d_rst2 d_rst3 d_base d_sig d_slice d_data d_strobe d_wake]
-+ [seq_en_fe seq_en_ed seq_rst_if1 seq_rst_if2 seq_rst_if3 seq_smp_base seq_smp_sig seq_clk_slice data data_strobe wake] to_analog
+aseq [d_clk d_rst_n d_test d_q] [d_en_fe d_en_ed d_en_lo d_rst1 d_rst2 d_rst3 d_base d_sig d_slice d_data d_strobe d_wake]
++ sequencer
+abridge_out [d_en_fe d_en_ed d_en_lo d_rst1 d_rst2 d_rst3 d_base d_sig d_slice d_data d_strobe d_wake]
++ [seq_en_fe seq_en_ed seq_en_lo seq_rst_if1 seq_rst_if2 seq_rst_if3 seq_smp_base seq_smp_sig seq_clk_slice data data_strobe wake]
++ to_analog
 """
 
 
 def gate_sequencer(gates, vdd):
     ports = re.search(r"(?im)^\.subckt\s+wurx_seq_gates\s+(.*)$", gates.read_text())[1].split()
     names = {"ref_clk": "seq_clk", "rst_n": "seq_rst_n", "en_fe": "seq_en_fe", "en_ed": "seq_en_ed",
-             "rst_if1": "seq_rst_if1", "rst_if2": "seq_rst_if2", "rst_if3": "seq_rst_if3",
+             "en_lo": "seq_en_lo", "rst_if1": "seq_rst_if1", "rst_if2": "seq_rst_if2", "rst_if3": "seq_rst_if3",
              "smp_base": "seq_smp_base", "smp_sig": "seq_smp_sig", "clk_slice": "seq_clk_slice",
              "vdd": "vlogic", "vss": "0"}
     nodes = " ".join(names.get(port, port) for port in ports)
@@ -139,7 +141,8 @@ rleak rf_in 0 1g
 
 * RECEIVER
 xtop rf_in ibias ref_clk rst_n trim4 trim3 trim2 trim1 trim0 seq_clk seq_rst_n
-+ seq_en_fe seq_en_ed seq_rst_if1 seq_rst_if2 seq_rst_if3 seq_smp_base seq_smp_sig seq_clk_slice q vdd 0 wurx_top
++ seq_en_fe seq_en_ed seq_en_lo seq_rst_if1 seq_rst_if2 seq_rst_if3 seq_smp_base seq_smp_sig seq_clk_slice q vdd 0
++ wurx_top
 
 {sequencer}
 cl_data data 0 5f
@@ -223,20 +226,37 @@ def trim_search(folder, header, netlist, vdd):
     return code, lo_mhz, ngshared.children_cpu() - start
 
 
-def gate_power(folder, header, vdd, got):
-    """Second run: the gate-level sequencer at transistor level over the same frames, loaded as in the chain."""
+def start_gates(folder, header, vdd, pattern):
+    """Second run: the gate-level sequencer at transistor level over the first frames, loaded as in the chain.
+
+    Its q follows the bits that are sent, so it needs nothing from the chain and runs beside it.
+    """
     table = folder / "gates.txt"
     deck = folder / "gates.sp"
-    deck.write_text(gates_deck(header, ROOT / "build/gates/wurx_seq_gates.spice", vdd, got, table))
-    start = ngshared.children_cpu()
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
-    (folder / "gates.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or ngshared.failed_lines(result.stdout + result.stderr):
+    deck.write_text(gates_deck(header, ROOT / "build/gates/wurx_seq_gates.spice", vdd, pattern, table))
+    with open(folder / "gates.log", "w") as log:
+        return subprocess.Popen(["ngspice", "-b", str(deck)], stdout=log, stderr=subprocess.STDOUT, cwd=folder)
+
+
+def finish_gates(process, folder, vdd, frames):
+    """Waits for the gate-level run and returns the logic's power, the bits it read and its own CPU time."""
+    # wait4 gives this child's own CPU time. A difference of children_cpu() would also take in
+    # whatever else finished in the meantime.
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    log = (folder / "gates.log").read_text()
+    if process.returncode != 0 or ngshared.failed_lines(log):
         raise SystemExit(f"the gate-level run failed, see {folder / 'gates.log'}")
-    t, waves = read_wrdata(table, ["i(vlogic)", "v(data)", "v(data_strobe)"])
+    t, waves = read_wrdata(folder / "gates.txt", ["i(vlogic)", "v(data)", "v(data_strobe)"])
     logic_uw = 1e6 * power.average_power(t, -waves["i(vlogic)"], vdd, 0.0, *power_span())
-    gate_bits = bits.received(t, waves["v(data)"], waves["v(data_strobe)"], range(len(got)), FIRST_TICK, vdd)
-    return logic_uw, gate_bits, ngshared.children_cpu() - start
+    gate_bits = bits.received(t, waves["v(data)"], waves["v(data_strobe)"], range(frames), FIRST_TICK, vdd)
+    return logic_uw, gate_bits, usage.ru_utime + usage.ru_stime
+
+
+def stop_gates(process):
+    if process is not None and process.poll() is None:
+        process.kill()
+        process.wait()
 
 
 def main(argv=None):
@@ -264,6 +284,18 @@ def main(argv=None):
     pattern = [0] * args.idle_bits + sent
     os.chdir(folder)
     ngshared.write_spiceinit(folder)
+
+    # GATE-LEVEL SEQUENCER, BESIDE THE TRIM SEARCH AND THE CHAIN
+    gate_run = None
+    if args.power and not args.gates_in_chain:
+        gate_run = start_gates(folder, header, vdd, pattern[:POWER_FRAMES])
+    try:
+        return decode(args, folder, header, netlist, vdd, sent, pattern, gate_run)
+    finally:
+        stop_gates(gate_run)
+
+
+def decode(args, folder, header, netlist, vdd, sent, pattern, gate_run):
     cpu = 0.0
 
     # TRIM CODE
@@ -309,8 +341,8 @@ def main(argv=None):
         print(f"power_uw = {chain_uw + logic_uw:.3f}")
 
     # GATE-LEVEL SEQUENCER
-    if args.power and not gates:
-        logic_uw, gate_bits, cpu_gates = gate_power(folder, header, vdd, got[:POWER_FRAMES])
+    if gate_run is not None:
+        logic_uw, gate_bits, cpu_gates = finish_gates(gate_run, folder, vdd, POWER_FRAMES)
         cpu += cpu_gates
         print(f"logic_power_uw = {logic_uw:.3f}")
         print(f"gates_match_rtl = {int(gate_bits == got[:POWER_FRAMES])}")

@@ -3,7 +3,7 @@ ilmen-wurx datasheet
 
 ilmen-wurx is a duty-cycled 400 MHz on-off-keying wake-up receiver, delivered as a hard macro on
 SKY130 1.8 V devices from one 1.3 to 1.5 V rail. It receives 100 kb/s through an off-core bulk
-acoustic resonator and decodes -55 dBm at 35.0 uW average at tt.
+acoustic resonator and decodes -55 dBm at 36.6 uW average at tt.
 
 The receiver uses uncertain-IF detection. A free-running current-starved ring, set by a 5-bit trim
 code, mixes the carrier down to an IF anywhere between 1 and 40 MHz. A three-stage capacitively
@@ -56,24 +56,35 @@ Tick     Event
 =======  =============================================================
 40       en_fe and en_ed rise, the IF stages are held in reset
 42       smp_base tracks (and smp_sig with it)
+48       en_lo rises and the ring starts
 52       smp_base falls, baseline held; IF stage 1 leaves reset
 53, 54   IF stages 2 and 3 leave reset
 58       smp_sig tracks
 64       smp_sig falls, signal held
-65       en_fe and en_ed fall
+65       en_fe, en_lo and en_ed fall
 66       clk_slice, one tick
 67       data and data_strobe update
 =======  =============================================================
+
+The ring has its own enable, because it draws more than any other block and its LO is needed only
+once the IF path leaves reset. Starting it at tick 48 moves the mixer's DC level while the IF stages
+are still held, and the mixer's stack conducts only while the LO runs.
 
 Outside test mode the sequencer looks for the wake word 1111 1001 1001 0100. A transmitter is not
 aligned to the frame, and when its bit edges fall near tick 60 a window sees two bits. After 32 bits
 without a match the frame therefore moves by 50 ticks, and it keeps moving every 32 bits until wake
 is set.
 
+The correlator wants the exact word, so random traffic wakes it too. On random 100 kb/s bits a
+16-bit window equals the word with a chance of 2^-16, so false matches come at 1e5 / 65,536, about
+1.5 a second. The word has no prefix that is also its suffix, so the mean wait for the first false
+wake from reset is exactly 65,536 bits, 0.66 s. These figures are computed, not simulated. A wake
+line on random traffic is therefore only a hint, and the host must check the packet that follows.
+
 Test mode
 ---------
 
-With test high, en_fe and en_ed stay on and the reset and sampling sequence goes on every bit. The
+With test high, en_fe, en_lo and en_ed stay on and the reset and sampling sequence goes on every bit. The
 tester sends PRBS7 (x^7 + x^6 + 1). The checker reloads its generator from the last seven received
 bits after each mismatch until 16 bits in a row match, and never locks on an all-zero generator.
 Once locked it counts every mismatch in error_count, saturating at 255. If it has not locked after
@@ -85,26 +96,38 @@ is error-free. The codes left at the last level form a run with the IF null near
 code a quarter of the run from its upper end is programmed. At tt the sequencer bench of the CI run
 of 8f00d54 found codes 1 to 12 error-free down to -68 dBm and picked code 9, an IF of 18.4 MHz.
 
+Power
+-----
+
+Average power is the supply's current times vdd plus the bias pin's 1 uA, over the first bit of the
+chain run, a '1' received from reset. The chain and its kit buffers are one share, read on the
+transistor chain with the sequencer in d_cosim. The sequencer's logic is the other, read at tt on
+its routed gate-level netlist at transistor level over the same bit. At the other corners only the
+chain's share is run.
+
+.. include:: datasheet_power.rst
+
 Figures
 -------
 
 Every row of the specification and every project row, with its value at each corner and the view
-that the value comes from: schematic, extracted (the drawn detector, sample-and-hold and slicer
+that the value comes from: schematic, extracted (the drawn detector, sample-and-hold, slicer and ring
 from their layout, the rest from the schematic), model (the real-number model fitted at that
 corner), or routed gates. Rows at temperature ends or test mode give each value with its condition.
 
 .. include:: datasheet_figures.rst
 
-The drawn blocks' own rows (envdet_step, held_difference, decide_at_overdrive, lo_code16), with their
-DRC and LVS, are in the README's drawn-core table, from the same CI run of f50ee76.
+The drawn blocks' own rows (envdet_step, held_difference, decide_at_overdrive, lo_code16 and
+lo_swing_code16), with their
+DRC and LVS, are in the README's drawn-core table, from the same CI run of 65b0735.
 
 The specification's sensitivity is an estimate from .noise of the resonator, mixer and IF amplifier
 with the LO device held on, scaled by the conversion gain from a transient, with square-law detection
 computed analytically. ngspice has no periodic noise analysis and its devices are silent in transient.
 It leaves out the slicer's threshold. The sensitivity that counts noise, threshold and offset together
-is the level where the model's bit-error curve crosses 1e-3: -70.3, -70.5 and -64.6 dBm at tt, ss_cold
-and ff_hot, and -69.5, -69.6 and -63.6 dBm with the slicer offset at three sigma of its mismatch
-(model bench, CI run of f50ee76).
+is the level where the model's bit-error curve crosses 1e-3: -70.25, -70.46 and -64.58 dBm at tt, ss_cold
+and ff_hot, and -69.93, -70.21 and -64.43 dBm with the slicer offset at three sigma of its mismatch
+(model bench, CI run of 65b0735).
 
 .. figure:: datasheet_ber.png
 
@@ -123,7 +146,7 @@ and ff_hot, and -69.5, -69.6 and -63.6 dBm with the slicer offset at three sigma
 Area
 ----
 
-The drawn baseband core is the detector, the sample-and-hold and the slicer. The areas are the bounding boxes of ``make layout``'s GDS files and of the flow's core.
+The drawn blocks are the detector, the sample-and-hold, the slicer and the ring. The areas are the bounding boxes of ``make layout``'s GDS files and of the flow's core.
 
 =================================  =================  ==========================================
 Part                               Area (um2)         Source
@@ -131,10 +154,10 @@ Part                               Area (um2)         Source
 wurx_envdet                        10,997             drawn, 96.6 um by 113.8 um
 wurx_sh                            2,080              drawn, 49.1 um by 42.4 um
 wurx_slicer                        2,426              drawn, 65.1 um by 37.3 um
-wurx_ring                          4,716              drawn, 56.5 um by 83.5 um
+wurx_ring                          5,038              drawn, 60.3 um by 83.5 um
 mixer, ring, IF amplifier, bias    17,400             estimate from the schematics
-wurx_seq                           6,869              routed core of the flow
-total                              39,772             about 0.040 mm2 before top-level wiring
+wurx_seq                           7,292              routed core of the flow
+total                              40,195             about 0.040 mm2 before top-level wiring
 =================================  =================  ==========================================
 
 The drawn ring's own area is listed beside the estimate and not added to the total, because the estimate was made with the ring's first schematic.

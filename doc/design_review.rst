@@ -282,6 +282,11 @@ The landed receiver was read in full and run in cases that its own benches do no
      - minor
      - requirements.txt installs matplotlib, and every run in the documents is named by its command and commit.
      - .ci/run on a clean clone with an empty HOME.
+   * - E6
+     - The sampled difference follows the supply. A +20 mV step between the baseline and the signal sample reads every '0' of 000110 at tt as a '1' (13.6 to 14.3 mV), because the IF amplifier's levels are set from vdd and the detector follows its outputs.
+     - serious
+     - Not built yet.
+     - No row yet.
 
 Review of the plan for the drawn RF core and front end
 ------------------------------------------------------
@@ -319,3 +324,84 @@ Review of the plan for the drawn RF core and front end
      - serious
      - Not built yet: the bias block is not drawn, and keeps its boundary when it is.
      - The ring's and detector's LVS.
+
+Review of the drawn ring
+------------------------
+
+The landing with the drawn ring was read, CI was run on a clean clone, and six chain runs that the project's benches do not make were run beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The drawn ring draws about 36 uA at tt for the whole window although the IF path is held in reset until tick 52, so decode55 read 43.2 uW (37.7 chain, 5.5 logic) against the 40 uW stretch.
+     - serious
+     - The ring has its own enable, en_lo, high from tick 48 to 65, held high in test mode and low in reset, through a kit buffer in wurx_top. The ring and the mixer's stack, which conducts only while the LO runs, are on for 17 ticks of the window instead of 25.
+     - decode55.power_uw with its two shares (power, power_stretch and gates_match_rtl), decode50's chain power at every corner in the datasheet, and the sequencer bench's en_lo cases.
+   * - G2
+     - CI took 1,922 s of wall time on eight cores, over the 30 minutes aimed at, and the README's CPU figure was from an older run.
+     - serious
+     - `make test` runs the build's steps, the unit tests and every configuration side by side, with each drawn block's configuration starting once its layout is extracted. decode55's gate-level run starts beside its trim search and chain. doc/make_datasheet.py writes the README's CPU table from the run's own logs.
+     - CI's printed CPU and wall time on a clean clone, and the README's CPU table, which doc/make_datasheet.py writes from the run's logs.
+   * - G3
+     - The trim DAC's carries fell short of their binary weight, because the legs' switches were not scaled with their legs, and one die of 40 reversed a code at ss_cold and ff_hot.
+     - serious
+     - Each leg's switch is 0.5 um wide for each unit of its leg. The finger merge of the chain's netlists now keeps each finger's width (one finger repeated by m, with the kit's mult), because a device of the summed width took another corner shift and moved the carries by about 20% at ss_cold and ff_hot. The carries are binary at every corner. One die of 40 still reverses the 15 to 16 step, by random unit mismatch, so trim_monotonic stays pending. Larger units remove the reversal on the schematic but slow vpr past the 300 ns of lo_settle (doc/failures.rst).
+     - trim_monotonic and trim_step_mismatch at ss_cold and ff_hot over 40 samples, and the trim bench's step_ratio_min at every corner and temperature end.
+   * - G4
+     - The drawn ring's bias wiring slows its settling to about 230 ns at ss_cold, and no row judged the settling, only the first full-swing cycle.
+     - serious
+     - xm_noff is 4 um long, so the falling edge of en_b no longer holds vn down while xc_kn kicks it. The startup bench drives en through a kit buffer with the mixer enabled 800 ns ahead, as in the window, and prints lo_settle_ns, read against the period of the run's last 1 us.
+     - lo_settle (startup.lo_settle_ns at most 300 ns) at every corner on the extracted ring.
+   * - G5
+     - The README and the datasheet gave figures of different runs, and the outside-CI results predated the drawn ring.
+     - minor
+     - The README's tables and the datasheet are written from one CI run of the final commit, and the outside-CI results are marked superseded with their commit.
+     - Reading README.md and doc/datasheet.rst against the run that they name.
+   * - G6
+     - The documents gave the mismatch run's count but not the yield at the low end of the supply with its bound, nor the margin's mean and sigma.
+     - minor
+     - Not built yet.
+     - The mismatch bench prints each sample's margin (mismatch_decode); no yield figure yet.
+   * - G7
+     - A 10 mV supply sine at 1 MHz moves every '0' at tt from about 1 mV to 4.4 to 5.2 mV, E6's path at a ripple frequency.
+     - minor
+     - Not built yet, with E6.
+     - No row yet.
+
+Review of the plan for the finished ring, the macro and the modes
+-----------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - CI could not take the macro's configuration, because its wall time was set by a chain in series: the build, decode55 as one process of its chain and then its gate-level run, and the faults.
+     - serious
+     - The chain in series is cut in two places. decode55's gate-level run starts with the bench, beside the trim search and the chain, and the drawn blocks' configurations start once their own layouts are extracted, beside the flow and the chain's configuration. The macro's configuration can run beside the chain's in the same way.
+     - CI's printed CPU and wall time on a clean clone, and the README's CPU table.
+   * - Q2
+     - The macro's configuration could not pass the lock check without a locked limits file of its own, and the flow writes no GDS of the sequencer.
+     - serious
+     - Not built yet. The locked wurx_macro.limits.toml is copied into signoff/, and `signoff lock` passes; the macro and the flow's GDS step are not built.
+     - `signoff lock` in CI. No macro configuration yet.
+   * - Q3
+     - An LO below the carrier leaves a 433.92 MHz interferer only about 3 dB below the wanted IF, because the IF amplifier's upper edge is not steep.
+     - serious
+     - Not built yet: no blocking mode.
+     - No row yet.
+   * - Q4
+     - A wake correlator that accepts bit errors cannot be judged on noise alone, because with no input the slicer reads zeros.
+     - serious
+     - The datasheet gives the exact correlator's false-wake rate on random 100 kb/s bits, by computation: 1e5 / 2^16, about 1.5 a second, and a mean wait of 65,536 bits (0.66 s) from reset, since the word has no prefix that is also its suffix. The tolerant correlator is not built.
+     - The datasheet's bit timing section. No row yet.

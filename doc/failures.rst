@@ -267,3 +267,65 @@ CI still over its CPU aim
 -------------------------
 
 The CI run of f50ee76 took 190 CPU-minutes against the 160 aimed at, from 240 before the cuts above. Two attempts besides those cuts are recorded there: the fine step ended at the signal sample (saving about 8% of a '1' bit) and the gate-level run over one bit (10 instead of 50 minutes). decode50 alone takes 54 CPU-minutes over its three corners, 18 a corner, of which about 85% is the two '1' bits at the 20 ps step that the resonator needs. The aim is not met, and the next cuts are a trim search over fewer codes and the model's staircase at fewer levels.
+
+Trim DAC carries short of their binary weight
+---------------------------------------------
+
+The legs' source switches were 1, 1, 2, 2 and 4 um wide for 1, 2, 4, 8 and 16 units, so the drop across a switch grew with its leg's current per um. The units run at little overdrive, where a few mV off the gate-source voltage cost several percent of the current. At tt and 0 C the 7 to 8, 15 to 16 and 23 to 24 steps read 5.8, 5.2 and 4.4 MHz against neighbours of 7.4, 6.6 and 5.6 MHz, and one die of 40 reversed a code at ss_cold and ff_hot. These attempts were made on the carries:
+
+- Each switch is now 0.5 um wide for each unit of its leg. At tt and 0 C the same steps read 7.26, 6.42 and 5.63 MHz, each between its neighbours (`signoff sim signoff/wurx.toml trim --corner tt --at temp=0` at 7144225). On the merged extraction the carries still read about 20% heavy at ss_cold and 20% light at ff_hot (15 to 16 at ff_hot and 70 C: 6.40 MHz between 8.04 and 7.87).
+- That was the finger merge, not the DAC. The kit scales each instance's corner shift of vth0 with 7/w and bins its model on w, and layout/merge_fingers.py gave each leg one device of the summed width, so the one-finger leg ran 5.3% weak at ss_cold and 3.4% strong at ff_hot against the others (a DC run of the legs at ss_cold read 146.4 to 154.5 nA a finger). The merge now writes each group as one finger repeated by m, with the kit's mult set to the same count, so every finger keeps its own corner and the mismatch draw has the sigma of the group's area. A deep-subthreshold test of 16 separate 0.5 by 2 um fingers, the old merged device and the new one read 71.5, 32.2 and 71.5 pA at ss and 0 C. With it the 7 to 8, 15 to 16 and 23 to 24 steps read 5.38 (5.45 and 5.13), 4.25 (4.30 and 4.06) and 3.35 (3.39 and 3.21) MHz at ss_cold and 0 C, and 8.31 (8.73 and 8.78), 7.70 (7.83 and 7.73) and 7.02 (7.12 and 7.00) MHz at ff_hot and 70 C (`signoff sim signoff/wurx.toml trim --corner ff_hot --at temp=70` at 1d15fe3).
+- Random unit mismatch remains. Over 40 samples at ff_hot, sample 8 still reverses the 15 to 16 step, by 0.44 MHz where it was 1.64 MHz before the merge was mended, and the largest step is 12.5 MHz (`signoff sim signoff/wurx.toml trim_mismatch --corner ff_hot --samples 40` at 1d15fe3). With the earlier merge, 4 of 200 dies reversed at ff_hot. The carry compares 16 units against 15, so its sigma is about 0.8 of an LSB with 0.5 by 2 um units. trim_monotonic stays in the pending list.
+
+Trim read from an unsettled start
+---------------------------------
+
+The trim bench started each code from the ring's balanced operating point and ran at the simulator's own step until 16 ns, then at 40 ps breakpoints. The ring started after a delay that varied from code to code, and the change of step moved the starving bias again. At ss_cold and 0 C codes 6 to 9 read 362.31, 365.25, 374.04 and 376.07 MHz (steps of 2.9, 8.8 and 2.0 MHz), where a read from 0.25 to 1.29 us of one code a run gave 360.05, 365.26, 371.26 and 376.14 MHz. The trim, drift and LO benches now start each code from the stage preset with a 25 ps step from the start, and read codes 6 to 9 within 0.05 MHz of the long read, at about the old CPU. A first run with the short step read one code as 0 MHz, because its first edge after the start of the count was interpolated 1 ps early and dropped. Only the preset value now reads as a failed count.
+
+LO start-up held back by xm_noff
+--------------------------------
+
+With en through a kit buffer and the mixer enabled 800 ns ahead, as in the window, the first full-swing cycle came 101 ns after en at ss_cold, against the 100 ns of lo_startup. The older bench drove en from an ideal source and read 44.8 ns on the same netlist. en_b carries the bottom plates of xc_kr and xc_kp and falls over about 4 ns, and during that time the 0.15 um xm_noff held vn down, so xc_kn raised vn by 0.1 V of the 0.67 V it needs. A 20 um xc_kr started ss_cold in 46 ns, but it overshot vpr at tt and ff_hot, which then took over 200 ns to creep back. xm_noff is now 4 um long. The LO starts in 13.2, 46.6 and 8.4 ns and settles within 1% in 133, 174 and 89 ns at tt, ss_cold and ff_hot (startup bench at 274b682).
+
+Model staircase refused with a second cw_lo
+-------------------------------------------
+
+The first model bench after en_lo was added stopped at the staircase run with "device already exists" on cw_lo. The staircase's control helper names each wire capacitor cw_NAME, so an en_lo control named lo gave a second cw_lo beside the LO's own wire. The control is now named enlo (venlo, renlo and cw_enlo, as in wurx_top), and the staircase runs.
+
+Chain benches over their time-outs on a loaded machine
+------------------------------------------------------
+
+With two other simulation jobs on the same eight cores, decode55 at d7e3e17 was stopped at its 45-minute time-out with its chain still running, and decode50 with en_lo at its 30 minutes. With the time-outs doubled in a scratch copy, decode55 took 2,954 s of wall time (trim 36 s, chain 2,020 s and the gate-level run 892 s, in series) and decode50 2,039 s (`signoff sim signoff/wurx.toml decode55 --corner tt` and the same for decode50, at d7e3e17 and d398c47). The gate-level run now starts with the bench, with its q driven from the bits that are sent, so decode55's wall time is the trim search and the chain alone (2,350 s under heavier load, with the gate-level run's 1,207 s beside it). gates_match_rtl still compares the gate-level bits with what the RTL read in the chain. decode50's time-out is now 45 minutes, as decode55's.
+
+Trim DAC: larger units and the settling of vpr
+----------------------------------------------
+
+The reversal left on the extracted ring is random unit mismatch in the 15 to 16 carry, so larger DAC units at the same W/L and current were tried on the schematic, with the extraction's wiring of each ring net added as a capacitor to vss (vpr 107 fF, vn 85 fF, vp 59 fF, s0 to s4 17 to 42 fF and the stage nodes). The nets that run through the DAC array were scaled with the array's width, 1.26 times today's at 2.8 um units and 1.66 times at 4 um, which overstates their growth a little. The variants are the commits d2ad6ee (today's unit), 8d75981 and 99196fc, which main records without taking their netlist. Each was run with `signoff sim signoff/wurx.toml trim_mismatch --schematic --corner ff_hot --samples 200` (and at ss_cold) and `signoff sim signoff/wurx.toml startup trim --schematic --corner tt,ss_cold,ff_hot`.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Unit (um)
+     - xc_kr, xc_kn side (um)
+     - Reversing dies of 200, ff_hot / ss_cold
+     - Smallest step (MHz), ff_hot / ss_cold
+     - lo_settle_ns, tt / ss_cold / ff_hot
+   * - 0.5 x 2 (today)
+     - 13, 8
+     - 2 / not run
+     - -0.17 / not run
+     - 148 / 184 / 115
+   * - 0.7 x 2.8
+     - 23, 9
+     - 0 / 0
+     - 2.23 / 1.86
+     - 244 / 340 / 263
+   * - 1 x 4
+     - 32, 10
+     - 0 / 0
+     - 3.87 / 2.27
+     - 476 / 715 / 552
+
+The ring's current, the trim rows and lo_startup hold for every size. The 1 x 4 um settling times come from the same deck run to 3.4 us in a scratch copy, because the bench takes its settled period 400 ns after en, where that LO is still more than 1% slow.
+
+Neither size meets lo_settle. A unit at 167 nA and W/L = 1/4 has about the same transconductance at any area, so the reference diode's 2 uA recovers vpr about as strongly as today, while the DAC's gates grow from about 0.55 pF to 1.1 pF and 2.2 pF. The last tens of mV of vpr settled with a time constant of about 25, 80 and 190 ns. A kick capacitor cannot land close enough for that to be harmless, because vpr's settled level moves with the corner (0.17, 0.32 and 0.49 V at ss_cold, tt and ff_hot with 4 um units), so a kick that lands at tt falls short at ss_cold and overshoots at ff_hot. With 0.7 x 2.8 um units xc_kr of 16 to 29 um gave 340 ns or more at ss_cold, or more than 1.4 us at tt and ff_hot. The DAC array would also grow from 1,420 um2 to 1,850 or 2,560 um2. The larger unit only pays if vpr is driven harder for the first 100 to 200 ns after en, for example by a switched extra reference current, which has not been tried. trim_monotonic stays in the pending list with today's unit.

@@ -85,7 +85,7 @@ The chain's slicer bench on the extracted slicer gives the threshold over input 
 Ring
 ----
 
-The ring oscillator, wurx_ring, is drawn by layout/wurx_ring.tcl. Every device's width, length and finger count sits in one table at the top of the script, so a new schematic size is a table edit. The block is 56.5 um by 83.5 um (4716 um2 bounding box).
+The ring oscillator, wurx_ring, is drawn by layout/wurx_ring.tcl. Every device's width, length and finger count sits in one table at the top of the script, so a new schematic size is a table edit. The block is 60.3 um by 83.5 um (5038 um2 bounding box), wider than first drawn because each trim switch now has 0.5 um of width for each unit of its leg.
 
 .. image:: wurx_ring.png
 

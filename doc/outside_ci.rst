@@ -1,7 +1,7 @@
 Runs outside CI
 ===============
 
-Two chain runs are too long for CI and are kept as make targets. Both run at tt (1.4 V, 27 C) with trim code 19 (LO 419.9 MHz, IF 19.9 MHz), the code that the trim search picks there, and with the same combined models of the kit as the sign-off runs. The figures below are from the schematic view at commit 778777b, before the ring's trim range, the detector's reset and the sequencer's sig preset were changed and before the core was drawn. They have not been rerun since, and `make full-bit` and `make chain-transistors` now take trim code 9, the code of the present ring at tt.
+Two chain runs are too long for CI and are kept as make targets. Both run at tt (1.4 V, 27 C) with trim code 19 (LO 419.9 MHz, IF 19.9 MHz), the code that the trim search picks there, and with the same combined models of the kit as the sign-off runs. The figures below are from the schematic view at commit 778777b, before the ring's trim range, the detector's reset and the sequencer's sig preset were changed and before the core was drawn. They are superseded and are not used as current figures: since 778777b the ring was redesigned and drawn, it got its own enable from tick 48, and the detector, the IF amplifier's reset and the sequencer changed. They have not been rerun. `make full-bit` and `make chain-transistors` now take trim code 9, the code of the present ring at tt.
 
 Full-bit carrier
 ----------------
@@ -69,8 +69,9 @@ Wake word with its bit edges at tick 60
 tt (schematic view, trim code 9, IF 18.4 MHz), with the transmitter's bit edges at tick 60 of the
 frame. The word is run in four chunks of four bits in parallel. Each chunk starts from reset and
 sends the bit before it first, so the resonator and the detector start as the whole word would leave
-them, and one idle bit after it. The run was made at commit 1658063, whose sequencer and circuits
-are those of the commit that lands. It took 11,791 s of CPU.
+them, and one idle bit after it. The run was made at commit 1658063, with the schematic ring that was
+later redesigned and drawn, and before the ring got its own enable. Its figures are superseded and
+have not been rerun. It took 11,791 s of CPU.
 
 .. list-table::
    :header-rows: 1

@@ -70,12 +70,11 @@ def merge(text):
         key = (device["model"], device["gate"], device["bulk"], frozenset((device["drain"], device["source"])),
                round(device["values"]["l"], 6), round(finger_w, 6))
         if key not in groups:
-            groups[key] = {"device": device, "w": 0.0, "nf": 0, **{name: 0.0 for name in SUMMED}}
+            groups[key] = {"device": device, "finger_w": finger_w, "nf": 0, **{name: 0.0 for name in SUMMED}}
             order.append(key)
             out.append(key)
         group = groups[key]
         swapped = device["drain"] != group["device"]["drain"]
-        group["w"] += device["values"]["w"]
         group["nf"] += fingers
         for name in SUMMED:
             other = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[name] if swapped else name
@@ -91,7 +90,7 @@ def merge(text):
         count = group["nf"]
         junctions = " ".join(f"{name}={group[name] / count:.6g}" for name in SUMMED)
         merged.append(f"Xmerged{order.index(item)} {device['drain']} {device['gate']} {device['source']} {device['bulk']} "
-                      f"{device['model']} {junctions} w={group['w'] / count:.6g} l={device['values']['l']:.6g} "
+                      f"{device['model']} {junctions} w={group['finger_w']:.6g} l={device['values']['l']:.6g} "
                       f"mult={count} m={count}")
     return "\n".join(merged) + "\n", before, len(order)
 

@@ -141,7 +141,7 @@ for {set i 0} {$i < $units} {incr i} {
 rect metal4 9.9 [expr {$ytop + 0.6}] [expr {($units - 1) * $pitch + 11.9}] [expr {$ytop + 1.6}]
 
 # CHANNELS
-set topC  [channel C [expr {$ytop + 3.0}] 0.6 {vss out tail drn enb rst}]
+set topC  [channel C [expr {$ytop + 3.0}] 0.6 {vdd vss out tail drn enb rst}]
 set yN    [expr {$topC + 0.8}]
 set topBl [channel Bl [expr {$yN + 3.0}] 0.6 {in_n in_p vbn en rst_n enb rst vss}]
 set topBu [channel Bu [expr {$topBl + 0.6}] 0.6 {vdd drn enb rst}]
@@ -149,20 +149,18 @@ set yP    [expr {$topBu + 0.9}]
 channel A [expr {$yP + 3.1}] 0.6 {en rst_n enb}
 
 # The top plate comes down to out through a via stack 1.8 um above the bottom plate, which keeps
-# its metal 3 clear of the capacitor, and the bottom plate rises straight to vss.
+# its metal 3 clear of the capacitor, and the bottom plate rises straight to vdd.
 set xout 30.0
 via3 $xout [expr {$ytop + 1.2}]
 rect metal3 [expr {$xout - 0.2}] [expr {$ytop + 1.0}] [expr {$xout + 0.2}] [track C out]
 via2 $xout [track C out]
 lappend spans(C,out) $xout
-set xvss 27.0
-rect metal3 [expr {$xvss - 0.3}] [expr {$ytop - 1.0}] [expr {$xvss + 0.3}] [track C vss]
-via2 $xvss [track C vss]
-lappend spans(C,vss) $xvss
+set xvdd 27.0
+rect metal3 [expr {$xvdd - 0.3}] [expr {$ytop - 1.0}] [expr {$xvdd + 0.3}] [track C vdd]
+via2 $xvdd [track C vdd]
+lappend spans(C,vdd) $xvdd
 
 # NMOS ROW
-# The followers sit in one common-centroid array (p n n p) between two dummies, and each follower
-# has one finger of either orientation.
 set x0 20.0
 tap p [expr {$x0 - 1.3}] $yN 2 C vss
 set x [row $x0 $yN Bl C {
@@ -173,14 +171,39 @@ set x [row $x0 $yN Bl C {
     xtb nfet_01v8 1 0.15 en out tail
     xta1 nfet_01v8 2 2 vbn tail vss
     xta2 nfet_01v8 2 2 vbn vss tail
-    xfd1 nfet_01v8_lvt 2 0.5 vss vss vss
+    xta3 nfet_01v8 2 2 vbn tail vss
+    xta4 nfet_01v8 2 2 vbn vss tail
+}]
+
+# FOLLOWERS
+# The followers sit in one common-centroid array (p n n p) between two dummies, and each follower
+# has one finger of either orientation. The array has its own p-well on out, isolated by deep
+# n-well inside an n-well ring on vdd, and the dummies keep their diffusions on out because one on
+# vss would forward-bias against that well.
+tap p [expr {$x + 2.2}] $yN 2 C vss
+set ring0 [expr {$x + 3.0}] ;# outer edges of the n-well ring
+set x [row [expr {$ring0 + 3.65}] $yN Bl C {
+    xfd1 nfet_01v8_lvt 2 0.5 vss out out
     xfp1 nfet_01v8_lvt 2 0.5 in_p drn out
     xfn1 nfet_01v8_lvt 2 0.5 in_n out drn
     xfn2 nfet_01v8_lvt 2 0.5 in_n drn out
     xfp2 nfet_01v8_lvt 2 0.5 in_p out drn
-    xfd2 nfet_01v8_lvt 2 0.5 vss vss vss
+    xfd2 nfet_01v8_lvt 2 0.5 vss out out
 }]
-set xend [expr {$x + 1.45}]
+set ring1 [expr {$x + 3.65}]
+tap p [expr {$ring0 + 2.2}] $yN 2 C out
+tap p [expr {$ring1 - 2.2}] $yN 2 C out
+tap n [expr {$ring0 + 0.8}] $yN 2 C vdd
+tap n [expr {$ring1 - 0.8}] $yN 2 C vdd
+set ylow [expr {$yN - 2.1}]
+set yhigh [expr {$yN + 4.5}]
+rect dnwell [expr {$ring0 + 0.45}] [expr {$ylow + 0.45}] [expr {$ring1 - 0.45}] [expr {$yhigh - 0.45}]
+rect pwell [expr {$ring0 + 1.6}] [expr {$ylow + 1.6}] [expr {$ring1 - 1.6}] [expr {$yhigh - 1.6}]
+rect nwell $ring0 $ylow [expr {$ring0 + 1.6}] $yhigh
+rect nwell [expr {$ring1 - 1.6}] $ylow $ring1 $yhigh
+rect nwell $ring0 $ylow $ring1 [expr {$ylow + 1.6}]
+rect nwell $ring0 [expr {$yhigh - 1.6}] $ring1 $yhigh
+set xend [expr {$ring1 + 0.6}]
 tap p $xend $yN 2 C vss
 
 # PMOS ROW
@@ -196,7 +219,7 @@ rect nwell [expr {$x0 - 1.95}] [expr {$yP - 0.45}] [expr {$x + 2.05}] [expr {$yP
 # WIRING
 set spines {}
 set x [expr {$xend + 1.2}]
-foreach net {vss en rst_n enb rst drn} {
+foreach net {vss vdd en rst_n enb rst drn} {
     dict set spines $net $x
     set x [expr {$x + 0.8}]
 }

@@ -104,7 +104,7 @@ proc via3 {x y} {
 }
 
 # Hold capacitor centred at x; its top plate (m4) comes up through via3 and via2 to its track,
-# and its bottom plate (m3) goes up to the vss track
+# and its bottom plate (m3) goes up to the vdd track
 proc hold {name x yc net side} {
     global spans
     box [um [expr {$x - 11.93}]] [um [expr {$yc - 11.2}]] [um [expr {$x - 11.93}]] [um [expr {$yc - 11.2}]]
@@ -125,10 +125,10 @@ proc hold {name x yc net side} {
     rect metal3 [expr {$xt - 0.2}] $ytop [expr {$xt + 0.2}] $y
     via2 $xt $y
     lappend spans(C,$net) $xt
-    set y [track C vss]
+    set y [track C vdd]
     rect metal3 [expr {$xb - 0.3}] [expr {$yc + 11.0}] [expr {$xb + 0.3}] $y
     via2 $xb $y
-    lappend spans(C,vss) $xb
+    lappend spans(C,vdd) $xb
 }
 
 # SETUP
@@ -137,7 +137,7 @@ load wurx_sh -force
 
 # CHANNELS
 set yc 11.5
-set topC  [channel C [expr {$yc + 14.0}] 0.6 {vss smp_base_b base in sig smp_sig_b}]
+set topC  [channel C [expr {$yc + 14.0}] 0.6 {vdd vss smp_base_b base in sig smp_sig_b}]
 set yN    [expr {$topC + 0.8}]
 set topBl [channel Bl [expr {$yN + 2.0}] 0.6 {smp_base smp_base_b smp_sig_b smp_sig}]
 set topBu [channel Bu [expr {$topBl + 0.6}] 0.6 {vdd smp_base_b base in sig smp_sig_b}]
@@ -166,7 +166,7 @@ foreach {half side} {base -1 sig 1} {
 rect nwell -5.4 [expr {$yP - 0.45}] 5.4 [expr {$yP + 2.6}]
 
 # WIRING
-set spines {in 0}
+set spines {in 0 vdd -9.6}
 set x 6.0
 foreach {left right} {base sig smp_base smp_sig smp_base_b smp_sig_b} {
     dict set spines $left [expr {-$x}]

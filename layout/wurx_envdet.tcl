@@ -177,9 +177,11 @@ set x [row $x0 $yN Bl C {
 
 # FOLLOWERS
 # The followers sit in one common-centroid array (p n n p) between two dummies, and each follower
-# has one finger of either orientation. The array has its own p-well on out, isolated by deep
-# n-well inside an n-well ring on vdd, and the dummies keep their diffusions on out because one on
-# vss would forward-bias against that well.
+# has one finger of either orientation. The array has its own p-well, tapped to out and isolated by
+# deep n-well inside an n-well ring on vdd. The dummies' diffusions are on out, because one on vss
+# would forward-bias against that well.
+# The substrate tap before the ring keeps the tail within 15 um of a tap (LU.2), which the taps in
+# the isolated well do not count for.
 tap p [expr {$x + 2.2}] $yN 2 C vss
 set ring0 [expr {$x + 3.0}] ;# outer edges of the n-well ring
 set x [row [expr {$ring0 + 3.65}] $yN Bl C {
@@ -193,6 +195,10 @@ set x [row [expr {$ring0 + 3.65}] $yN Bl C {
 set ring1 [expr {$x + 3.65}]
 tap p [expr {$ring0 + 2.2}] $yN 2 C out
 tap p [expr {$ring1 - 2.2}] $yN 2 C out
+
+# ISOLATED WELL
+# The ring is 1.6 um wide and overlaps the deep n-well by 0.45 um outside and 1.15 um inside, where
+# 0.4 and 1.03 um are required.
 tap n [expr {$ring0 + 0.8}] $yN 2 C vdd
 tap n [expr {$ring1 - 0.8}] $yN 2 C vdd
 set ylow [expr {$yN - 2.1}]
@@ -203,6 +209,7 @@ rect nwell $ring0 $ylow [expr {$ring0 + 1.6}] $yhigh
 rect nwell [expr {$ring1 - 1.6}] $ylow $ring1 $yhigh
 rect nwell $ring0 $ylow $ring1 [expr {$ylow + 1.6}]
 rect nwell $ring0 [expr {$yhigh - 1.6}] $ring1 $yhigh
+
 set xend [expr {$ring1 + 0.6}]
 tap p $xend $yN 2 C vss
 

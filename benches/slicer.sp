@@ -21,8 +21,8 @@ xslicer sig base clk q vdd 0 wurx_slicer
 .control
 set num_threads=1
 save v(q) v(clk) v(vdd)
-set tags = ( cm015 cm035 cm045 cm055 cm065 cm075 )
-set levels = ( 0.15 0.35 0.45 0.55 0.65 0.75 )
+set tags = ( cm015 cm035 cm045 cm055 cm065 cm075 cm085 )
+set levels = ( 0.15 0.35 0.45 0.55 0.65 0.75 0.85 )
 set vthmin = 1000
 set vthmax = -1
 set tdecmax = 0
@@ -56,8 +56,9 @@ foreach cmv $levels
   set tag = $tags[$&idx]
   echo "vth_mv_$tag = $&vthmv"
 
-  * The 0.15 V level is the detector's at ss_cold alone, so it has rows of its own.
-  if idx > 1
+  * The 0.15 and 0.85 V levels bracket the detector's level at ss_cold and ff_hot alone, so they
+  * have rows of their own.
+  if idx > 1 & idx < 7
     if vthmv < $vthmin
       set vthmin = "$&vthmv"
     end
@@ -84,7 +85,7 @@ foreach cmv $levels
     let tdecns = tdec * 1e9
   end
   echo "decide_ns_$tag = $&tdecns"
-  if tdecns > $tdecmax
+  if idx < 7 & tdecns > $tdecmax
     set tdecmax = "$&tdecns"
   end
 end

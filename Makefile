@@ -16,7 +16,7 @@ JOBS     ?= $(shell nproc)
 # The OpenROAD flow's own make breaks when it joins our job server, so tools start without it
 NO_JOBSERVER := env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL
 
-.PHONY: all test deps build flow layout merged layout-png unit signoff table sequencer-bench model-tb chain-transistors full-bit tick60 crossings clean
+.PHONY: all test deps build flow layout merged layout-png unit signoff table sequencer-bench model-tb chain-transistors full-bit tick60 crossings yield clean
 
 all: deps
 	$(MAKE) -j$(JOBS) signoff
@@ -167,6 +167,16 @@ crossings: merged
 	$(PYTHON) measure/crossings.py crossings/wurx_crossings.toml build/crossings/spec/values.csv \
 		--command "make crossings  # $(CROSSING_RUN)" --out doc/crossings.rst \
 		--commit $$(git rev-parse --short HEAD)
+
+# The mismatch bench at ss_cold and 1.3 V with more samples than CI's 40 at each temperature end,
+# with the same fixed seeds as CI.
+YIELD_SAMPLES ?= 200
+YIELD_RUN := signoff sim signoff/wurx.toml mismatch --corner ss_cold --samples $(YIELD_SAMPLES) --at temp=0,70 -j $(JOBS) --out build/yield
+
+yield: build/rtl/wurx_seq_cosim.vvp merged
+	$(NO_JOBSERVER) $(YIELD_RUN)
+	$(PYTHON) -m measure.yieldstats build/yield --command "make yield  # $(YIELD_RUN)" \
+		--commit $$(git describe --always --dirty) --out doc/yield_long.rst
 
 clean:
 	rm -rf build

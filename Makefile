@@ -171,12 +171,14 @@ crossings: merged
 # The mismatch bench at ss_cold and 1.3 V with more samples than CI's 40 at each temperature end,
 # with the same fixed seeds as CI.
 YIELD_SAMPLES ?= 200
+# The commit is read when make starts, because the run is long and work goes on beside it.
+YIELD_COMMIT := $(shell git describe --always --dirty)
 YIELD_RUN := signoff sim signoff/wurx.toml mismatch --corner ss_cold --samples $(YIELD_SAMPLES) --at temp=0,70 -j $(JOBS) --out build/yield
 
 yield: build/rtl/wurx_seq_cosim.vvp merged
 	$(NO_JOBSERVER) $(YIELD_RUN)
 	$(PYTHON) -m measure.yieldstats build/yield --command "make yield  # $(YIELD_RUN)" \
-		--commit $$(git describe --always --dirty) --out doc/yield_long.rst
+		--commit $(YIELD_COMMIT) --out doc/yield_long.rst
 
 clean:
 	rm -rf build

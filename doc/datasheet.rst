@@ -151,13 +151,13 @@ The drawn blocks are the detector, the sample-and-hold, the slicer and the ring.
 =================================  =================  ==========================================
 Part                               Area (um2)         Source
 =================================  =================  ==========================================
-wurx_envdet                        10,997             drawn, 96.6 um by 113.8 um
-wurx_sh                            2,080              drawn, 49.1 um by 42.4 um
+wurx_envdet                        11,055             drawn, 96.6 um by 114.4 um
+wurx_sh                            2,109              drawn, 49.1 um by 43.0 um
 wurx_slicer                        2,426              drawn, 65.1 um by 37.3 um
 wurx_ring                          5,038              drawn, 60.3 um by 83.5 um
 mixer, ring, IF amplifier, bias    17,400             estimate from the schematics
 wurx_seq                           7,292              routed core of the flow
-total                              40,195             about 0.040 mm2 before top-level wiring
+total                              40,282             about 0.040 mm2 before top-level wiring
 =================================  =================  ==========================================
 
 The drawn ring's own area is listed beside the estimate and not added to the total, because the estimate was made with the ring's first schematic.

@@ -329,3 +329,10 @@ The reversal left on the extracted ring is random unit mismatch in the 15 to 16 
 The ring's current, the trim rows and lo_startup hold for every size. The 1 x 4 um settling times come from the same deck run to 3.4 us in a scratch copy, because the bench takes its settled period 400 ns after en, where that LO is still more than 1% slow.
 
 Neither size meets lo_settle. A unit at 167 nA and W/L = 1/4 has about the same transconductance at any area, so the reference diode's 2 uA recovers vpr about as strongly as today, while the DAC's gates grow from about 0.55 pF to 1.1 pF and 2.2 pF. The last tens of mV of vpr settled with a time constant of about 25, 80 and 190 ns. A kick capacitor cannot land close enough for that to be harmless, because vpr's settled level moves with the corner (0.17, 0.32 and 0.49 V at ss_cold, tt and ff_hot with 4 um units), so a kick that lands at tt falls short at ss_cold and overshoots at ff_hot. With 0.7 x 2.8 um units xc_kr of 16 to 29 um gave 340 ns or more at ss_cold, or more than 1.4 us at tt and ff_hot. The DAC array would also grow from 1,420 um2 to 1,850 or 2,560 um2. The larger unit only pays if vpr is driven harder for the first 100 to 200 ns after en, for example by a switched extra reference current, which has not been tried. trim_monotonic stays in the pending list with today's unit.
+
+Sampled difference followed the supply
+--------------------------------------
+
+A 20 mV supply step at tick 55, between the baseline and the signal sample, moved sig - base of a '0' by 13.0 mV at tt on the IF-fed chain (supply bench, extracted detector and S/H of cebe6c7), and a '0' read as '1'. The IF amplifier's output level is vdd less a diode's Vsg, while the detector's hold capacitor and both sample capacitors were returned to vss, so the step reached the stored difference as the detector settled to its new level.
+
+The first fix returned the three capacitors to vdd alone. The step then moved sig - base by -2.5 mV at tt (schematic), because the followers' body sat at vss: the detector followed its input at 1/n, so after the step it fell back from the rail's full step towards 1/n of it on the tail's slew. The followers and their end dummies now sit in an isolated p-well on out, so the detector follows one to one, and every stored level is referred to vdd. With the body tied, the followers' source transconductance drops by n and the detector settled so slowly from its reset that the no-input pedestal rose from 1.4 to 2.6 mV at tt (limit 3 mV). The tail went from 2 to 4 units, which brings the pedestal to 0.2 mV. The extracted chain now moves sig - base by 0.19, 0.51 and 0.28 mV at tt, ss_cold and ff_hot for a 20 mV step (`signoff sim signoff/wurx.toml supply --corner C` at a177be2).

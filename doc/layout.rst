@@ -21,9 +21,9 @@ The earlier metal 3 trim on p2 is gone. With the larger devices the wiring no lo
 
 .. image:: wurx_sh.png
 
-In the sample-and-hold, the base half and the sig half are mirror images about the centre line, each with its switch, half-size dummies and clock inverter, and with its 1 pF MIM capacitor (22 um by 22 um) below. The switches sit innermost, so the in track is short and shared. The top plates come down through a via stack 1.8 um above the bottom plate.
+In the sample-and-hold, the base half and the sig half are mirror images about the centre line, each with its switch, half-size dummies and clock inverter, and with its 1 pF MIM capacitor (22 um by 22 um) below. The switches sit innermost, so the in track is short and shared. The top plates come down through a via stack 1.8 um above the bottom plate. Both bottom plates rise to a vdd track in the lower channel, joined to the PMOS row's vdd by a metal 3 spine, because the stored levels are referred to the rail that sets the IF amplifier's output level.
 
-The detector follows the same plan around its hold capacitor. The two followers (nfet_01v8_lvt, 4 um by 0.5 um, two 2 um fingers each) sit in one row as dummy, p, n, n, p, dummy, so each follower has one finger in each orientation and both share a centroid. The 15 pF hold capacitor is sixteen MIM units of 21.4 um in a 4 x 4 array, bottom plates joined by one metal 3 sheet and top plates by a metal 4 bar. Each top plate is contacted over a fifth of its width, because Magic counts metal 4 over metal 3 as wiring even under the plate that shields it (see the design failures). The block is 96.6 um by 113.8 um, and the capacitor takes most of it.
+The detector follows the same plan around its hold capacitor. The two followers (nfet_01v8_lvt, 4 um by 0.5 um, two 2 um fingers each) sit in one row as dummy, p, n, n, p, dummy, so each follower has one finger in each orientation and both share a centroid. The row sits in its own deep n-well island, with an n-well ring on vdd and a p-tap on out inside, so the followers' body is their source. The end dummies have every terminal but the gate on out, because a diffusion on vss would be forward-biased against the well. A substrate tap on vss stands between the tail and the ring, since taps inside the island do not count for latch-up. The 15 pF hold capacitor is sixteen MIM units of 21.4 um in a 4 x 4 array, bottom plates joined by one metal 3 sheet on vdd and top plates by a metal 4 bar. Each top plate is contacted over a fifth of its width, because Magic counts metal 4 over metal 3 as wiring even under the plate that shields it (see the design failures). The block is 96.6 um by 114.4 um, and the capacitor takes most of it.
 
 .. image:: wurx_envdet.png
 

@@ -107,6 +107,30 @@ chain's share is run.
 
 .. include:: datasheet_power.rst
 
+Supply rejection
+----------------
+
+The IF amplifier's output level is vdd less a diode load's Vsg, so it moves with the rail. The
+detector's hold capacitor and both sample capacitors are returned to vdd, and the detector's
+followers sit in an isolated p-well tied to their source, so the detector follows its input one to
+one. A supply step between the baseline and the signal sample then shifts every stored level
+together and leaves sig - base alone. The supply bench steps the rail by 20 mV of either sign at
+tick 55 and ripples it by 10 mV peak at 1 MHz at four phases, with no IF, and rows supply_step and
+supply_decisions judge it at every corner on the extracted detector and S/H (figure table below).
+
+Yield at the low end of the supply
+----------------------------------
+
+The mismatch bench feeds the IF amplifier the IF that -50 dBm gives at ss_cold and decodes the bits
+10 with the sequencer RTL, at ss, 1.3 V and each temperature end. A sample passes when both bits
+decode. Its margin is sig - base against the slicer's 12 mV design threshold, for the weaker of the
+two decisions. The lower bound is one-sided at 95% (Clopper-Pearson), so 40 passing samples of 40
+bound the yield at 92.8%. The margin leaves out the slicer's own threshold spread (sigma about
+1.1 mV), which every decision includes. `make yield` runs 200 samples at each end (see the runs
+outside CI).
+
+.. include:: datasheet_yield.rst
+
 Figures
 -------
 

@@ -15,11 +15,8 @@ from measure.crossings import limit_text  # noqa: E402
 CONFIGS = ["wurx", "wurx_envdet", "wurx_sh", "wurx_slicer", "wurx_ring"]
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 VIEWS = {"schematic": "schematic", "extracted": "extracted", "layout": "extracted"}
-# Benches whose decks hold a drawn block, which signoff simulates from its extraction.
-# Drawn blocks that each bench simulates from their extraction; the rest are schematics
-RING_AND_CORE = {"decode55", "decode50", "fit", "ber_check"}
-CORE = {"noise", "mismatch", "stepif", "carry", "slicer", "supply"}
-RING = {"trim", "drift", "startup", "trim_mismatch"}
+BLOCK_NAMES = {"wurx_bias": "bias", "wurx_mixer": "mixer", "wurx_ring": "ring", "wurx_ifamp": "IF amplifier",
+               "wurx_envdet": "detector", "wurx_sh": "sample-and-hold", "wurx_slicer": "slicer"}
 LO_LINE = re.compile(r"^lo_mhz_(\d{2})\s*=\s*(\S+)\s*$", re.M)
 FIGURE_LINE = r"^{}\s*=\s*(\S+)\s*$"
 
@@ -93,17 +90,35 @@ def corner_text(row, entries, corner):
     return cell_text([entry for entry in entries if corner_of(entry["where"]) == corner])
 
 
+def bench_blocks(bench, config="wurx"):
+    """The analog blocks that a bench simulates, and those of them that are drawn."""
+    settings = tomllib.loads((ROOT / "signoff" / f"{config}.toml").read_text())
+    drawn = {cell["name"] for cell in settings.get("cell", []) if "layout" in cell}
+    for entry in settings.get("bench", []):
+        if entry["name"] != bench:
+            continue
+        if "cell" in entry:
+            cells = entry["cell"] if isinstance(entry["cell"], list) else [entry["cell"]]
+        elif "deck" in entry:
+            cells = re.findall(r"^\.include\s+\.\./spice/(\w+)\.spice", (ROOT / entry["deck"]).read_text(), re.M)
+        else:
+            cells = []
+        return cells, [cell for cell in cells if cell in drawn]
+    raise SystemExit(f"no bench {bench} in signoff/{config}.toml")
+
+
 def view_text(entries, bench):
     if bench in ("model", "sequencer", "flow"):
         return {"model": "model", "sequencer": "model and RTL", "flow": "routed gates"}[bench]
     views = sorted({VIEWS.get(entry["netlist"], entry["netlist"]) for entry in entries})
-    if views == ["schematic"] and bench in RING_AND_CORE:
-        return "extracted ring and core, schematic rest"
-    if views == ["schematic"] and bench in CORE:
-        return "extracted core, schematic rest"
-    if views == ["schematic"] and bench in RING:
-        return "extracted ring, schematic rest"
-    return ", ".join(views) if views else "not run"
+    if views != ["schematic"]:
+        return ", ".join(views) if views else "not run"
+    cells, drawn = bench_blocks(bench)
+    if not drawn:
+        return "schematic"
+    names = [BLOCK_NAMES[cell] for cell in drawn]
+    listed = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+    return "extracted" if len(drawn) == len(cells) else f"extracted {listed}, schematic rest"
 
 
 def figure_table(signoff, commit, command, configs=CONFIGS):

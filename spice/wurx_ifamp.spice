@@ -15,6 +15,12 @@ xmbp0 nbp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 xmbp1 vbp en nbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drain-side switch
 xmbp2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 fingers at 1 uA
 
+* STAGES
+* Each stage output and the coupled gate behind it are one node above a few MHz, sized for the drawn
+* block's loads: the coupling capacitor's bottom plate (12 fF) and about 8 fF of wiring (5 fF at the
+* output, 3 fF at the gate), beside the gate resistor's own 7 fF. The pairs, loads and differential
+* shorts were made smaller for it. The first stage's input carries the same plate and wiring.
+
 * STAGE 1
 xc1p in_p g1p sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF coupling
 xc1n in_n g1n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
@@ -27,14 +33,20 @@ xi1a rst1b rst1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 xi1b rst1b rst1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xt1a t1 vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ 8 units, 8 uA
 xt1b s1 en t1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drain-side switch
-xm1p o1n g1p s1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion at 4 uA
-xm1n o1p g1n s1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xl1p o1p o1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode load, gain = pair current over diode current
-xl1n o1n o1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb1p o1p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ bleed of 2.5 uA leaves 1.5 uA in the diode
-xb1n o1n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
+xm1p o1n g1p s1 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two 1.5 um fingers, weak inversion at 4 uA
+xm1n o1p g1n s1 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xd1a vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ end dummies of the pair
+xd1b vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xl1p o1p o1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ diode load, gain = pair current over diode current
+xl1n o1n o1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xb1p o1p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.2 l=0.5 nf=6 ad=2.088 as=2.088 pd=15.98 ps=15.98 $ six 1.2 um fingers, whose narrow width gives 2.5 uA and leaves 1.4 uA in the diode
+xb1n o1n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.2 l=0.5 nf=6 ad=2.088 as=2.088 pd=15.98 ps=15.98
 cw1p o1p vss 5f $ wire
-cw1n o1n vss 5f $ wire
+cw1n o1n vss 5f
+cw1gp g1p vss 3f $ wire
+cw1gn g1n vss 3f
+cp1p g1p vss 12f $ coupling capacitor's bottom plate
+cp1n g1n vss 12f
 
 * STAGE 2
 xc2p o1p g2p sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF coupling
@@ -43,19 +55,25 @@ xr2p g2p vcm vss sky130_fd_pr__res_high_po w=0.35 l=400 $ about 400 kohm, keeps 
 xr2n g2n vcm vss sky130_fd_pr__res_high_po w=0.35 l=400
 xs2p g2p rst2b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ PMOS, vcm sits 0.9 to 1.4 V
 xs2n g2n rst2b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xs2d g2p rst2b g2n vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ differential short, blocks the IF during the baseline
+xs2d g2p rst2b g2n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ differential short, blocks the IF during the baseline
 xi2a rst2b rst2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ reset inverter
 xi2b rst2b rst2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xt2a t2 vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ 8 units, 8 uA
 xt2b s2 en t2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drain-side switch
-xm2p o2n g2p s2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion at 4 uA
-xm2n o2p g2n s2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xl2p o2p o2p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode load, gain = pair current over diode current
-xl2n o2n o2n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb2p o2p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ bleed of 2.5 uA leaves 1.5 uA in the diode
-xb2n o2n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
+xm2p o2n g2p s2 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two 1.5 um fingers, weak inversion at 4 uA
+xm2n o2p g2n s2 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xd2a vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ end dummies of the pair
+xd2b vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xl2p o2p o2p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ diode load, gain = pair current over diode current
+xl2n o2n o2n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xb2p o2p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.2 l=0.5 nf=6 ad=2.088 as=2.088 pd=15.98 ps=15.98 $ six 1.2 um fingers, whose narrow width gives 2.5 uA and leaves 1.4 uA in the diode
+xb2n o2n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.2 l=0.5 nf=6 ad=2.088 as=2.088 pd=15.98 ps=15.98
 cw2p o2p vss 5f $ wire
-cw2n o2n vss 5f $ wire
+cw2n o2n vss 5f
+cw2gp g2p vss 3f $ wire
+cw2gn g2n vss 3f
+cp2p g2p vss 12f $ coupling capacitor's bottom plate
+cp2n g2n vss 12f
 
 * STAGE 3
 xc3p o2p g3p sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF coupling
@@ -64,17 +82,23 @@ xr3p g3p vcm vss sky130_fd_pr__res_high_po w=0.35 l=400 $ about 400 kohm, keeps 
 xr3n g3n vcm vss sky130_fd_pr__res_high_po w=0.35 l=400
 xs3p g3p rst3b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ PMOS, vcm sits 0.9 to 1.4 V
 xs3n g3n rst3b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xs3d g3p rst3b g3n vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ differential short, blocks the IF during the baseline
+xs3d g3p rst3b g3n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ differential short, blocks the IF during the baseline
 xi3a rst3b rst3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ reset inverter
 xi3b rst3b rst3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xt3a t3 vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ 8 units, 8 uA
 xt3b s3 en t3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drain-side switch
-xm3p out_n g3p s3 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion at 4 uA
-xm3n out_p g3n s3 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xl3p out_p out_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode load, gain = pair current over diode current
-xl3n out_n out_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb3p out_p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ bleed of 2.5 uA leaves 1.5 uA in the diode
-xb3n out_n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
+xm3p out_n g3p s3 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two 1.5 um fingers, weak inversion at 4 uA
+xm3n out_p g3n s3 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xd3a vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ end dummies of the pair
+xd3b vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xl3p out_p out_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ diode load, gain = pair current over diode current
+xl3n out_n out_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xb3p out_p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.2 l=0.5 nf=6 ad=2.088 as=2.088 pd=15.98 ps=15.98 $ six 1.2 um fingers, whose narrow width gives 2.5 uA and leaves 1.4 uA in the diode
+xb3n out_n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.2 l=0.5 nf=6 ad=2.088 as=2.088 pd=15.98 ps=15.98
 cw3p out_p vss 5f $ wire
-cw3n out_n vss 5f $ wire
+cw3n out_n vss 5f
+cw3gp g3p vss 3f $ wire
+cw3gn g3n vss 3f
+cp3p g3p vss 12f $ coupling capacitor's bottom plate
+cp3n g3n vss 12f
 .ends wurx_ifamp

@@ -83,7 +83,7 @@ $(MODEL_OUT)/wurx_model_tb.vvp: rtl/wurx_seq.sv model/wurx_model.sv model/wurx_m
 # LAYOUT
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-LAYOUT_CELLS := wurx_envdet wurx_sh wurx_slicer wurx_ring
+LAYOUT_CELLS := wurx_envdet wurx_sh wurx_slicer wurx_ring wurx_ifamp
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 

@@ -16,10 +16,12 @@ xmbp1 vbp en nbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xmbp2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 fingers at 1 uA
 
 * STAGES
-* Each stage output and the coupled gate behind it are one node above a few MHz, sized for the drawn
-* block's loads: the coupling capacitor's bottom plate (12 fF) and about 8 fF of wiring (5 fF at the
-* output, 3 fF at the gate), beside the gate resistor's own 7 fF. The pairs, loads and differential
-* shorts were made smaller for it. The first stage's input carries the same plate and wiring.
+* Each stage output and the coupled gate behind it are one node above a few MHz. The stages are sized
+* for the drawn loads on every such node: the coupling capacitor's bottom plate (12 fF) and about
+* 8 fF of wiring (5 fF at the output, 3 fF at the gate), beside the gate resistor's own 7 fF. The
+* first stage's gates carry the same plate and 3 fF, and the outputs out_p and out_n 5 fF of wiring.
+* The pairs, loads and differential shorts were made smaller for it. The drawn block's extraction
+* stands in for these estimates.
 
 * STAGE 1
 xc1p in_p g1p sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF coupling
@@ -41,12 +43,6 @@ xl1p o1p o1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.5 ad=0.3625 as=0.362
 xl1n o1n o1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 xb1p o1p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.2 l=0.5 nf=6 ad=2.088 as=2.088 pd=15.98 ps=15.98 $ six 1.2 um fingers, whose narrow width gives 2.5 uA and leaves 1.4 uA in the diode
 xb1n o1n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.2 l=0.5 nf=6 ad=2.088 as=2.088 pd=15.98 ps=15.98
-cw1p o1p vss 5f $ wire
-cw1n o1n vss 5f
-cw1gp g1p vss 3f $ wire
-cw1gn g1n vss 3f
-cp1p g1p vss 12f $ coupling capacitor's bottom plate
-cp1n g1n vss 12f
 
 * STAGE 2
 xc2p o1p g2p sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF coupling
@@ -68,12 +64,6 @@ xl2p o2p o2p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.5 ad=0.3625 as=0.362
 xl2n o2n o2n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 xb2p o2p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.2 l=0.5 nf=6 ad=2.088 as=2.088 pd=15.98 ps=15.98 $ six 1.2 um fingers, whose narrow width gives 2.5 uA and leaves 1.4 uA in the diode
 xb2n o2n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.2 l=0.5 nf=6 ad=2.088 as=2.088 pd=15.98 ps=15.98
-cw2p o2p vss 5f $ wire
-cw2n o2n vss 5f
-cw2gp g2p vss 3f $ wire
-cw2gn g2n vss 3f
-cp2p g2p vss 12f $ coupling capacitor's bottom plate
-cp2n g2n vss 12f
 
 * STAGE 3
 xc3p o2p g3p sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF coupling
@@ -95,10 +85,4 @@ xl3p out_p out_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.5 ad=0.3625 as=0
 xl3n out_n out_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 xb3p out_p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.2 l=0.5 nf=6 ad=2.088 as=2.088 pd=15.98 ps=15.98 $ six 1.2 um fingers, whose narrow width gives 2.5 uA and leaves 1.4 uA in the diode
 xb3n out_n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.2 l=0.5 nf=6 ad=2.088 as=2.088 pd=15.98 ps=15.98
-cw3p out_p vss 5f $ wire
-cw3n out_n vss 5f
-cw3gp g3p vss 3f $ wire
-cw3gn g3n vss 3f
-cp3p g3p vss 12f $ coupling capacitor's bottom plate
-cp3n g3n vss 12f
 .ends wurx_ifamp

@@ -1,3 +1,31 @@
+# DEVICES
+# Total width, length and finger count of every device, as in the schematic. A stage's entries hold
+# for both sides and for every stage.
+set sizes {
+    xmcm0 nfet_01v8     2    2    1
+    xmcm1 nfet_01v8     1    0.15 1
+    xmcm2 pfet_01v8_lvt 8    0.35 1
+    xmbp0 nfet_01v8     2    2    1
+    xmbp1 nfet_01v8     1    0.15 1
+    xmbp2 pfet_01v8_lvt 4    0.5  2
+    xs    pfet_01v8_lvt 0.42 0.35 1
+    xsd   pfet_01v8_lvt 4    0.35 1
+    xia   nfet_01v8     0.42 0.15 1
+    xib   pfet_01v8     0.84 0.15 1
+    xta   nfet_01v8     16   2    8
+    xtb   nfet_01v8     2    0.15 1
+    xm    nfet_01v8_lvt 3    0.25 2
+    xd    nfet_01v8_lvt 1.5  0.25 1
+    xl    pfet_01v8_lvt 1.25 0.5  1
+    xb    pfet_01v8_lvt 7.2  0.5  6
+}
+set stripes {xr 400 10 xrcm 20 1}  ;# total length and stripe count of the 0.35 um poly resistors
+set plates {xc 22 xccm 10}         ;# side of the square MIM capacitors
+
+foreach {name model w l nf} $sizes {
+    set size($name) [list $model [expr {$w / double($nf)}] $l $nf]
+}
+
 # HELPERS
 proc um {v} {return [format %.3fum $v]}
 
@@ -118,35 +146,7 @@ proc tap {kind x ybot h channel net} {
     drop $channel $net $x $ybot 0
 }
 
-# Coupling capacitor centred at x, flipped on the east side so that the pair is mirrored. Its top
-# plate (m4) comes up through via3 and via2 to its track, and its bottom plate (m3) rises to its own.
-proc coupling {name x yc channel top bottom side} {
-    global spans
-    box [um [expr {$x - 11.93}]] [um [expr {$yc - 11.2}]] [um [expr {$x - 11.93}]] [um [expr {$yc - 11.2}]]
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 22 l 22
-    if {$side > 0} {
-        select cell $name
-        sideways
-        select clear
-    }
-    # The bottom plate's m3 keeps 1.34 um from any other m3, so the top plate's via stack stands
-    # 1.8 um above it.
-    set xt [expr {$x - 4.0 * $side}]
-    set xb [expr {$x + 4.0 * $side}]
-    set ytop [expr {$yc + 13.0}]
-    rect metal4 [expr {$xt - 0.3}] [expr {$yc + 9.0}] [expr {$xt + 0.3}] [expr {$ytop + 0.3}]
-    via3 $xt $ytop
-    set y [track $channel $top]
-    rect metal3 [expr {$xt - 0.2}] $ytop [expr {$xt + 0.2}] $y
-    via2 $xt $y
-    lappend spans($channel,$top) $xt
-    set y [track $channel $bottom]
-    rect metal3 [expr {$xb - 0.3}] [expr {$yc + 11.0}] [expr {$xb + 0.3}] $y
-    via2 $xb $y
-    lappend spans($channel,$bottom) $xb
-}
-
-# The filter capacitor, a square of the given side centred at x, wired as the coupling capacitors
+# The filter capacitor, a square of the given side centred at x, both plates rising to their tracks
 proc filter {name x yc side channel top bottom} {
     global spans
     set wc [expr {$side + 1.86}]
@@ -176,33 +176,108 @@ proc stripe {name x ybot l} {
     return [list [expr {$ybot + 1.08}] [expr {$ybot + $l + 3.08}]]
 }
 
-# A resistor drawn as stripes in series, joined alternately at the top and the bottom. Both ends come
-# out at the bottom and drop to their tracks. level sets how far beyond the stripes its joins run, so
-# that two interdigitated resistors join on separate metal 2 lines.
-proc resistor {name xs ybot l channel first last level} {
+# A resistor drawn as stripes in series, joined alternately at the top and the bottom. An even count
+# brings both ends out at the bottom, at the first and the last stripe.
+proc resistor {name xs ybot l} {
     set i 0
     set previous {}
     foreach x $xs {
         lassign [stripe ${name}_[incr i] $x $ybot $l] ylow yhigh
         if {[llength $previous]} {
-            lassign $previous xp
             if {$i % 2 == 0} {
-                set yj [expr {$ybot + $l + 4.16 + 0.6 * $level}]
+                set yj [expr {$ybot + $l + 4.76}]
                 set yc $yhigh
             } else {
-                set yj [expr {$ybot - 0.6 * $level}]
+                set yj [expr {$ybot - 0.6}]
                 set yc $ylow
             }
-            foreach xc [list $xp $x] {
+            foreach xc [list $previous $x] {
                 rect metal1 [expr {$xc - 0.115}] [expr {min($yj, $yc)}] [expr {$xc + 0.115}] [expr {max($yj, $yc)}]
                 via1 $xc $yj
             }
-            rect metal2 [expr {min($xp, $x) - 0.13}] [expr {$yj - 0.15}] [expr {max($xp, $x) + 0.13}] [expr {$yj + 0.15}]
+            rect metal2 [expr {min($previous, $x) - 0.13}] [expr {$yj - 0.15}] [expr {max($previous, $x) + 0.13}] [expr {$yj + 0.15}]
         }
-        set previous [list $x]
+        set previous $x
     }
-    drop $channel $first [lindex $xs 0] [expr {$ybot + 1.08}] 0
-    drop $channel $last [lindex $xs end] [expr {$ybot + 1.08}] 0
+}
+
+# Coupling capacitor centred at x, flipped on the west side so that each bottom plate's contact strip
+# faces outwards. The top plate (m4) leaves the north edge through via3 and rises on m3 to its track.
+# The bottom plate (m3) continues south at xg as the gate's spine.
+proc coupling {name x yc channel top xg ybottom side} {
+    global spans plates
+    set plate [lindex $plates 1]
+    set hw [expr {($plate + 1.86) / 2.0}]
+    set hh [expr {($plate + 0.4) / 2.0}]
+    box [um [expr {$x - $hw}]] [um [expr {$yc - $hh}]] [um [expr {$x - $hw}]] [um [expr {$yc - $hh}]]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $plate l $plate
+    if {$side < 0} {
+        select cell $name
+        sideways
+        select clear
+    }
+    # The finger lands clear of the drops' via pads on its track
+    set xt [expr {$x - 4.0 * $side}]
+    set taken [expr {[info exists spans($channel,$top)] ? $spans($channel,$top) : {}}]
+    for {set i 0} {$i < 40} {incr i} {
+        set near 0
+        foreach xs $taken {if {abs($xs - $xt) < 0.5} {set near 1}}
+        if {!$near} break
+        set xt [expr {$xt - 0.1 * $side}]
+    }
+    set ytop [expr {$yc + $hh + 1.8}]
+    rect metal4 [expr {$xt - 0.3}] [expr {$yc + $hh - 2.2}] [expr {$xt + 0.3}] [expr {$ytop + 0.3}]
+    via3 $xt $ytop
+    set y [track $channel $top]
+    rect metal3 [expr {$xt - 0.2}] $ytop [expr {$xt + 0.2}] $y
+    via2 $xt $y
+    lappend spans($channel,$top) $xt
+    rect metal3 [expr {$xg - 0.3}] $ybottom [expr {$xg + 0.3}] [expr {$yc - $hh + 0.2}]
+}
+
+# Gate centres of a row's fingers, for a row started at x = 0
+proc centres {devices} {
+    set x 0
+    set last 0
+    set result {}
+    foreach item $devices {
+        if {[lindex $item 0] eq "tap"} {
+            set x [expr {$x + ($last > 0 ? $last / 2.0 + 0.9 : 0) + 0.9}]
+            set last 0
+            continue
+        }
+        set l [lindex $item 3]
+        if {$last > 0} {set x [expr {$x + ($last + $l) / 2.0 + 1.0}]} else {set x [expr {$x + $l / 2.0}]}
+        dict set result [lindex $item 0] $x
+        set last $l
+    }
+    return $result
+}
+
+# Row items for the fingers of one device, named from first, source and drain swapped on every other
+proc fingers {key name gate a b {first 1}} {
+    global size
+    lassign $size($key) model w l nf
+    set items {}
+    for {set i $first} {$i < $first + $nf} {incr i} {
+        if {$i % 2} {set left $a; set right $b} else {set left $b; set right $a}
+        lappend items [list ${name}_$i $model $w $l $gate $left $right]
+    }
+    return $items
+}
+
+# One finger of a device, or its first finger
+proc finger {key name gate left right} {
+    global size
+    lassign $size($key) model w l
+    return [list $name $model $w $l $gate $left $right]
+}
+
+# Channels stacked downwards: each starts 0.6 um below the last, and returns its lowest track
+proc below {name ytop nets} {
+    set ybase [expr {$ytop - 0.6 * ([llength $nets] - 1)}]
+    channel $name $ybase 0.6 $nets
+    return $ybase
 }
 
 # Tracks in m2 from the first via to the net's spine, and m3 spines joining the channels
@@ -234,191 +309,173 @@ snap internal
 load wurx_ifamp -force
 
 # FLOORPLAN
-# Columns west to east: the bias section, then stages 1, 2 and 3, so the outputs leave on the east
-# edge, which faces the detector. Bottom to top, each column holds its capacitors, their channel K,
-# its resistors, and an NMOS and a PMOS row with their channels C, Bl, Bu and A.
-set pitch 58.0
-set xbias 0.0
-set yc 12.0
-set ystripe 31.5
-set lseg 50
-# Slots of the channels. The two nets of a pair never lie side by side, and an output lies beside
-# its own side's gate, where their coupling opposes the pair's Miller capacitance, never beside the
-# other side's.
-set own(0) {K {_ _ vss vcm _ _} C {ncm nbp vss vbp dcm _ _} Bl {_ _ vss vbn en _} \
-    Bu {_ _ vdd vcm vbp dcm _ _} A {dcm _ vbp _ _}}
-foreach k {1 2 3} {
-    lassign [list g${k}p g${k}n] gp gn
-    lassign [expr {$k < 3 ? [list o${k}p o${k}n] : {out_p out_n}}] op on
-    lassign [expr {$k > 1 ? [list o[expr {$k - 1}]p o[expr {$k - 1}]n] : {in_p in_n}}] tp tn
-    set own($k) [list K [list $tp $gp vss vcm $gn $tn] C [list $op s$k vss vbp t$k $on rst${k}b] \
-        Bl [list $gp rst$k vss vbn en $gn] Bu [list $op $gp vdd vcm vbp $gn $on rst${k}b] \
-        A [list $op rst${k}b vbp rst$k $on]]
-}
+# The signal runs north to south: stage 1's coupling capacitors at the top, then each stage's rows
+# with the next stage's capacitors right under them, and stage 3's outputs at the south edge. Each
+# stage is mirrored about x = 0, its p side west. The gate resistors stand in columns outside the
+# capacitors, their near ends on the bottom plates' outer edges, and the bias section sits above.
+# Shared nets come down m3 spines at the west edge, outside the resistors.
+set plate [lindex $plates 1]
+set hw [expr {($plate + 1.86) / 2.0}]
+set hh [expr {($plate + 0.4) / 2.0}]
+set xcap [expr {$hw + 2.0}]
+set xstub 2.6
+set xstripe [expr {$xcap + $hw + 1.5}]
+set lstripe [expr {[lindex $stripes 1] / double([lindex $stripes 2])}]
+set xwest -41.0
+set xeast 41.0
 
-proc channels {ybase} {
-    global own
-    set top {}
-    foreach k {0 1 2 3} {
-        dict for {name nets} $own($k) {
-            if {![dict exists $ybase $name]} continue
-            dict set top $name [channel $name$k [dict get $ybase $name] 0.6 $nets]
-        }
-    }
-    return $top
-}
-
-set ybase [dict create K [expr {$yc + 14.0}] C 88.0]
-set tops [channels $ybase]
-set yN [expr {[dict get $tops C] + 0.8}]
-dict set ybase Bl [expr {$yN + 3.0}]
-set tops [channels $ybase]
-dict set ybase Bu [expr {[dict get $tops Bl] + 0.6}]
-set tops [channels $ybase]
-set yP [expr {[dict get $tops Bu] + 0.9}]
-dict set ybase A [expr {$yP + 9.1}]
-set tops [channels $ybase]
-if {$ystripe < [dict get $tops K] + 2.4} {error "the resistors' joins reach channel K"}
-if {$ystripe + $lseg + 5.4 > [dict get $ybase C]} {error "the resistors' joins reach channel C"}
-
-# STAGES
-foreach k {1 2 3} {
-    set x0 [expr {$k * $pitch}]
-    lassign [dict get $own($k) K] tp gp - - gn tn
-    set op [expr {$k < 3 ? "o${k}p" : "out_p"}]
-    set on [expr {$k < 3 ? "o${k}n" : "out_n"}]
-
-    # Coupling capacitors side by side, mirrored about the stage's centre line
-    coupling xc${k}p [expr {$x0 - 12.6}] $yc K$k $tp $gp -1
-    coupling xc${k}n [expr {$x0 + 12.6}] $yc K$k $tn $gn 1
-
-    # Gate resistors interdigitated, eight stripes each; the n resistor mirrors the p resistor
-    set xsp {}
-    set xsn {}
-    for {set i 0} {$i < 8} {incr i} {
-        lappend xsp [expr {$x0 - 9.0 + 2.4 * $i}]
-        lappend xsn [expr {$x0 + 9.0 - 2.4 * $i}]
-    }
-    resistor xr${k}p $xsp $ystripe $lseg K$k $gp vcm 1
-    resistor xr${k}n $xsn $ystripe $lseg K$k $gn vcm 2
-
-    # NMOS row: the pair as one common-centroid array (dummy, p, n, n, p, dummy), with the tail
-    # units split evenly on both sides
-    set tail {}
-    for {set i 1} {$i <= 4} {incr i} {lappend tail [list xt${k}a_$i nfet_01v8 2 2 vbn [expr {$i % 2 ? "t$k" : "vss"}] [expr {$i % 2 ? "vss" : "t$k"}]]}
-    set tail2 {}
-    for {set i 5} {$i <= 8} {incr i} {lappend tail2 [list xt${k}a_$i nfet_01v8 2 2 vbn [expr {$i % 2 ? "vss" : "t$k"}] [expr {$i % 2 ? "t$k" : "vss"}]]}
-    set nrow [concat \
-        [list [list tap p 2 vss] [list xi${k}a nfet_01v8 0.42 0.15 rst$k rst${k}b vss]] \
-        $tail \
-        [list [list tap p 2 vss] \
-            [list xd${k}a nfet_01v8_lvt 1.5 0.25 vss vss vss] \
-            [list xm${k}p_1 nfet_01v8_lvt 1.5 0.25 $gp $on s$k] \
-            [list xm${k}n_1 nfet_01v8_lvt 1.5 0.25 $gn $op s$k] \
-            [list xm${k}n_2 nfet_01v8_lvt 1.5 0.25 $gn s$k $op] \
-            [list xm${k}p_2 nfet_01v8_lvt 1.5 0.25 $gp s$k $on] \
-            [list xd${k}b nfet_01v8_lvt 1.5 0.25 vss vss vss] \
-            [list tap p 2 vss]] \
-        $tail2 \
-        [list [list xt${k}b nfet_01v8 2 0.15 en s$k t$k] [list tap p 2 vss]]]
-    row [expr {$x0 - [rowlength $nrow] / 2.0}] $yN Bl$k C$k $nrow
-
-    # PMOS row: bleeds and loads as one mirrored array, the resets symmetric about the centre line
-    set left [list [list xs${k}p pfet_01v8_lvt 0.42 0.35 rst${k}b vcm $gp]]
-    set right {}
-    set names {bp bn bp bn bp bn lp}
-    set i 0
-    foreach f $names {
-        incr i
-        switch $f {
-            bp {set d [list xb${k}p_$i pfet_01v8_lvt 1.2 0.5 vbp $op vdd]}
-            bn {set d [list xb${k}n_$i pfet_01v8_lvt 1.2 0.5 vbp vdd $on]}
-            lp {set d [list xl${k}p pfet_01v8_lvt 1.25 0.5 $op vdd $op]}
-        }
-        lappend left $d
-    }
-    set i 7
-    foreach f [lreverse $names] {
-        incr i
-        switch $f {
-            bp {set d [list xb${k}p_$i pfet_01v8_lvt 1.2 0.5 vbp vdd $op]}
-            bn {set d [list xb${k}n_$i pfet_01v8_lvt 1.2 0.5 vbp $on vdd]}
-            lp {set d [list xl${k}n pfet_01v8_lvt 1.25 0.5 $on $on vdd]}
-        }
-        lappend right $d
-    }
-    lappend right [list xs${k}n pfet_01v8_lvt 0.42 0.35 rst${k}b $gn vcm]
-    set prow [concat \
-        [list [list tap n 2 vdd] [list xi${k}b pfet_01v8 0.84 0.15 rst$k vdd rst${k}b]] \
-        $left \
-        [list [list xs${k}d pfet_01v8_lvt 4 0.35 rst${k}b $gp $gn]] \
-        $right \
-        [list [list tap n 2 vdd]]]
-    row [expr {$x0 - [rowlength $prow] / 2.0}] $yP A$k Bu$k $prow
-}
-
-# BIAS SECTION
-filter xccm [expr {$xbias - 4.0}] $yc 10 K0 vcm vss
-set x [expr {$xbias + 6.0}]
-lassign [stripe xrcm $x $ystripe 20] ylow yhigh
-drop K0 vcm $x $ylow 0
-drop C0 dcm $x $yhigh 0
-set nrow {
-    {tap p 2 vss}
-    {xmcm0 nfet_01v8 2 2 vbn ncm vss}
-    {xmcm1 nfet_01v8 1 0.15 en dcm ncm}
-    {tap p 2 vss}
-    {xmbp1 nfet_01v8 1 0.15 en nbp vbp}
-    {xmbp0 nfet_01v8 2 2 vbn vss nbp}
-    {tap p 2 vss}
-}
-row [expr {$xbias - [rowlength $nrow] / 2.0}] $yN Bl0 C0 $nrow
-set prow {
-    {tap n 2 vdd}
-    {xmcm2 pfet_01v8_lvt 8 0.35 dcm vdd dcm}
-    {tap n 2 vdd}
-    {xmbp2_1 pfet_01v8_lvt 2 0.5 vbp vbp vdd}
-    {xmbp2_2 pfet_01v8_lvt 2 0.5 vbp vdd vbp}
-    {tap n 2 vdd}
-}
-row [expr {$xbias - [rowlength $prow] / 2.0}] $yP A0 Bu0 $prow
-
-# WELLS
-set west [expr {$xbias - 12.0}]
-set east [expr {3 * $pitch + 24.0}]
-rect nwell $west [expr {$yP - 0.45}] $east [expr {$yP + 8.6}]
-
-# WIRING
-# The shared nets have their spines at the west end, and each stage's own nets theirs in the gap to
-# its west.
 set spines {}
-set x [expr {$xbias - 12.0}]
+set x $xwest
 foreach net {vss vdd vcm vbp vbn en} {
     dict set spines $net $x
     set x [expr {$x - 0.8}]
 }
-dict set spines dcm [expr {$xbias + 10.5}]
-# Each gap holds, west to east, an output, the next stage's gate and its resets, then the other gate
-# and output, so the two nets of a pair stand apart and an output stands beside the gate that it
-# already drives through its coupling capacitor.
+
+# STAGES
+set yc 0.0
+channel K1 [expr {$yc + 14.0}] 0.6 {in_p in_n}
 foreach k {1 2 3} {
-    set x [expr {$k * $pitch - 32.0}]
-    set nets [list o[expr {$k - 1}]p g${k}p rst${k}b rst$k g${k}n o[expr {$k - 1}]n]
-    if {$k == 1} {set nets [lrange $nets 1 end-1]}
-    foreach net $nets {
-        dict set spines $net $x
-        set x [expr {$x + 1.0}]
+    lassign [list g${k}p g${k}n] gp gn
+    lassign [expr {$k < 3 ? [list o${k}p o${k}n] : {out_p out_n}}] op on
+    lassign [expr {$k > 1 ? [list o[expr {$k - 1}]p o[expr {$k - 1}]n] : {in_p in_n}}] tp tn
+    set above [expr {$k > 1 ? "Bu[expr {$k - 1}]" : "K1"}]
+
+    # Channels from the capacitors down. The bottom plate keeps 1.34 um from other m3, which the
+    # spines in Ra are.
+    set y [below Ra$k [expr {$yc - $hh - 1.6}] [list rst$k rst${k}b]]
+    set yR [expr {$y - 5.0}]
+    set y [below Rs$k [expr {$yR - 0.9}] [list vcm $gp vdd $gn rst${k}b]]
+    set y [below Bl$k [expr {$y - 0.6}] [list vbn en $gp vss $gn rst$k]]
+    set yN [expr {$y - 3.0}]
+    set y [below C$k [expr {$yN - 0.8}] [list vss t$k $on s$k $op rst${k}b]]
+    set y [below A$k [expr {$y - 0.6}] [list vbp $op $on]]
+    set yP [expr {$y - 2.3}]
+    set y [below Bu$k [expr {$yP - 0.9}] [list $op vdd $on]]
+
+    # Coupling capacitors, the gate spines continuing their bottom plates
+    set ygate [track Rs$k $gp]
+    coupling xc${k}p [expr {-$xcap}] $yc $above $tp [expr {-$xstub}] $ygate -1
+    coupling xc${k}n $xcap $yc $above $tn $xstub $ygate 1
+    dict set spines $gp [expr {-$xstub}]
+    dict set spines $gn $xstub
+    dict set spines $op [expr {-$xstub}]
+    dict set spines $on $xstub
+
+    # Gate resistors, one column each side. The near end joins the bottom plate's outer edge and the
+    # far end (vcm) leaves outwards. Matching: the two resistors are mirrored, not interdigitated.
+    set ybot [expr {$yc - $hh + 3.2}]
+    set yend [expr {$ybot + 1.08}]
+    channel V$k $yend 0.6 vcm
+    set count [lindex $stripes 2]
+    foreach side {-1 1} name [list xr${k}p xr${k}n] {
+        set xs {}
+        for {set i 0} {$i < $count} {incr i} {lappend xs [expr {$side * ($xstripe + 1.2 * $i)}]}
+        resistor $name $xs $ybot $lstripe
+        set xnear [lindex $xs 0]
+        via1 $xnear $yend
+        via2 $xnear $yend
+        set xplate [expr {$side * ($xcap + $hw - 0.4)}]
+        rect metal3 [expr {min($xnear, $xplate) - 0.3}] [expr {$yend - 0.3}] [expr {max($xnear, $xplate) + 0.3}] [expr {$yend + 0.3}]
+        set xfar [lindex $xs end]
+        if {$side < 0} {
+            drop V$k vcm $xfar $yend 0
+        } else {
+            # East far end: its own short spine down to the reset channel's vcm track
+            via1 $xfar $yend
+            rect metal2 [expr {$xfar - 0.13}] [expr {$yend - 0.15}] [expr {$xeast + 0.13}] [expr {$yend + 0.15}]
+            set yv [track Rs$k vcm]
+            via2 $xeast $yend
+            via2 $xeast $yv
+            rect metal3 [expr {$xeast - 0.15}] [expr {$yv - 0.15}] [expr {$xeast + 0.15}] [expr {$yend + 0.15}]
+            lappend spans(Rs$k,vcm) $xeast
+        }
     }
+
+    # Reset row: the inverter's PMOS, then the two resets and the differential short, symmetric
+    # about x = 0
+    set rrow [list [list tap n 2 vdd] [finger xib xi${k}b rst$k vdd rst${k}b] [list tap n 2 vdd] \
+        [finger xs xs${k}p rst${k}b vcm $gp] [finger xsd xs${k}d rst${k}b $gp $gn] \
+        [finger xs xs${k}n rst${k}b $gn vcm] [list tap n 2 vdd]]
+    set x0 [expr {-[dict get [centres $rrow] xs${k}d]}]
+    set x1 [row $x0 $yR Ra$k Rs$k $rrow]
+    rect nwell [expr {$x0 - 0.6}] [expr {$yR - 0.45}] [expr {$x1 + 0.6}] [expr {$yR + [lindex $size(xsd) 1] + 1.0}]
+    set xinv [dict get [centres $rrow] xi${k}b]
+    dict set spines rst${k}b [expr {$x0 + $xinv - 2.4}]
+    dict set spines rst$k [expr {$x0 + $xinv - 3.2}]
+
+    # NMOS row: the pair as one common-centroid array (dummy, p, n, n, p, dummy) with the tail's
+    # units split evenly on both sides
+    set half [expr {[lindex $size(xta) 3] / 2}]
+    set tail [fingers xta xt${k}a vbn t$k vss]
+    set pairp [fingers xm xm${k}p $gp $on s$k]
+    set pairn [fingers xm xm${k}n $gn $op s$k]
+    set pair {}
+    set npair [llength $pairp]
+    for {set i 0} {$i < $npair} {incr i} {
+        set p [lindex $pairp $i]
+        set n [lindex $pairn $i]
+        if {$i < $npair / 2} {lappend pair $p $n} else {set pair [linsert $pair [expr {[llength $pair] / 2}] $n $p]}
+    }
+    set nrow [concat \
+        [list [list tap p 2 vss] [finger xia xi${k}a rst$k rst${k}b vss]] \
+        [lrange $tail 0 [expr {$half - 1}]] \
+        [list [list tap p 2 vss] [finger xd xd${k}a vss vss vss]] $pair [list [finger xd xd${k}b vss vss vss] [list tap p 2 vss]] \
+        [lrange $tail $half end] \
+        [list [finger xtb xt${k}b en s$k t$k] [list tap p 2 vss]]]
+    set middle [centres $nrow]
+    set x0 [expr {-([dict get $middle [lindex [lindex $pair [expr {$npair - 1}]] 0]] + [dict get $middle [lindex [lindex $pair $npair] 0]]) / 2.0}]
+    row $x0 $yN Bl$k C$k $nrow
+
+    # PMOS row: each side's bleeds and load together, the loads at the middle, mirrored about x = 0.
+    # Matching: the p and n bleeds are mirrored, not interleaved, so that each output stays on its
+    # own side.
+    set bleedp [fingers xb xb${k}p vbp $op vdd]
+    set bleedn [fingers xb xb${k}n vbp $on vdd]
+    set prow [concat [list [list tap n 2 vdd]] $bleedp \
+        [list [finger xl xl${k}p $op $op vdd] [finger xl xl${k}n $on vdd $on]] $bleedn [list [list tap n 2 vdd]]]
+    set middle [centres $prow]
+    set x0 [expr {-([dict get $middle xl${k}p] + [dict get $middle xl${k}n]) / 2.0}]
+    set x1 [row $x0 $yP A$k Bu$k $prow]
+    rect nwell [expr {$x0 - 0.6}] [expr {$yP - 0.45}] [expr {$x1 + 0.6}] [expr {$yP + max([lindex $size(xl) 1], 2) + 0.45}]
+
+    set yc [expr {[track Bu$k $op] - $hh - 2.4}]
 }
-dict set spines out_p [expr {3 * $pitch + 26.2}]
-dict set spines out_n [expr {3 * $pitch + 28.2}]
-foreach net {in_p in_n} {lappend spans(K1,$net) [expr {$pitch - 26.0}]}
+
+# BIAS SECTION
+# Above stage 1's resistors, so that its tracks reach the spines clear of their joins
+set yf 31.0
+below K0 [expr {$yf + 8.2}] {vss vcm}
+filter xccm -4.0 $yf [lindex $plates 3] K0 vcm vss
+set ystripe [expr {[track K0 vcm] + 2.4}]
+lassign [stripe xrcm 6.0 $ystripe [lindex $stripes 4]] ylow yhigh
+drop K0 vcm 6.0 $ylow 0
+set y [expr {$ystripe + [lindex $stripes 4] + 5.4}]
+channel C0 $y 0.6 {ncm nbp vss vbp dcm}
+drop C0 dcm 6.0 $yhigh 0
+set yN [expr {[track C0 dcm] + 0.8}]
+channel Bl0 [expr {$yN + 3.0}] 0.6 {vss vbn en}
+channel Bu0 [expr {[track Bl0 en] + 0.6}] 0.6 {vdd vbp dcm}
+set yP [expr {[track Bu0 dcm] + 0.9}]
+channel A0 [expr {$yP + [lindex $size(xmcm2) 1] + 1.1}] 0.6 {dcm vbp}
+set nrow [list {tap p 2 vss} [finger xmcm0 xmcm0 vbn ncm vss] [finger xmcm1 xmcm1 en dcm ncm] {tap p 2 vss} \
+    [finger xmbp1 xmbp1 en nbp vbp] [finger xmbp0 xmbp0 vbn vss nbp] {tap p 2 vss}]
+row [expr {-4.0 - [rowlength $nrow] / 2.0}] $yN Bl0 C0 $nrow
+set prow [concat [list {tap n 2 vdd} [finger xmcm2 xmcm2 dcm vdd dcm] {tap n 2 vdd}] \
+    [fingers xmbp2 xmbp2 vbp vbp vdd] [list {tap n 2 vdd}]]
+set x0 [expr {-4.0 - [rowlength $prow] / 2.0}]
+set x1 [row $x0 $yP A0 Bu0 $prow]
+rect nwell [expr {$x0 - 0.6}] [expr {$yP - 0.45}] [expr {$x1 + 0.6}] [expr {$yP + [lindex $size(xmcm2) 1] + 0.6}]
+dict set spines dcm 10.5
+
+# WIRING
 finish $spines
 
 # PORTS
+# The outputs leave at the south edge, each on its own side, where the first layout took them east
+# past the other side's output.
 set i 0
-foreach {net channel end} {in_p K1 min in_n K1 min en Bl0 min rst1 A1 min rst2 A2 min rst3 A3 min vbn Bl0 min \
-        out_p C3 max out_n C3 max vdd Bu0 min vss C0 min} {
+foreach {net channel end} {in_p K1 min in_n K1 max en Bl0 min rst1 Bl1 min rst2 Bl2 min rst3 Bl3 min vbn Bl0 min \
+        out_p Bu3 min out_n Bu3 max vdd Bu0 min vss C0 min} {
     set y [track $channel $net]
     set xs $spans($channel,$net)
     if {[dict exists $spines $net]} {lappend xs [dict get $spines $net]}

@@ -12,7 +12,7 @@ set sizes {
     xsd   pfet_01v8_lvt 4    0.35 1
     xia   nfet_01v8     0.42 0.15 1
     xib   pfet_01v8     0.84 0.15 1
-    xta   nfet_01v8     16   2    8
+    xta   nfet_01v8     18   2    9
     xtb   nfet_01v8     2    0.15 1
     xm    nfet_01v8_lvt 3    0.25 2
     xd    nfet_01v8_lvt 1.5  0.25 1
@@ -404,7 +404,7 @@ foreach k {1 2 3} {
     dict set spines rst$k [expr {$x0 + $xinv - 3.2}]
 
     # NMOS row: the pair as one common-centroid array (dummy, p, n, n, p, dummy) with the tail's
-    # units split evenly on both sides
+    # units on both sides, the odd one east
     set half [expr {[lindex $size(xta) 3] / 2}]
     set tail [fingers xta xt${k}a vbn t$k vss]
     set pairp [fingers xm xm${k}p $gp $on s$k]

@@ -14,8 +14,9 @@ NODES = {
 GROUND = {"vss"}
 SIGNALS = {net for nets in NODES.values() for net in nets}
 
-# Plate and wiring that the stages were sized for, a node (output plus the gate behind it)
-ESTIMATE_FF = {"1": 15.0, "2": 20.0, "3": 20.0, "4": 5.0}
+# Plate and wiring that the stages were sized for (spice/wurx_ifamp.spice), a node: 12 fF of plate and
+# 3 fF of wiring at each gate, 10 fF of wiring at each output
+ESTIMATE_FF = {"1": 15.0, "2": 25.0, "3": 25.0, "4": 10.0}
 
 
 def read_capacitors(path):

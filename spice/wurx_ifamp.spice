@@ -16,12 +16,12 @@ xmbp1 vbp en nbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xmbp2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 fingers at 1 uA
 
 * STAGES
-* Each stage output and the coupled gate behind it are one node above a few MHz. The stages are sized
-* for the drawn loads on every such node: the coupling capacitor's bottom plate (12 fF) and about
-* 8 fF of wiring (5 fF at the output, 3 fF at the gate), beside the gate resistor's own 7 fF. The
-* first stage's gates carry the same plate and 3 fF, and the outputs out_p and out_n 5 fF of wiring.
-* The pairs, loads and differential shorts were made smaller for it. The drawn block's extraction
-* stands in for these estimates.
+* Each stage output and the coupled gate behind it are one node above a few MHz, sized for the drawn
+* block's loads: the coupling capacitor's bottom plate (12 fF) and about 13 fF of wiring (10 fF at the
+* output, 3 fF at the gate), beside the gate resistor's own 7 fF. The pairs, loads and differential
+* shorts were made smaller for it, and the tails carry 9 uA, because at 8 uA 10 fF more a node took
+* the upper edge from 46.6 to 36.8 MHz at ss_cold. The first stage's input carries the same plate and
+* wiring. The drawn block's extraction stands in for these estimates.
 
 * STAGE 1
 xc1p in_p g1p sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF coupling
@@ -33,15 +33,15 @@ xs1n g1n rst1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.1
 xs1d g1p rst1b g1n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ differential short, blocks the IF during the baseline; narrow, as it loads the mixer
 xi1a rst1b rst1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ reset inverter
 xi1b rst1b rst1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xt1a t1 vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ 8 units, 8 uA
+xt1a t1 vbn vss vss sky130_fd_pr__nfet_01v8 w=18 l=2 nf=9 ad=2.61 as=2.61 pd=20.61 ps=20.61 $ 9 units, 9 uA, for the band with the drawn loads
 xt1b s1 en t1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drain-side switch
-xm1p o1n g1p s1 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two 1.5 um fingers, weak inversion at 4 uA
+xm1p o1n g1p s1 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two 1.5 um fingers, weak inversion at 4.5 uA
 xm1n o1p g1n s1 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xd1a vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ end dummies of the pair
 xd1b vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xl1p o1p o1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ diode load, gain = pair current over diode current
 xl1n o1n o1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xb1p o1p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.2 l=0.5 nf=6 ad=2.088 as=2.088 pd=15.98 ps=15.98 $ six 1.2 um fingers, whose narrow width gives 2.5 uA and leaves 1.4 uA in the diode
+xb1p o1p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.2 l=0.5 nf=6 ad=2.088 as=2.088 pd=15.98 ps=15.98 $ six 1.2 um fingers, whose narrow width gives 2.5 uA and leaves 2 uA in the diode
 xb1n o1n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.2 l=0.5 nf=6 ad=2.088 as=2.088 pd=15.98 ps=15.98
 
 * STAGE 2
@@ -54,15 +54,15 @@ xs2n g2n rst2b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.1
 xs2d g2p rst2b g2n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ differential short, blocks the IF during the baseline
 xi2a rst2b rst2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ reset inverter
 xi2b rst2b rst2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xt2a t2 vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ 8 units, 8 uA
+xt2a t2 vbn vss vss sky130_fd_pr__nfet_01v8 w=18 l=2 nf=9 ad=2.61 as=2.61 pd=20.61 ps=20.61 $ 9 units, 9 uA, for the band with the drawn loads
 xt2b s2 en t2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drain-side switch
-xm2p o2n g2p s2 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two 1.5 um fingers, weak inversion at 4 uA
+xm2p o2n g2p s2 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two 1.5 um fingers, weak inversion at 4.5 uA
 xm2n o2p g2n s2 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xd2a vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ end dummies of the pair
 xd2b vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xl2p o2p o2p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ diode load, gain = pair current over diode current
 xl2n o2n o2n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xb2p o2p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.2 l=0.5 nf=6 ad=2.088 as=2.088 pd=15.98 ps=15.98 $ six 1.2 um fingers, whose narrow width gives 2.5 uA and leaves 1.4 uA in the diode
+xb2p o2p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.2 l=0.5 nf=6 ad=2.088 as=2.088 pd=15.98 ps=15.98 $ six 1.2 um fingers, whose narrow width gives 2.5 uA and leaves 2 uA in the diode
 xb2n o2n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.2 l=0.5 nf=6 ad=2.088 as=2.088 pd=15.98 ps=15.98
 
 * STAGE 3
@@ -75,14 +75,14 @@ xs3n g3n rst3b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.1
 xs3d g3p rst3b g3n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ differential short, blocks the IF during the baseline
 xi3a rst3b rst3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ reset inverter
 xi3b rst3b rst3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xt3a t3 vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ 8 units, 8 uA
+xt3a t3 vbn vss vss sky130_fd_pr__nfet_01v8 w=18 l=2 nf=9 ad=2.61 as=2.61 pd=20.61 ps=20.61 $ 9 units, 9 uA, for the band with the drawn loads
 xt3b s3 en t3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drain-side switch
-xm3p out_n g3p s3 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two 1.5 um fingers, weak inversion at 4 uA
+xm3p out_n g3p s3 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two 1.5 um fingers, weak inversion at 4.5 uA
 xm3n out_p g3n s3 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xd3a vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ end dummies of the pair
 xd3b vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xl3p out_p out_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ diode load, gain = pair current over diode current
 xl3n out_n out_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xb3p out_p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.2 l=0.5 nf=6 ad=2.088 as=2.088 pd=15.98 ps=15.98 $ six 1.2 um fingers, whose narrow width gives 2.5 uA and leaves 1.4 uA in the diode
+xb3p out_p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.2 l=0.5 nf=6 ad=2.088 as=2.088 pd=15.98 ps=15.98 $ six 1.2 um fingers, whose narrow width gives 2.5 uA and leaves 2 uA in the diode
 xb3n out_n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.2 l=0.5 nf=6 ad=2.088 as=2.088 pd=15.98 ps=15.98
 .ends wurx_ifamp

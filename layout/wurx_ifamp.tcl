@@ -341,16 +341,17 @@ foreach k {1 2 3} {
     set above [expr {$k > 1 ? "Bu[expr {$k - 1}]" : "K1"}]
 
     # Channels from the capacitors down. The bottom plate keeps 1.34 um from other m3, which the
-    # spines in Ra are.
+    # spines in Ra are. A pair's p and n tracks take neighbouring slots only where they do not
+    # overlap, and a rail stands between them where they do.
     set y [below Ra$k [expr {$yc - $hh - 1.6}] [list rst$k rst${k}b]]
     set yR [expr {$y - 5.0}]
-    set y [below Rs$k [expr {$yR - 0.9}] [list vcm $gp vdd $gn rst${k}b]]
+    set y [below Rs$k [expr {$yR - 0.9}] [list vdd rst${k}b vcm _ $gp $gn]]
     set y [below Bl$k [expr {$y - 0.6}] [list vbn en $gp vss $gn rst$k]]
     set yN [expr {$y - 3.0}]
     set y [below C$k [expr {$yN - 0.8}] [list vss t$k $on s$k $op rst${k}b]]
-    set y [below A$k [expr {$y - 0.6}] [list vbp $op $on]]
+    set y [below A$k [expr {$y - 0.6}] [list $op $on _ vbp]]
     set yP [expr {$y - 2.3}]
-    set y [below Bu$k [expr {$yP - 0.9}] [list $op vdd $on]]
+    set y [below Bu$k [expr {$yP - 0.9}] [list vdd _ $op $on]]
 
     # Coupling capacitors, the gate spines continuing their bottom plates
     set ygate [track Rs$k $gp]
@@ -438,7 +439,7 @@ foreach k {1 2 3} {
     set x1 [row $x0 $yP A$k Bu$k $prow]
     rect nwell [expr {$x0 - 0.6}] [expr {$yP - 0.45}] [expr {$x1 + 0.6}] [expr {$yP + max([lindex $size(xl) 1], 2) + 0.45}]
 
-    set yc [expr {[track Bu$k $op] - $hh - 2.4}]
+    set yc [expr {[track Bu$k vdd] - $hh - 2.4}]
 }
 
 # BIAS SECTION

@@ -82,21 +82,26 @@ proc drop {channel net x yterm side} {
     lappend spans($channel,$net) $xv
 }
 
-# One finger of the kit's generator; x is the gate centre and ybot the diffusion's lower edge
-proc dev {name type w l x ybot gate left right gch sch} {
+# A device of the kit's generator, nf fingers sharing their diffusion; x is its centre and ybot the
+# diffusion's lower edge. Its contacts alternate between left and right from the west end.
+proc dev {name type w l x ybot gate left right gch sch {nf 1}} {
     box 0um 0um 0um 0um
-    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf 1 guard 0 topc 1 botc 0
+    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf guard 0 topc 1 botc 0
     select cell $name
     set width [magic::i2u [box width]]
     set below [expr {[string match p* $type] ? 0.31 : 0.13}]
     shift e [expr {$x - $width / 2.0}]
     shift n [expr {$ybot - $below}]
     select clear
-    set s [expr {$l / 2.0 + 0.145}]
+    set pitch [expr {$l + 0.29}]
     set ygate [expr {$ybot + $w + ([string match p* $type] ? 0.205 : 0.16) + 0.115}]
-    drop $gch $gate $x $ygate 0
-    drop $sch $left [expr {$x - $s}] $ybot -1
-    drop $sch $right [expr {$x + $s}] $ybot 1
+    for {set i 0} {$i < $nf} {incr i} {
+        drop $gch $gate [expr {$x + ($i - ($nf - 1) / 2.0) * $pitch}] $ygate 0
+    }
+    for {set j 0} {$j <= $nf} {incr j} {
+        set xc [expr {$x + ($j - $nf / 2.0) * $pitch}]
+        drop $sch [expr {$j % 2 ? $right : $left}] $xc $ybot [expr {2 * $j < $nf ? -1 : 1}]
+    }
 }
 
 # A row of fingers from x, spaced by their gate lengths; a tap entry puts a tap column in the row.
@@ -427,17 +432,21 @@ foreach k {1 2 3} {
     set x0 [expr {-([dict get $middle [lindex [lindex $pair [expr {$npair - 1}]] 0]] + [dict get $middle [lindex [lindex $pair $npair] 0]]) / 2.0}]
     row $x0 $yN Bl$k C$k $nrow
 
-    # PMOS row: each side's bleeds and load together, the loads at the middle, mirrored about x = 0.
-    # Matching: the p and n bleeds are mirrored, not interleaved, so that each output stays on its
-    # own side.
-    set bleedp [fingers xb xb${k}p vbp $op vdd]
-    set bleedn [fingers xb xb${k}n vbp $on vdd]
-    set prow [concat [list [list tap n 2 vdd]] $bleedp \
-        [list [finger xl xl${k}p $op $op vdd] [finger xl xl${k}n $on vdd $on]] $bleedn [list [list tap n 2 vdd]]]
-    set middle [centres $prow]
-    set x0 [expr {-([dict get $middle xl${k}p] + [dict get $middle xl${k}n]) / 2.0}]
-    set x1 [row $x0 $yP A$k Bu$k $prow]
-    rect nwell [expr {$x0 - 0.6}] [expr {$yP - 0.45}] [expr {$x1 + 0.6}] [expr {$yP + max([lindex $size(xl) 1], 2) + 0.45}]
+    # PMOS row: the loads at the middle, each side's bleed beside its load as one device whose
+    # fingers share their drains, mirrored about x = 0. Matching: the p and n bleeds are mirrored,
+    # not interleaved, so that each output stays on its own side.
+    lassign $size(xl) model w l
+    set xload [expr {$l / 2.0 + 0.5}]
+    dev xl${k}p $model $w $l [expr {-$xload}] $yP $op $op vdd A$k Bu$k
+    dev xl${k}n $model $w $l $xload $yP $on vdd $on A$k Bu$k
+    set edge [expr {$xload + $l / 2.0 + 0.145 + 0.71}]
+    lassign $size(xb) model w l nf
+    set xbleed [expr {$edge + $nf / 2.0 * ($l + 0.29)}]
+    dev xb${k}p $model $w $l [expr {-$xbleed}] $yP vbp vdd $op A$k Bu$k $nf
+    dev xb${k}n $model $w $l $xbleed $yP vbp vdd $on A$k Bu$k $nf
+    set xtap [expr {$xbleed + $nf / 2.0 * ($l + 0.29) + 0.755}]
+    foreach x [list [expr {-$xtap}] $xtap] {tap n $x $yP 1.2 Bu$k vdd}
+    rect nwell [expr {-$xtap - 1.0}] [expr {$yP - 0.45}] [expr {$xtap + 1.0}] [expr {$yP + max($w, [lindex $size(xl) 1], 1.2) + 0.6}]
 
     set yc [expr {[track Bu$k vdd] - $hh - 2.4}]
 }

@@ -54,8 +54,7 @@ proc via3 {x y} {
     sky130::via3_draw
 }
 
-# Channels hold one metal 2 track a net, one column's channels at the same heights as another's. A net
-# on every column takes the same slot in each, and an empty slot (_) gets no track.
+# A channel holds one metal 2 track a net, in slots from ybase up; an empty slot (_) gets no track
 proc channel {name ybase step nets} {
     global tracks
     set tracks($name) {}
@@ -259,26 +258,26 @@ proc centres {devices} {
     return $result
 }
 
-# Row items for the fingers of one device, named from first, source and drain swapped on every other
-proc fingers {key name gate a b {first 1}} {
+# Row items for the fingers of one device, source and drain swapped on every other
+proc fingers {key name gate a b} {
     global size
     lassign $size($key) model w l nf
     set items {}
-    for {set i $first} {$i < $first + $nf} {incr i} {
+    for {set i 1} {$i <= $nf} {incr i} {
         if {$i % 2} {set left $a; set right $b} else {set left $b; set right $a}
         lappend items [list ${name}_$i $model $w $l $gate $left $right]
     }
     return $items
 }
 
-# One finger of a device, or its first finger
+# The row item for a device of one finger
 proc finger {key name gate left right} {
     global size
     lassign $size($key) model w l
     return [list $name $model $w $l $gate $left $right]
 }
 
-# Channels stacked downwards: each starts 0.6 um below the last, and returns its lowest track
+# A channel given by its top slot; returns its lowest track
 proc below {name ytop nets} {
     set ybase [expr {$ytop - 0.6 * ([llength $nets] - 1)}]
     channel $name $ybase 0.6 $nets
@@ -323,7 +322,7 @@ set plate [lindex $plates 1]
 set hw [expr {($plate + 1.86) / 2.0}]
 set hh [expr {($plate + 0.4) / 2.0}]
 set xcap [expr {$hw + 2.0}]
-set xstub 2.6
+set xstub 2.8
 set xstripe [expr {$xcap + $hw + 1.5}]
 set lstripe [expr {[lindex $stripes 1] / double([lindex $stripes 2])}]
 set xwest -41.0
@@ -418,9 +417,11 @@ foreach k {1 2 3} {
     set pair {}
     set npair [llength $pairp]
     for {set i 0} {$i < $npair} {incr i} {
-        set p [lindex $pairp $i]
-        set n [lindex $pairn $i]
-        if {$i < $npair / 2} {lappend pair $p $n} else {set pair [linsert $pair [expr {[llength $pair] / 2}] $n $p]}
+        if {$i < $npair / 2} {
+            lappend pair [lindex $pairp $i] [lindex $pairn $i]
+        } else {
+            lappend pair [lindex $pairn $i] [lindex $pairp $i]
+        }
     }
     set nrow [concat \
         [list [list tap p 2 vss] [finger xia xi${k}a rst$k rst${k}b vss]] \

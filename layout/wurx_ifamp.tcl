@@ -482,8 +482,8 @@ dict set spines dcm 10.5
 finish $spines
 
 # PORTS
-# The outputs leave at the south edge, each on its own side, where the first layout took them east
-# past the other side's output.
+# The outputs leave at the south edge, each on its own side, rather than east towards the detector,
+# so that neither runs past the other.
 set i 0
 foreach {net channel end} {in_p K1 min in_n K1 max en Bl0 min rst1 Bl1 min rst2 Bl2 min rst3 Bl3 min vbn Bl0 min \
         out_p Bu3 min out_n Bu3 max vdd Bu0 min vss C0 min} {

@@ -21,8 +21,8 @@ xslicer sig base clk q vdd 0 wurx_slicer
 .control
 set num_threads=1
 save v(q) v(clk) v(vdd)
-set tags = ( cm015 cm035 cm045 cm055 cm065 cm075 cm085 )
-set levels = ( 0.15 0.35 0.45 0.55 0.65 0.75 0.85 )
+set tags = ( cm010 cm035 cm045 cm055 cm065 cm075 cm085 )
+set levels = ( 0.10 0.35 0.45 0.55 0.65 0.75 0.85 )
 set vthmin = 1000
 set vthmax = -1
 set tdecmax = 0
@@ -56,7 +56,7 @@ foreach cmv $levels
   set tag = $tags[$&idx]
   echo "vth_mv_$tag = $&vthmv"
 
-  * The 0.15 and 0.85 V levels bracket the detector's level at ss_cold and ff_hot alone, so they
+  * The 0.10 and 0.85 V levels bracket the detector's level at ss_cold and ff_hot alone, so they
   * have rows of their own.
   if idx > 1 & idx < 7
     if vthmv < $vthmin

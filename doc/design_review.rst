@@ -307,8 +307,8 @@ Review of the plan for the drawn RF core and front end
    * - F2
      - The IF amplifier's coupling capacitors' bottom plates and wiring take its upper edge from 46 MHz to about 37 to 40 MHz at ss_cold once it is drawn.
      - serious
-     - Not built yet: the IF amplifier is not drawn.
-     - if_band_high, on the schematic today.
+     - The stages were sized with 12 fF of plate and 13 fF of wiring on each coupled node, stated in the netlist: smaller pairs, loads, bleed fingers and differential shorts, and tails of 9 uA where they were 8. The layout runs the signal north to south with each stage's next coupling capacitors right under it, and its coupled nodes carry 3.6 to 7 fF beyond that estimate. On the extraction the upper edge is 45.3 to 48.2 MHz.
+     - if_gain, if_band_low and if_band_high on the extracted IF amplifier at every corner, and its own row, ifamp_gain_20mhz.
    * - F3
      - The trim DAC's 0.5 by 0.25 um unit fingers had about 37% current sigma, so the 15 to 16 carry reversed on about 31% of dies.
      - serious

@@ -336,3 +336,10 @@ Sampled difference followed the supply
 A 20 mV supply step at tick 55, between the baseline and the signal sample, moved sig - base of a '0' by 13.0 mV at tt on the IF-fed chain (supply bench, extracted detector and S/H of cebe6c7), and a '0' read as '1'. The IF amplifier's output level is vdd less a diode's Vsg, while the detector's hold capacitor and both sample capacitors were returned to vss, so the step reached the stored difference as the detector settled to its new level.
 
 The first fix returned the three capacitors to vdd alone. The step then moved sig - base by -2.5 mV at tt (schematic), because the followers' body sat at vss: the detector followed its input at 1/n, so after the step it fell back from the rail's full step towards 1/n of it on the tail's slew. The followers and their end dummies now sit in an isolated p-well on out, so the detector follows one to one, and every stored level is referred to vdd. With the body tied, the followers' source transconductance drops by n and the detector settled so slowly from its reset that the no-input pedestal rose from 1.4 to 2.6 mV at tt (limit 3 mV). The tail went from 2 to 4 units, which brings the pedestal to 0.2 mV. The extracted chain now moves sig - base by 0.19, 0.51 and 0.28 mV at tt, ss_cold and ff_hot for a 20 mV step (`signoff sim signoff/wurx.toml supply --corner C` at a177be2).
+
+IF amplifier's first layout halved its band
+-------------------------------------------
+
+The first drawn IF amplifier, with its coupling capacitors in a row below the stages and metal 2 channels running to metal 3 spines in the gaps between stages, passed DRC and LVS but gave an upper edge of 22.6 MHz at tt and 23.4 MHz at ss_cold on its extraction (fit bench, at least 40 MHz), and 31.2 to 31.9 dB of gain at 20 MHz against 32. Each coupled node carried about 60 fF of wiring and coupling, where 8 fF had been estimated, and with the extracted wiring deleted the edge was 77 MHz. On the schematic 10 fF more on each output took the edge from 46.6 to 36.8 MHz at ss_cold, so the stages had no room for the drawn block.
+
+The fix came in two parts. The tails went from 8 to 9 uA, which keeps the gain and gives 48 MHz at ss_cold with 5 fF more wiring a node than the new 13 fF estimate (schematic fit). Loads 2.5 um wide instead of 1.25 um were tried to raise the detector's level at ss_cold, and took the block's gain at 20 MHz to 27.4 dB, so they were not kept. The layout was redrawn with the signal running north to south and each stage's next coupling capacitors right under its rows, so each top plate rises straight to its output and each bottom plate runs on as the gate's spine. Its coupled nodes carry 3.6 to 7 fF beyond the estimate, and the extraction gives 45.3 to 48.2 MHz (layout and figures in the drawn blocks' notes).

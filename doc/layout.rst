@@ -1,7 +1,7 @@
 Drawn baseband blocks
 =====================
 
-The envelope detector, the sample-and-hold and the slicer are drawn by Magic Tcl scripts in layout/, which place the kit's device generators and wire them by hand-placed paint. `make layout` writes build/layout/wurx_envdet.gds, wurx_sh.gds and wurx_slicer.gds, and `make layout-png` renews the pictures below. Each block has its own configuration of kind analog (signoff/wurx_envdet.toml, signoff/wurx_sh.toml and signoff/wurx_slicer.toml), and the chain configuration simulates the three extractions, capacitance only.
+The envelope detector, the sample-and-hold, the slicer, the ring oscillator and the IF amplifier are drawn by Magic Tcl scripts in layout/, which place the kit's device generators and wire them by hand-placed paint. `make layout` writes their GDS files into build/layout/, and `make layout-png` renews the pictures below. Each block has its own configuration of kind analog (signoff/NAME.toml), and the chain configuration simulates the five extractions, capacitance only.
 
 Floorplan
 ---------
@@ -209,3 +209,55 @@ The chain's trim bench on the extracted ring at commit d93ea87 (`signoff sim sig
      - 421.3 to 693.3
 
 At ss_cold and 0 C the low codes are still settling in the read window, because the bias nets' wiring weakens the kicks. Their steps are uneven (2.3 to 11.2 MHz, the largest between codes 0 and 1), where at 70 C no step exceeds 6.2 MHz.
+
+IF amplifier
+------------
+
+The IF amplifier, wurx_ifamp, is drawn by layout/wurx_ifamp.tcl, with every device's size in one table at the top of the script. The signal runs north to south. Stage 1's coupling capacitors sit at the top, then each stage's rows with the next stage's two coupling capacitors right under them, and stage 3's outputs leave at the south edge. Each stage is mirrored about the block's centre line with its p side west: the pair as one array (dummy, p, n, n, p, dummy) with the nine tail units split four and five, each load beside its bleed, and the reset switches and the differential short in a row of their own, symmetric about the centre. Each top plate rises straight to its output track, and each bottom plate continues south as the gate's metal 3 spine. The gate resistors (ten stripes of 40 um) stand in columns outside the capacitors, near end on the bottom plate's outer edge, vcm end outwards. The bias section sits above stage 1, and the shared nets come down metal 3 spines on the west edge. The block is 86.4 um by 234.7 um.
+
+.. image:: wurx_ifamp.png
+
+Four matching choices were traded for wiring, because every femtofarad on a coupled node costs band:
+
+- The p and n gate resistors are mirrored rather than interdigitated.
+- The p and n bleeds are mirrored rather than interleaved.
+- The outputs leave at the south edge, each on its own side, rather than east towards the detector, so that neither runs past the other.
+- The nine tail units split four west and five east.
+
+A stage's output and the gate behind its coupling capacitor are one node at the IF. The stages are sized for 12 fF of bottom plate and 13 fF of wiring on each such node (10 fF at the output and 3 fF at the gate). The capacitance that Magic extracts on each (`python3 measure/ifamp_nodes.py build/extracted/wurx_ifamp.spice` at commit c47b0ed), with the capacitance between the two nets of a pair counted twice:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - To vss (fF)
+     - To rails and common nodes (fF)
+     - To its partner (fF)
+     - Effective (fF)
+     - Beyond the sizing (fF)
+   * - in_p + g1p
+     - 15.12
+     - 3.13
+     - 1.81
+     - 21.95
+     - 6.95
+   * - o1p + g2p, o2p + g3p
+     - 16.34
+     - 8.74
+     - 2.08
+     - 29.41
+     - 4.41
+   * - o1n + g2n, o2n + g3n
+     - 17.29
+     - 7.01
+     - 2.08
+     - 28.62
+     - 3.62
+   * - out_p
+     - 1.29
+     - 4.91
+     - 0.27
+     - 6.83
+     - -3.17
+
+The n side of the input and the output read within 1 fF of the p side. On the extraction the fit bench gives an upper edge of 47.0, 48.2 and 45.3 MHz at tt, ss_cold and ff_hot (`signoff sim signoff/wurx.toml fit --corner C` at c47b0ed). The block's own row, its gain at 20 MHz from a 30 kohm source a side into 15 fF, reads 32.26 to 33.19 dB (at least 32). Its fault puts stage 2's n capacitor's top plate on o1p, and LVS catches it.

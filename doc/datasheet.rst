@@ -170,7 +170,7 @@ and ff_hot, and -69.93, -70.21 and -64.43 dBm with the slicer offset at three si
 Area
 ----
 
-The drawn blocks are the detector, the sample-and-hold, the slicer and the ring. The areas are the bounding boxes of ``make layout``'s GDS files and of the flow's core.
+The drawn blocks are the detector, the sample-and-hold, the slicer, the ring and the IF amplifier. Their areas are the bounding boxes of ``make layout``'s GDS files, and the sequencer's is the flow's core.
 
 =================================  =================  ==========================================
 Part                               Area (um2)         Source
@@ -179,16 +179,22 @@ wurx_envdet                        11,055             drawn, 96.6 um by 114.4 um
 wurx_sh                            2,109              drawn, 49.1 um by 43.0 um
 wurx_slicer                        2,426              drawn, 65.1 um by 37.3 um
 wurx_ring                          5,038              drawn, 60.3 um by 83.5 um
-mixer, ring, IF amplifier, bias    17,400             estimate from the schematics
+wurx_ifamp                         20,272             drawn, 86.4 um by 234.7 um
+mixer and bias                     4,524              estimate from the schematics
 wurx_seq                           7,292              routed core of the flow
-total                              40,282             about 0.040 mm2 before top-level wiring
+total                              52,716             about 0.053 mm2 before top-level wiring
 =================================  =================  ==========================================
 
-The drawn ring's own area is listed beside the estimate and not added to the total, because the estimate was made with the ring's first schematic.
-
 The estimate takes the MIM area of the schematics at 1.2 times, their poly resistors at 1.5 times
-and their transistors at 4 times the device area, for spacing and wiring.
+and their transistors at 4 times the device area, for spacing and wiring. The drawn IF amplifier
+takes 20,272 um2, where that rule gives about 5,500 um2 for its schematic, mostly because its six gate
+resistors stand in columns beside the coupling capacitors.
 
 .. figure:: wurx_envdet.png
 
    Drawn envelope detector: 16 unit MIM cells of the 15 pF load and the common-centroid followers.
+
+.. figure:: wurx_ifamp.png
+
+   Drawn IF amplifier: the signal runs north to south, each stage above the next stage's coupling
+   capacitors, with the gate resistors in columns on either side.

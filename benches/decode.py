@@ -16,9 +16,10 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 TICK = bits.TICK
 FIRST_TICK = -50e-9  # ref_clk rises at 50 ns, and that edge starts tick 1
-# The carrier is keyed from tick 30, which settles the BAW (0.8 us) to 1.4% by the end of the signal
-# sample at tick 64, and goes off there, because nothing after that tick reads the RF.
-CARRIER_ON, CARRIER_OFF = 30, 64
+# The carrier is keyed from tick 42, six ticks before en_lo, and goes off at the signal sample (tick 64),
+# because nothing after that tick reads the RF. Keyed from tick 30, decode50 read the same '1' steps
+# within 0.2% at every corner, and the 20 ps step under the carrier cost a quarter more CPU.
+CARRIER_ON, CARRIER_OFF = 42, 64
 SAMPLE_END = 64.5  # smp_sig low, with its buffer, and the signal held
 LAST_READ = 70  # data updated at tick 67, read half a tick later
 READ_TICK = 65.5  # both samples held, before clk_slice

@@ -189,7 +189,7 @@ Review of the plan for corners, layout, model and logic
    * - D3
      - CI would pass 200 CPU-minutes once the chain benches, trim, drift, DRC, LVS and the faults are added.
      - serious
-     - Every chain bench is estimated as transistors times time steps times 10 us before it is registered, the carrier is keyed only from tick 30 to 66 of a '1', the step grows outside the burst, and every fault aims at a short bench. The model's three transistor steps come from one carrier staircase of front end and detector.
+     - Every chain bench is estimated as transistors times time steps times 10 us before it is registered, the carrier is keyed only from tick 42 to 64 of a '1', the step grows outside the burst, and every fault aims at a short bench. The model's three transistor steps come from one carrier staircase of front end and detector.
      - The CPU table in the README, with each estimate beside the measured time, and CI's wall time.
    * - D4
      - A drawn block's configuration of kind analog cannot include the chain's limits file of kind models.

@@ -6,7 +6,7 @@ Two chain runs are too long for CI and are kept as make targets. Both run at tt 
 Full-bit carrier
 ----------------
 
-``make full-bit`` runs the whole chain from reset with two idle bits and one '1'. The carrier is on for the whole '1' bit at eight carrier phases (0 to 315 degrees in steps of 45), and at phase 0 with the transmitter leading and lagging the frame by 2.5 us. The CI benches key the carrier only from tick 30 to 66.
+``make full-bit`` runs the whole chain from reset with two idle bits and one '1'. The carrier is on for the whole '1' bit at eight carrier phases (0 to 315 degrees in steps of 45), and at phase 0 with the transmitter leading and lagging the frame by 2.5 us. At that commit the CI benches keyed the carrier only from tick 30 to 66.
 
 .. list-table::
    :header-rows: 1

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 from measure import yieldstats  # noqa: E402
 from measure.crossings import limit_text  # noqa: E402
 
-CONFIGS = ["wurx", "wurx_envdet", "wurx_sh", "wurx_slicer", "wurx_ring"]
+CONFIGS = ["wurx", "wurx_envdet", "wurx_sh", "wurx_slicer", "wurx_ring", "wurx_ifamp"]
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 VIEWS = {"schematic": "schematic", "extracted": "extracted", "layout": "extracted"}
 BLOCK_NAMES = {"wurx_bias": "bias", "wurx_mixer": "mixer", "wurx_ring": "ring", "wurx_ifamp": "IF amplifier",

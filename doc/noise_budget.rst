@@ -38,6 +38,10 @@ Noise bench at tt, 10 to 30 MHz, from ``signoff sim signoff/wurx.toml noise --co
 The same bench gives 100.7, 99.8 and 100.6 nV/rtHz at tt, ss_cold and ff_hot in the CI run of
 commit 778777b.
 
+The bench sorts the noise by device name. On the extracted IF amplifier the first stage's devices
+carry Magic's names, so noise_ifamp_stage1 reads 0 and noise_ifamp_other holds the whole amplifier.
+The table above is from the schematic.
+
 Why it stays
 ------------
 

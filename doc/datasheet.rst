@@ -3,7 +3,7 @@ ilmen-wurx datasheet
 
 ilmen-wurx is a duty-cycled 400 MHz on-off-keying wake-up receiver, delivered as a hard macro on
 SKY130 1.8 V devices from one 1.3 to 1.5 V rail. It receives 100 kb/s through an off-core bulk
-acoustic resonator and decodes -55 dBm at 36.6 uW average at tt.
+acoustic resonator and decodes -55 dBm at 38.8 uW average at tt.
 
 The receiver uses uncertain-IF detection. A free-running current-starved ring, set by a 5-bit trim
 code, mixes the carrier down to an IF anywhere between 1 and 40 MHz. A three-stage capacitively
@@ -94,7 +94,7 @@ The trim code is chosen in test mode, since no output shows the LO. The tester s
 code, lowering the level in 3 dB steps from -50 dBm and dropping codes that show errors, until no code
 is error-free. The codes left at the last level form a run with the IF null near its middle, and the
 code a quarter of the run from its upper end is programmed. At tt the sequencer bench of the CI run
-of 8f00d54 found codes 1 to 12 error-free down to -68 dBm and picked code 9, an IF of 18.4 MHz.
+of 536ab8b found codes 3 to 9 error-free down to -68 dBm and picked code 8, an IF of 12.85 MHz.
 
 Power
 -----
@@ -117,6 +117,8 @@ one. A supply step between the baseline and the signal sample then shifts every 
 together and leaves sig - base alone. The supply bench steps the rail by 20 mV of either sign at
 tick 55 and ripples it by 10 mV peak at 1 MHz at four phases, with no IF, and rows supply_step and
 supply_decisions judge it at every corner on the extracted detector and S/H (figure table below).
+A 20 mV step moves sig - base of a '0' by at most 0.2 mV at tt and ff_hot and by 2.7 mV at ss_cold,
+where the detector sits at 0.10 V and its tail is close to leaving saturation (CI run of 536ab8b).
 
 Yield at the low end of the supply
 ----------------------------------
@@ -135,23 +137,23 @@ Figures
 -------
 
 Every row of the specification and every project row, with its value at each corner and the view
-that the value comes from: schematic, extracted (the drawn detector, sample-and-hold, slicer and ring
-from their layout, the rest from the schematic), model (the real-number model fitted at that
+that the value comes from: schematic, extracted (the drawn blocks that the bench holds from their
+layout, named in each row, the rest from the schematic), model (the real-number model fitted at that
 corner), or routed gates. Rows at temperature ends or test mode give each value with its condition.
 
 .. include:: datasheet_figures.rst
 
-The drawn blocks' own rows (envdet_step, held_difference, decide_at_overdrive, lo_code16 and
-lo_swing_code16), with their
-DRC and LVS, are in the README's drawn-core table, from the same CI run of 65b0735.
+The drawn blocks' own rows (envdet_step, held_difference, decide_at_overdrive, lo_code16,
+lo_swing_code16 and ifamp_gain_20mhz), with their DRC and LVS, are in the README's drawn-core
+table, from the same CI run of 536ab8b.
 
 The specification's sensitivity is an estimate from .noise of the resonator, mixer and IF amplifier
 with the LO device held on, scaled by the conversion gain from a transient, with square-law detection
 computed analytically. ngspice has no periodic noise analysis and its devices are silent in transient.
 It leaves out the slicer's threshold. The sensitivity that counts noise, threshold and offset together
-is the level where the model's bit-error curve crosses 1e-3: -70.25, -70.46 and -64.58 dBm at tt, ss_cold
-and ff_hot, and -69.93, -70.21 and -64.43 dBm with the slicer offset at three sigma of its mismatch
-(model bench, CI run of 65b0735).
+is the level where the model's bit-error curve crosses 1e-3: -68.36, -67.35 and -64.83 dBm at tt, ss_cold
+and ff_hot, and -68.19, -66.73 and -64.59 dBm with the slicer offset at three sigma of its mismatch
+(model bench, CI run of 536ab8b).
 
 .. figure:: datasheet_ber.png
 

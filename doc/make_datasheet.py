@@ -23,8 +23,8 @@ FIGURE_LINE = r"^{}\s*=\s*(\S+)\s*$"
 # CPU ESTIMATES
 # Transistors times time steps times 10 us, counting each drawn block's merged extraction.
 ESTIMATES = {
-    "decode55": "trim search, then the chain (195 devices x 300k steps, 10 min) beside the gate-level run over one bit (10 min)",
-    "decode50": "trim search and chain, 195 devices x 440k steps = 14 min a corner",
+    "decode55": "trim search, then the chain (166 devices x 250k steps, 7 min) beside the gate-level run over one bit (10 min)",
+    "decode50": "trim search and chain, 166 devices x 250k steps = 7 min a corner",
     "model": "block runs, staircase (120 devices x 290k steps = 6 min), 10,000 bits and the bit-error curve",
     "mismatch": "160 devices x 15k steps = 12 s a sample",
     "noise": "five runs, 5 min a corner",

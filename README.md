@@ -98,7 +98,7 @@ Six faults are planted as patches in `tests/faults/`, each applied by signoff to
 
 ## Crossings
 
-`make crossings` runs the shortest bench of each block at four crossings outside CI: ss at 1.5 V and 0 C, ff at 1.3 V and 70 C, ss devices with low R and C, and ff devices with high R and C. Every row holds there. The table is in `doc/crossings.rst`, with the commit that made it.
+`make crossings` runs the shortest bench of each block at four crossings outside CI: ss at 1.5 V and 0 C, ff at 1.3 V and 70 C, ss devices with low R and C, and ff devices with high R and C. Every row held there at the commit that `doc/crossings.rst` names, before the supply bench, the slicer's 0.10 and 0.85 V levels and the drawn IF amplifier, which have not been run at the crossings.
 
 ## CPU time
 

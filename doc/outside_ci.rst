@@ -115,6 +115,6 @@ Mismatch yield at 1.3 V
 
 ``make yield`` runs the mismatch bench at ss_cold (1.3 V) with 200 samples at 0 C and 200 at 70 C, on the extracted detector, sample-and-hold and slicer and the schematics of the rest, with signoff's fixed seeds, as CI. measure/yieldstats.py writes the table below from the run's logs, and the table names the commit that the run was made at.
 
-At 6f1c528, whose circuits are those of the CI run of 536ab8b, every one of the 400 samples decoded 10, which bounds the yield at 98.5% at each end. The margin's mean is 11.96 mV at 0 C and 10.95 mV at 70 C, with a sigma of 0.73 and 0.62 mV, and the smallest margin is 8.45 mV. The weaker decision is the '0', and the margin is taken against the slicer's 12 mV design threshold. The slicer's own threshold spread under mismatch (sigma about 1.1 mV, see the drawn blocks) is not in the margin but is in every decision, so the decisions, not the margin, give the yield. An earlier run at f6fc17c, before the IF amplifier was resized and drawn, also decoded all 400, with a margin sigma of 0.04 and 0.10 mV, because its smaller pairs' offsets were not yet there.
+At 6f1c528, whose circuits are those of the CI run of 536ab8b, every one of the 400 samples decoded 10, which bounds the yield at 98.5% at each end. The margin's mean is 11.96 mV at 0 C and 10.95 mV at 70 C, with a sigma of 0.73 and 0.62 mV, and the smallest margin is 8.45 mV. The weaker decision is the '0', and the margin is taken against the slicer's 12 mV design threshold. The slicer's own threshold spread under mismatch (sigma about 1.1 mV, see the drawn blocks) is not in the margin but is in every decision, so the decisions, not the margin, give the yield. An earlier run at f6fc17c, before the IF amplifier was resized and drawn, also decoded all 400, with a margin sigma of 0.04 and 0.10 mV. The spread grew with the resized IF amplifier, whose pairs are 3 um wide where they were 8 um, and no run has split the cause further.
 
 .. include:: yield_long.rst

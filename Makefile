@@ -159,7 +159,7 @@ tick60: build $(OUTSIDE)/header_tt.spice $(OUTSIDE)/cells.spice
 	SIGNOFF_VDD=1.4 SIGNOFF_HEADER=$(abspath $(OUTSIDE)/header_tt.spice) SIGNOFF_NETLIST=$(abspath $(OUTSIDE)/cells.spice) \
 	$(PYTHON) benches/tick60.py --out $(OUTSIDE)/tick60 --code $(TT_CODE) | tee $(OUTSIDE)/tick60/result.txt
 
-CROSSING_BENCHES := startup trim slicer stepif carry noise
+CROSSING_BENCHES := startup trim slicer stepif carry supply noise
 CROSSING_RUN := signoff sim crossings/wurx_crossings.toml $(CROSSING_BENCHES) -j 4 --out build/crossings
 
 crossings: merged

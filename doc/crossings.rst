@@ -3,11 +3,11 @@ Crossings
 
 Each block's shortest bench was run once at four crossings of process, supply, temperature and
 parasitics that the three corners of the specification leave out. The table below is written by
-``measure/crossings.py`` from the values of the run at commit cfa03e5, which ``make crossings`` makes with
+``measure/crossings.py`` from the values of the run of the configuration at commit 9694d3c (the run was made on b1fb88d with that configuration's change uncommitted), which ``make crossings`` makes with
 
 .. code-block:: sh
 
-   make crossings  # signoff sim crossings/wurx_crossings.toml startup trim slicer stepif carry noise -j 4 --out build/crossings
+   make crossings  # signoff sim crossings/wurx_crossings.toml startup trim slicer stepif carry supply noise -j 4 --out build/crossings
 
 The crossings are:
 
@@ -27,22 +27,22 @@ The crossings are:
      - ff_high_rc
    * - lo_startup
      - <= 100 ns
-     - 2.395
-     - 2.494
-     - 5.682
-     - 1.574
+     - 8.812
+     - 18.76
+     - 85.62
+     - 4.792
    * - trim_range
      - >= 1 codes
-     - 14
      - 10
-     - 9
-     - 6
+     - 10
+     - 18
+     - 10
    * - slicer_decision
      - <= 100 ns
      - 15.39
      - 10.9
      - 62.03
-     - 6.925
+     - 7.341
    * - slicer_vth_low
      - >= 8 mV
      - 11.16
@@ -57,16 +57,16 @@ The crossings are:
      - 13.75
    * - step_min_55
      - >= 40 mV
-     - 247.6
-     - 80.25
-     - 215.5
-     - 89
+     - 138
+     - 97.51
+     - 114.5
+     - 109.9
    * - pedestal_55
      - <= 3 mV
-     - 1.444
-     - 1.043
-     - 0.4408
-     - 2.578
+     - 0.4179
+     - 0.1153
+     - -0.1272
+     - 1
    * - step_decisions
      - <= 0 cases
      - 0
@@ -75,40 +75,40 @@ The crossings are:
      - 0
    * - carry_idle_low
      - >= -3 mV
-     - 1.432
-     - 1.027
-     - 0.4347
-     - 2.556
+     - 0.417
+     - 0.1146
+     - -0.1275
+     - 0.9993
    * - carry_idle_high
      - <= 3 mV
-     - 1.432
-     - 1.027
-     - 0.4347
-     - 2.556
+     - 0.417
+     - 0.1146
+     - -0.1275
+     - 0.9993
    * - carry_zero_after_low
      - >= -3 mV
-     - 0.4919
-     - 0.8863
-     - -0.214
-     - 2.33
+     - 0.3203
+     - 0.1164
+     - -0.1741
+     - 0.9611
    * - carry_zero_after_high
      - <= 3 mV
-     - 0.4919
-     - 0.8863
-     - -0.214
-     - 2.33
+     - 0.3203
+     - 0.1164
+     - -0.1741
+     - 0.9611
    * - carry_second_one
      - >= 0.9 ratio
-     - 0.9978
-     - 0.9987
-     - 0.9983
-     - 0.9982
+     - 0.9998
+     - 1
+     - 0.9998
+     - 0.9998
    * - sensitivity
      - <= -55 dBm
-     - -70.77
-     - -68.54
-     - -69.7
-     - -68.92
+     - -68.7
+     - -66.57
+     - -66.74
+     - -67.69
    * - baw_tran_gain_low
      - >= -0.2 dB
      - -0.03561
@@ -121,5 +121,17 @@ The crossings are:
      - 0.05142
      - 0.05098
      - -0.03487
+   * - supply_step
+     - <= 3.3 mV
+     - 0.0216
+     - 0.1481
+     - 2.664
+     - 0.07776
+   * - supply_decisions
+     - <= 0 cases
+     - 0
+     - 0
+     - 0
+     - 0
 
 Missed at a crossing: none.

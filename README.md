@@ -98,7 +98,7 @@ Six faults are planted as patches in `tests/faults/`, each applied by signoff to
 
 ## Crossings
 
-`make crossings` runs the shortest bench of each block at four crossings outside CI: ss at 1.5 V and 0 C, ff at 1.3 V and 70 C, ss devices with low R and C, and ff devices with high R and C. Every row held there at the commit that `doc/crossings.rst` names, before the supply bench, the slicer's 0.10 and 0.85 V levels and the drawn IF amplifier, which have not been run at the crossings.
+`make crossings` runs the shortest bench of each block at four crossings outside CI: ss at 1.5 V and 0 C, ff at 1.3 V and 70 C, ss devices with low R and C, and ff devices with high R and C. Every row held there in the run that `doc/crossings.rst` names, with the five drawn blocks extracted and the supply bench. The slicer's 0.10 and 0.85 V levels have no rows at the crossings.
 
 ## CPU time
 

@@ -94,7 +94,7 @@ The trim code is chosen in test mode, since no output shows the LO. The tester s
 code, lowering the level in 3 dB steps from -50 dBm and dropping codes that show errors, until no code
 is error-free. The codes left at the last level form a run with the IF null near its middle, and the
 code a quarter of the run from its upper end is programmed. At tt the sequencer bench of the CI run
-of 536ab8b found codes 3 to 9 error-free down to -68 dBm and picked code 8, an IF of 12.85 MHz.
+of f55a2ba found codes 3 to 9 error-free down to -68 dBm and picked code 8, an IF of 12.85 MHz.
 
 Power
 -----
@@ -118,7 +118,7 @@ together and leaves sig - base alone. The supply bench steps the rail by 20 mV o
 tick 55 and ripples it by 10 mV peak at 1 MHz at four phases, with no IF, and rows supply_step and
 supply_decisions judge it at every corner on the extracted detector and S/H (figure table below).
 A 20 mV step moves sig - base of a '0' by at most 0.2 mV at tt and ff_hot and by 2.7 mV at ss_cold,
-where the detector sits at 0.10 V and its tail is close to leaving saturation (CI run of 536ab8b).
+where the detector sits at 0.10 V and its tail is close to leaving saturation (CI run of f55a2ba).
 
 Yield at the low end of the supply
 ----------------------------------
@@ -145,7 +145,7 @@ corner), or routed gates. Rows at temperature ends or test mode give each value 
 
 The drawn blocks' own rows (envdet_step, held_difference, decide_at_overdrive, lo_code16,
 lo_swing_code16 and ifamp_gain_20mhz), with their DRC and LVS, are in the README's drawn-core
-table, from the same CI run of 536ab8b.
+table, from the same CI run of f55a2ba.
 
 The specification's sensitivity is an estimate from .noise of the resonator, mixer and IF amplifier
 with the LO device held on, scaled by the conversion gain from a transient, with square-law detection
@@ -153,7 +153,7 @@ computed analytically. ngspice has no periodic noise analysis and its devices ar
 It leaves out the slicer's threshold. The sensitivity that counts noise, threshold and offset together
 is the level where the model's bit-error curve crosses 1e-3: -68.36, -67.35 and -64.83 dBm at tt, ss_cold
 and ff_hot, and -68.19, -66.73 and -64.59 dBm with the slicer offset at three sigma of its mismatch
-(model bench, CI run of 536ab8b).
+(model bench, CI run of f55a2ba).
 
 .. figure:: datasheet_ber.png
 

@@ -285,7 +285,7 @@ The landed receiver was read in full and run in cases that its own benches do no
    * - E6
      - The sampled difference follows the supply. A +20 mV step between the baseline and the signal sample reads every '0' of 000110 at tt as a '1' (13.6 to 14.3 mV), because the IF amplifier's levels are set from vdd and the detector follows its outputs.
      - serious
-     - The detector's hold capacitor and both sample capacitors are returned to vdd, the rail that sets the IF amplifier's output level, and the detector's followers sit in an isolated p-well on their source, so the detector follows its input one to one. The tail grew from 2 to 4 units to keep the no-input pedestal low. A 20 mV step now moves sig - base of a '0' by at most 0.19 mV at tt and ff_hot and 2.74 mV at ss_cold, where the detector sits at 0.10 V with the drawn IF amplifier (CI run of 536ab8b).
+     - The detector's hold capacitor and both sample capacitors are returned to vdd, the rail that sets the IF amplifier's output level, and the detector's followers sit in an isolated p-well on their source, so the detector follows its input one to one. The tail grew from 2 to 4 units to keep the no-input pedestal low. A 20 mV step now moves sig - base of a '0' by at most 0.19 mV at tt and ff_hot and 2.74 mV at ss_cold, where the detector sits at 0.10 V with the drawn IF amplifier (CI run of f55a2ba).
      - supply_step (supply.step_shift_mv at most 3.3 mV) and supply_decisions at every corner, on the extracted detector and S/H.
 
 Review of the plan for the drawn RF core and front end
@@ -371,7 +371,7 @@ The landing with the drawn ring was read, CI was run on a clean clone, and six c
    * - G7
      - A 10 mV supply sine at 1 MHz moves every '0' at tt from about 1 mV to 4.4 to 5.2 mV, E6's path at a ripple frequency.
      - minor
-     - Built with E6. A 10 mV peak ripple at 1 MHz, at four phases, moves sig - base of a '0' by at most 0.96 mV (ss_cold, CI run of 536ab8b).
+     - Built with E6. A 10 mV peak ripple at 1 MHz, at four phases, moves sig - base of a '0' by at most 0.96 mV (ss_cold, CI run of f55a2ba).
      - The supply bench prints ripple_shift_mv, and supply_decisions counts the ripple cases.
 
 Review of the plan for the finished ring, the macro and the modes

@@ -273,7 +273,7 @@ With the IF amplifier drawn, the CI run of b37777d (`.ci/run` on a clean clone) 
 - The mismatch bench's step was held at 2 ns only while the IF is on and let grow to 20 ns elsewhere, as in the stepif bench. A sample took 14.8 s against 13.5 s, so the step limit was not what set its time, and the change was not kept.
 - The chain benches key the carrier from tick 42 instead of 30, six ticks before en_lo. decode50 read the same '1' steps within 0.2% at every corner (433.2 against 433.5 mV at tt, 511.0 against 510.3 mV at ss_cold, 253.6 against 253.3 mV at ff_hot) and took 880 s a corner against 1,180 s.
 
-The run of 536ab8b then took 184 CPU-minutes and 2,239 s, still over both aims. The trim search is about 60 s of each decode50 corner, so fewer codes would save little. The chain's extracted capacitors and the IF amplifier's resistor stripes are the next place to look.
+The run of 536ab8b then took 184 CPU-minutes and 2,239 s, and the run of f55a2ba, with the same circuits and benches, 164 CPU-minutes and 2,038 s, still over both aims. The trim search is about 60 s of each decode50 corner, so fewer codes would save little. The chain's extracted capacitors and the IF amplifier's resistor stripes are the next place to look.
 
 Trim DAC carries short of their binary weight
 ---------------------------------------------
@@ -342,7 +342,7 @@ Sampled difference followed the supply
 
 A 20 mV supply step at tick 55, between the baseline and the signal sample, moved sig - base of a '0' by 13.0 mV at tt on the IF-fed chain (supply bench, extracted detector and S/H of cebe6c7), and a '0' read as '1'. The IF amplifier's output level is vdd less a diode's Vsg, while the detector's hold capacitor and both sample capacitors were returned to vss, so the step reached the stored difference as the detector settled to its new level.
 
-The first fix returned the three capacitors to vdd alone. The step then moved sig - base by -2.5 mV at tt (schematic), because the followers' body sat at vss: the detector followed its input at 1/n, so after the step it fell back from the rail's full step towards 1/n of it on the tail's slew. The followers and their end dummies now sit in an isolated p-well on out, so the detector follows one to one, and every stored level is referred to vdd. With the body tied, the followers' source transconductance drops by n and the detector settled so slowly from its reset that the no-input pedestal rose from 1.4 to 2.6 mV at tt (limit 3 mV). The tail went from 2 to 4 units, which brings the pedestal to 0.2 mV. The extracted chain now moves sig - base by 0.19, 0.51 and 0.28 mV at tt, ss_cold and ff_hot for a 20 mV step (`signoff sim signoff/wurx.toml supply --corner C` at a177be2). With the drawn IF amplifier, whose output level sits about 25 mV lower, the detector rests at 0.10 V at ss_cold, where its tail is close to leaving saturation, and the step moves sig - base there by 2.74 mV (CI run of 536ab8b), within the 3.3 mV row.
+The first fix returned the three capacitors to vdd alone. The step then moved sig - base by -2.5 mV at tt (schematic), because the followers' body sat at vss: the detector followed its input at 1/n, so after the step it fell back from the rail's full step towards 1/n of it on the tail's slew. The followers and their end dummies now sit in an isolated p-well on out, so the detector follows one to one, and every stored level is referred to vdd. With the body tied, the followers' source transconductance drops by n and the detector settled so slowly from its reset that the no-input pedestal rose from 1.4 to 2.6 mV at tt (limit 3 mV). The tail went from 2 to 4 units, which brings the pedestal to 0.2 mV. The extracted chain now moves sig - base by 0.19, 0.51 and 0.28 mV at tt, ss_cold and ff_hot for a 20 mV step (`signoff sim signoff/wurx.toml supply --corner C` at a177be2). With the drawn IF amplifier, whose output level sits about 25 mV lower, the detector rests at 0.10 V at ss_cold, where its tail is close to leaving saturation, and the step moves sig - base there by 2.74 mV (CI run of f55a2ba), within the 3.3 mV row.
 
 IF amplifier's first layout halved its band
 -------------------------------------------

@@ -1,6 +1,7 @@
 """Writes the datasheet's figure table and plots from the values and logs of one sign-off run."""
 import argparse
 import csv
+import functools
 import pathlib
 import re
 import sys
@@ -90,6 +91,7 @@ def corner_text(row, entries, corner):
     return cell_text([entry for entry in entries if corner_of(entry["where"]) == corner])
 
 
+@functools.lru_cache(maxsize=None)
 def bench_blocks(bench, config="wurx"):
     """The analog blocks that a bench simulates, and those of them that are drawn."""
     settings = tomllib.loads((ROOT / "signoff" / f"{config}.toml").read_text())

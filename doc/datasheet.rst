@@ -92,9 +92,13 @@ Once locked it counts every mismatch in error_count, saturating at 255. If it ha
 
 The trim code is chosen in test mode, since no output shows the LO. The tester sends PRBS7 to every
 code, lowering the level in 3 dB steps from -50 dBm and dropping codes that show errors, until no code
-is error-free. The codes left at the last level form a run with the IF null near its middle, and the
-code a quarter of the run from its upper end is programmed. At tt the sequencer bench of the CI run
-of f55a2ba found codes 3 to 9 error-free down to -68 dBm and picked code 8, an IF of 12.85 MHz.
+is error-free. The codes left at the last level usually form a run with the IF null near its middle,
+and the code a quarter of the run from its upper end is programmed. Codes close to their error
+threshold pass or fail by chance, so the last level can also leave a single code, or codes apart, and
+the code programmed can then lie close to the null. At tt the sequencer bench of the CI run of
+f55a2ba, which runs the search once with one noise seed, found codes 3 to 9 error-free down to
+-68 dBm and picked code 8, an IF of 12.85 MHz. A code holds the IF in band only near the supply at
+which it was found, so the search is run at the rail's working voltage.
 
 Power
 -----

@@ -159,7 +159,7 @@ A second reading of the plan, with no simulation, gave four more cases.
    * - 3
      - The tester cannot see which trim code puts the IF near 20 MHz, and a code at the edge of the band goes deaf after drift.
      - Bring out a divided LO in test mode, or find the null with a swept strong carrier.
-     - A level and code sweep in test mode (X4). Drift at the chosen code is held by drift_if_low and drift_if_high.
+     - A level and code sweep in test mode (X4). drift_if_low and drift_if_high hold the code whose IF is nearest 20 MHz at 27 C, not the code that the search picks.
    * - 4
      - smp_sig fell on the same edge as en_fe and en_ed, so skew could let the IF path collapse while the signal sample was still tracking.
      - smp_sig now falls at tick 64, one tick ahead of the enables.
@@ -241,7 +241,7 @@ Findings of the crossings and the test-mode cases
    * - X4
      - The tester cannot see the LO, and at -50 dBm every code decodes, so a trim sweep at one level cannot find the band.
      - minor
-     - The tester lowers the level in 3 dB steps until no code is error-free, and takes the code a quarter of the way from the upper end of the last error-free run of codes, which has the null at its middle.
+     - The tester lowers the level in 3 dB steps until no code is error-free, and takes the code a quarter of the way from the upper end of the last error-free run of codes, which usually has the null at its middle.
      - Sequencer bench case trim_sweep_if.
 
 Review of the built receiver

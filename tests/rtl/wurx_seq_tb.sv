@@ -391,8 +391,9 @@ module wurx_seq_tb;
     // PIN_SWEEP, each level trying the codes that were error-free at the one before, until none is.
     // Those codes usually form a run with the null at its middle and the IF band's edge at its ends,
     // so the code a quarter of the run from its upper end puts the IF near half the band edge. Codes
-    // near their error threshold pass by chance, so the last level can also leave one code or codes apart. Every try
-    // gets a fresh checker and more bits than the lock search, so a code that never locks shows errors.
+    // near their error threshold pass by chance, so the last level can also leave one code or codes
+    // apart. Every try gets a fresh checker and more bits than the lock search, so a code that never
+    // locks shows errors.
     for (int code = 0; code < 32; code++) passing[code] = 1'b1;
     for (int step = 0; step < SWEEP_STEPS; step++) begin
       level = PIN_SWEEP - 3.0 * step;

@@ -149,7 +149,7 @@ corner), or routed gates. Rows at temperature ends or test mode give each value 
 
 The drawn blocks' own rows (envdet_step, held_difference, decide_at_overdrive, lo_code16,
 lo_swing_code16 and ifamp_gain_20mhz), with their DRC and LVS, are in the README's drawn-core
-table, from the same CI run of f55a2ba.
+table, from the same CI run of 300ab2f.
 
 The specification's sensitivity is an estimate from .noise of the resonator, mixer and IF amplifier
 with the LO device held on, scaled by the conversion gain from a transient, with square-law detection

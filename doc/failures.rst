@@ -273,7 +273,7 @@ With the IF amplifier drawn, the CI run of b37777d (`.ci/run` on a clean clone) 
 - The mismatch bench's step was held at 2 ns only while the IF is on and let grow to 20 ns elsewhere, as in the stepif bench. A sample took 14.8 s against 13.5 s, so the step limit was not what set its time, and the change was not kept.
 - The chain benches key the carrier from tick 42 instead of 30, six ticks before en_lo. decode50 read the same '1' steps within 0.2% at every corner (433.2 against 433.5 mV at tt, 511.0 against 510.3 mV at ss_cold, 253.6 against 253.3 mV at ff_hot) and took 880 s a corner against 1,180 s.
 
-The run of 536ab8b then took 184 CPU-minutes and 2,239 s, and the run of f55a2ba, with the same circuits and benches, 164 CPU-minutes and 2,038 s, still over both aims. The trim search is about 60 s of each decode50 corner, so fewer codes would save little. The chain's extracted capacitors and the IF amplifier's resistor stripes are the next place to look.
+The run of 536ab8b then took 184 CPU-minutes and 2,239 s, and the run of f55a2ba, with the same circuits and benches, 164 CPU-minutes and 2,038 s, still over both aims. The trim search is about 60 s of each decode50 corner, so fewer codes would save little. The chain's extracted capacitors and the IF amplifier's resistor stripes are the next place to look. The runs of 3d66850 and 300ab2f, with the same circuits and benches again, took 207.6 CPU-minutes and 2,535 s, and 221.1 CPU-minutes and 2,920 s, every bench 13 to 62% slower than at f55a2ba, and decode55 alone 30.5 CPU-minutes at 300ab2f, over the 30 a bench may take. No change was made for it: the spread is the machine's, and the aims need a margin of about a third below them.
 
 Trim DAC carries short of their binary weight
 ---------------------------------------------
